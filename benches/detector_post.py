@@ -1,0 +1,196 @@
+"""Detector reading error against true output power."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LOAD_OHM = 100.0
+CURVE = Path(__file__).resolve().parents[1] / "data" / "detector_curve.csv"
+LOW_DBM = -10.0
+HIGH_DBM = 3.0
+ABORT_MARKS = (
+    "timestep too small",
+    "simulation(s) aborted",
+    "simulation aborted",
+    "doanalyses",
+    "transient op",
+    "fatal",
+)
+
+
+class DetectorError(Exception):
+    pass
+
+
+def read_manifest(run_dir):
+    path = run_dir / "detector_runs.txt"
+    if not path.is_file():
+        raise DetectorError(f"{path} is missing")
+    runs = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 5:
+            raise DetectorError(f"{path}: garbled line '{line}'")
+        name, stop, window, frequency, setting = fields
+        try:
+            runs.append({
+                "file": run_dir / name,
+                "stop": float(stop),
+                "window": float(window),
+                "frequency": float(frequency),
+                "setting": setting,
+            })
+        except ValueError as error:
+            raise DetectorError(f"{path}: garbled line '{line}'") from error
+    if not any(run["setting"] == "off" for run in runs):
+        raise DetectorError(f"{path} has no source-off run")
+    if sum(run["setting"] != "off" for run in runs) < 2:
+        raise DetectorError(f"{path} has fewer than two source-on runs")
+    return runs
+
+
+def check_log(run_dir):
+    path = run_dir / "run.log"
+    if not path.is_file():
+        raise DetectorError(f"{path} is missing")
+    for line in path.read_text(errors="replace").splitlines():
+        lowered = line.lower()
+        if lowered.lstrip().startswith("error") or any(mark in lowered for mark in ABORT_MARKS):
+            raise DetectorError(f"{path} shows a failed simulation: '{line.strip()}'")
+
+
+def read_record(run):
+    path = run["file"]
+    if not path.is_file():
+        raise DetectorError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise DetectorError(f"{path} is garbled: {error}") from error
+    if data.shape[0] < 10 or data.shape[1] != 3:
+        raise DetectorError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise DetectorError(f"{path} holds NaN or infinite values")
+    time, vdiff, vtest = data.T
+    if np.any(np.diff(time) <= 0):
+        raise DetectorError(f"{path} has a time axis that does not rise")
+    start = run["stop"] - run["window"]
+    step = run["window"] * 1e-3
+    if time[-1] < run["stop"] - step:
+        raise DetectorError(f"{path} ends at {time[-1]:.4g} s, before its stop time {run['stop']:.4g} s")
+    if time[0] > start + step:
+        raise DetectorError(f"{path} starts at {time[0]:.4g} s, after its window opens at {start:.4g} s")
+    return time, vdiff, vtest
+
+
+def measure(run):
+    """Fundamental power in dBm and mean TEST voltage over the window."""
+    time, vdiff, vtest = read_record(run)
+    start = run["stop"] - run["window"]
+    inside = (time >= start) & (time <= run["stop"])
+    time, vdiff, vtest = time[inside], vdiff[inside], vtest[inside]
+    if time.size < 16:
+        raise DetectorError(f"{run['file']} holds only {time.size} samples in its window")
+    span = time[-1] - time[0]
+
+    # Project onto the fundamental over whole periods
+    phase = 2 * np.pi * run["frequency"] * time
+    cosine = 2 / span * np.trapezoid(vdiff * np.cos(phase), time)
+    sine = 2 / span * np.trapezoid(vdiff * np.sin(phase), time)
+    power_w = (cosine**2 + sine**2) / (2 * LOAD_OHM)
+    power_dbm = 10 * np.log10(power_w / 1e-3) if power_w > 0 else -np.inf
+    mean_test = np.trapezoid(vtest, time) / span
+    return power_dbm, mean_test
+
+
+def read_curve(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DetectorError(f"curve {path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    lines = [line for line in lines if line and not line.startswith("#")]
+    if not lines or lines[0].replace(" ", "") != "delta_v,p_dbm":
+        raise DetectorError(f"curve {path} lacks its delta_v,p_dbm header")
+    try:
+        data = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+    except ValueError as error:
+        raise DetectorError(f"curve {path} is garbled: {error}") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise DetectorError(f"curve {path} has too few, short or non-finite rows")
+    delta_v, p_dbm = data.T
+    if np.any(np.diff(delta_v) <= 0) or np.any(np.diff(p_dbm) <= 0):
+        raise DetectorError(f"curve {path} is not monotonic")
+    return delta_v, p_dbm
+
+
+def read_power(delta, curve):
+    delta_v, p_dbm = curve
+    if delta < delta_v[0] or delta > delta_v[-1]:
+        raise DetectorError(
+            f"reading {delta * 1e3:.2f} mV lies outside the curve "
+            f"({delta_v[0] * 1e3:.2f} to {delta_v[-1] * 1e3:.2f} mV)")
+    return float(np.interp(delta, delta_v, p_dbm))
+
+
+def collect(run_dir):
+    """Source-on points as (setting, true dBm, delta V) and the source-off TEST voltage."""
+    check_log(run_dir)
+    runs = read_manifest(run_dir)
+    off = [measure(run) for run in runs if run["setting"] == "off"]
+    test_off = off[0][1]
+    points = []
+    for run in runs:
+        if run["setting"] == "off":
+            continue
+        power, test_on = measure(run)
+        points.append((run["setting"], power, test_on - test_off))
+    return points, test_off
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    parser.add_argument("--curve", default=str(CURVE), help="typical curve")
+    args = parser.parse_args(argv)
+    try:
+        if not args.dir:
+            raise DetectorError("no run folder: set SIGNOFF_DIR or pass --dir")
+        run_dir = Path(args.dir)
+        print(f"detector_post: reading {run_dir}")
+        points, test_off = collect(run_dir)
+        curve = read_curve(args.curve)
+        print(f"detector_post: TEST with the source off {test_off:.5f} V")
+
+        # Check the true powers span the judged range
+        powers = np.array([power for _, power, _ in points])
+        if powers.min() > LOW_DBM + 1 or powers.max() < HIGH_DBM - 1:
+            raise DetectorError(
+                f"true powers {powers.min():.2f} to {powers.max():.2f} dBm do not span "
+                f"{LOW_DBM:g} to {HIGH_DBM:g} dBm")
+
+        # Map each reading through the curve
+        worst = 0.0
+        print("detector_post: setting_dbm true_dbm delta_mv read_dbm error_db")
+        for setting, power, delta in points:
+            read = read_power(delta, curve)
+            error = read - power
+            worst = max(worst, abs(error))
+            print(f"detector_post: {setting:>6} {power:8.3f} {delta * 1e3:9.3f} {read:8.3f} {error:+7.3f}")
+
+        # Report the output power the detector takes from a matched source
+        load = max(float(setting) - power for setting, power, _ in points)
+        print(f"detector_post: largest drop below the source setting {load:.3f} dB")
+    except DetectorError as error:
+        print(f"detector_post: FAILED: {error}", file=sys.stderr)
+        return 1
+    print(f"err_db = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

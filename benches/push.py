@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Supply pushing at mid-tune."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vcomeas import oscillator  # noqa: E402
+from vcomeas.figures import pushing  # noqa: E402
+from vcomeas.record import MeasurementError  # noqa: E402
+from vcomeas.spice import Session  # noqa: E402
+
+SUPPLIES = [3.0, 3.3, 3.6]
+SEED = 2203
+
+
+def main():
+    session = Session()
+    density = oscillator.tank_noise_density(session)
+
+    # find the in-band code at the middle supply
+    code, middle = oscillator.pick_code(session, density, SEED, vcc=3.3)
+    print(f"chosen code: {code}", flush=True)
+
+    # step the supply
+    freqs = {}
+    for supply in SUPPLIES:
+        result = middle if supply == 3.3 else oscillator.run(session, f"push_{supply:.1f}", density, SEED + code,
+                                                              tune=0.9, code=code, vcc=supply)
+        freqs[supply] = result.freq
+        print(f"VCC {supply:.1f} V: {result.freq / 1e9:.4f} GHz", flush=True)
+
+    print(f"code = {code}")
+    print(f"pushing_mhz_per_v = {pushing(freqs) / 1e6:.2f}")
+    print(f"runs = {session.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"push bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Device stress at the highest supply."""
+import itertools
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vcomeas.board import EDGE, board, tank_noise  # noqa: E402
+from vcomeas.netlist import devices  # noqa: E402
+from vcomeas.oscillator import tank_noise_density, transient_control  # noqa: E402
+from vcomeas.record import MeasurementError, read_operating_point, read_wrdata  # noqa: E402
+from vcomeas.spice import ROOT, Session  # noqa: E402
+
+EN_FALL, EN_RISE, STOP = 0.5e-9, 2.5e-9, 4.5e-9
+RAMP, IREF_LATE, RAMP_STOP = 10e-9, 30e-9, 40e-9
+MAX_STEP = "0.2p"
+SEED = 4409
+
+
+def node_voltage(values, node):
+    return 0.0 if node == "0" else values[f"v({node})"]
+
+
+def lv_pairs(found):
+    """Every terminal pair of every sg13_lv device."""
+    for kind, name, terminals in found:
+        if kind.startswith("sg13_lv"):
+            for first, second in itertools.combinations(terminals, 2):
+                if terminals[first] != terminals[second]:
+                    yield name, f"{first}{second}", terminals[first], terminals[second]
+
+
+def lv_peak(session, name, body, nodes, pairs, stop, max_step=MAX_STEP):
+    """Run a transient and return the largest terminal voltage of any sg13_lv device."""
+    data = f"{name}.dat"
+    session.run(name, body + "\n" + transient_control(data, stop, [f"v({node})" for node in nodes], max_step=max_step, method="gear"))
+    record = read_wrdata(session.folder / data, stop)
+    worst = (0.0, "")
+    for device, pair, first, second in pairs:
+        voltage = np.abs((record[f"v({first})"] if first != "0" else 0) - (record[f"v({second})"] if second != "0" else 0))
+        peak = float(np.max(voltage))
+        worst = max(worst, (peak, f"{device} {pair}"))
+    (session.folder / data).unlink()
+    print(f"{name}: largest sg13_lv voltage {worst[0]:.3f} V ({worst[1]})", flush=True)
+    return worst
+
+
+def hbt_vce(session, name, body, nodes, found):
+    """Operating point; return the largest collector-emitter voltage of any HBT."""
+    data = f"{name}.dat"
+    control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "op",
+                         f"wrdata {data} {' '.join(f'v({node})' for node in nodes)}", ".endc"])
+    session.run(name, body + "\n" + control)
+    values = read_operating_point(session.folder / data)
+    worst = (-np.inf, "")
+    for kind, device, terminals in found:
+        if kind == "npn13g2":
+            vce = node_voltage(values, terminals["c"]) - node_voltage(values, terminals["e"])
+            worst = max(worst, (vce, device))
+    print(f"{name}: largest HBT Vce {worst[0]:.3f} V ({worst[1]})", flush=True)
+    return worst
+
+
+def main():
+    session = Session()
+    found = devices(session.netlist, ROOT / "design" / "vco122.spice")
+    pairs = list(lv_pairs(found))
+    lv_nodes = sorted({node for _, _, first, second in pairs for node in (first, second)} - {"0"})
+    hbt_nodes = sorted({node for kind, _, terminals in found if kind == "npn13g2"
+                        for node in (terminals["c"], terminals["e"])} - {"0"})
+    density = tank_noise_density(session)
+    peaks, vces = [], []
+
+    # DC states: enabled, disabled, reference absent
+    vces.append(hbt_vce(session, "dc_en_high", board(session, tune=1.6, code=0), hbt_nodes, found))
+    vces.append(hbt_vce(session, "dc_en_low", board(session, tune=1.6, code=0, enable_at=None), hbt_nodes, found))
+    vces.append(hbt_vce(session, "dc_iref_off", board(session, tune=1.6, code=0, iref=False), hbt_nodes, found))
+
+    # tune ends and band ends, both EN edges, oscillating
+    for tune, code in itertools.product((0.2, 1.6), (0, 7)):
+        high = session.vdd
+        edges = [(0, high), (EN_FALL, high), (EN_FALL + EDGE, 0), (EN_RISE, 0), (EN_RISE + EDGE, high)]
+        body = board(session, tune=tune, code=code, waves={"en": edges}) + "\n" + tank_noise(density, SEED)
+        peaks.append(lv_peak(session, f"edges_tune{tune}_code{code}", body, lv_nodes, pairs, STOP))
+
+    # reference absent, tune ends
+    for tune in (0.2, 1.6):
+        body = board(session, tune=tune, code=7, iref=False)
+        peaks.append(lv_peak(session, f"iref_off_tune{tune}", body, lv_nodes, pairs, 1e-9))
+
+    # supply ramp from zero with TUNE already high and IREF late
+    waves = {"vcc": [(0, 0), (RAMP, session.vdd)], "iref": [(0, 0), (IREF_LATE, 0), (IREF_LATE + 1e-9, 100e-6)]}
+    ramp = board(session, tune=1.6, code=7, enable_at=None, waves=waves)
+    peaks.append(lv_peak(session, "ramp_tune_high_iref_late", ramp, lv_nodes, pairs, RAMP_STOP, max_step="1p"))
+
+    peak, where = max(peaks)
+    vce, device = max(vces)
+    print(f"worst sg13_lv: {where}; worst HBT: {device}", flush=True)
+    print(f"lv_peak_v = {peak:.4f}")
+    print(f"hbt_vce_v = {vce:.4f}")
+    print(f"runs = {session.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"stress bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Tuning curve of the chosen band code."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vcomeas import oscillator  # noqa: E402
+from vcomeas.figures import reversals, tuning_range  # noqa: E402
+from vcomeas.record import MeasurementError  # noqa: E402
+from vcomeas.spice import Session  # noqa: E402
+
+BAND_LOW, BAND_HIGH = 121e9, 125e9
+TUNES = [0.2, 0.48, 0.76, 1.04, 1.32, 1.6]
+SEED = 1701
+
+
+def main():
+    session = Session()
+    density = oscillator.tank_noise_density(session)
+    print(f"tank noise current: {density:.3g} A/rtHz", flush=True)
+    code, _ = oscillator.pick_code(session, density, SEED)
+    print(f"chosen code: {code}", flush=True)
+
+    # sweep the chosen code
+    curve = []
+    for tune in TUNES:
+        result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code)
+        curve.append((tune, result))
+        print(f"code {code}, tune {tune:.2f} V: {result.freq / 1e9:.3f} GHz, {result.power_dbm:.2f} dBm, "
+              f"common/differential {result.common_ratio:.3f}", flush=True)
+    freqs = [result.freq for _, result in curve]
+    in_band = [result.power_dbm for _, result in curve if BAND_LOW <= result.freq <= BAND_HIGH]
+    if not in_band:
+        print("no tuning point falls inside 121 to 125 GHz; pout is the lowest over the curve", flush=True)
+        in_band = [result.power_dbm for _, result in curve]
+
+    # reach of all codes
+    top = oscillator.run(session, "reach_code0", density, SEED, tune=1.6, code=0)
+    bottom = oscillator.run(session, "reach_code7", density, SEED, tune=0.2, code=7)
+    reach = tuning_range(bottom.freq, top.freq)
+    print(f"reach: {bottom.freq / 1e9:.3f} to {top.freq / 1e9:.3f} GHz", flush=True)
+
+    print(f"code = {code}")
+    print(f"f_low_ghz = {min(freqs) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(freqs) / 1e9:.4f}")
+    print(f"margin_low_ghz = {(BAND_LOW - min(freqs)) / 1e9:.4f}")
+    print(f"margin_high_ghz = {(max(freqs) - BAND_HIGH) / 1e9:.4f}")
+    print(f"reversals = {reversals(freqs)}")
+    print(f"pout_min_dbm = {min(in_band):.3f}")
+    print(f"cm_ratio_max = {max(result.common_ratio for _, result in curve):.4f}")
+    print(f"range_pct = {reach:.3f}")
+    print(f"runs = {session.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"tune bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

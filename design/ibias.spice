@@ -1,0 +1,128 @@
+* Bias current mirror
+.subckt ibias vcc gnd iref en tailc tailb idet ilad isns bleed
+
+* Reference with beta helper
+* The helper is an hv NMOS follower, because an HBT collector on VCC would see over 2 V of Vce.
+Xqrefc iref casc refc gnd npn13G2 Nx=1 ; gives the reference the same Vce as the output units
+Xqref refc base refe gnd npn13G2 Nx=1 ; 0.1 mA per emitter, as every mirror unit
+Xrref refe gnd gnd rppd w=2u l=3.66u ; 50 mV degeneration, trimmed for 1.00 mA a unit
+Xnhelp vcc iref base gnd sg13_hv_nmos w=40u l=0.45u ng=4 ; wide, keeps the pin below 2.0 V at ss_cold
+Xrhelp base gnd gnd rhigh w=0.5u l=2.8u ; 0.1 mA helper bias, sets its gm
+Xcref iref gnd cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the helper loop
+
+* Generate cascode and steering rails
+Xqgen genc base gene gnd npn13G2 Nx=1 ; 65 uA copy of IREF
+Xrgen gene gnd gnd rppd w=1u l=3.6u ; 1 kohm degeneration
+Xngen pgate iref genc gnd sg13_hv_nmos w=10u l=0.45u ; holds the copy's Vce near 0.8 V
+Xpgen pgate pgate vcc vcc sg13_hv_pmos w=10u l=1u ; mirror input
+Xpsrc1 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u ; four units, 0.26 mA into the rail string
+Xpsrc2 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u
+Xpsrc3 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u
+Xpsrc4 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u
+Xrcasc casc casclow gnd rsil w=0.5u l=85.3u ; 0.25 V steering step
+Xrcasclow casclow diode gnd rsil w=0.5u l=59.1u ; sets mirror Vce near 0.35 V, rises with temperature
+Xqdiode diode diode gnd gnd npn13G2 Nx=1 ; tracks the cascode Vbe
+Xccasc casc gnd cap_cmim w=52u l=52u ; 4 pF holds the rail through EN edges
+Xccasclow casclow gnd cap_cmim w=52u l=52u ; 4 pF
+
+* Generate hv cascode gate rail
+* The rail is fed from IREF, so with IREF absent every hv cascode is off and no HBT
+* collector behind one can float up towards VCC.
+Xpgate gate pgate vcc vcc sg13_hv_pmos w=10u l=1u ; 65 uA
+Xrgate gate gate2 gnd rppd w=1u l=58u ; 0.95 V above two Vbe, about 2.5 V
+Xdgate2 gate2 gate2 gate1 gnd npn13G2 Nx=1 ; diode
+Xdgate3 gate1 gate1 gnd gnd npn13G2 Nx=1 ; diode
+Xcgate gate gnd cap_cmim w=36u l=36u ; 2 pF
+
+* Switch steering bases from EN
+* Both bases of each steering pair swap between the two rails, so the shared emitter node
+* keeps its level and the mirror bases get no charge through the collector capacitance.
+Xpenb enb en vcc vcc sg13_hv_pmos w=4u l=0.45u ; small, EN sees 1 kohm
+Xnenb enb en gnd gnd sg13_hv_nmos w=2u l=0.45u ; small
+Xnoutc outbase en casc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; 0.1 ns into the cascode bases
+Xnoutl outbase enb casclow gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; as above
+Xndumpc dumpbase enb casc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; as above
+Xndumpl dumpbase en casclow gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; as above
+
+* Mirror core tail
+* 28 units of 1 mA give 28 mA, which the core needs for its output swing with the bank's losses.
+* They are drawn as four instances of seven, so that the bank averages four mismatch draws
+* while the simulation carries four devices, not 28.
+Xqcore1 cores base coree1 gnd npn13G2 Nx=10 m=7 ; 7 mA, its own degeneration for matching
+Xrcore1 coree1 gnd gnd rppd w=20u l=3.6u m=7 ; 50 mV at 1 mA a unit
+Xqcore2 cores base coree2 gnd npn13G2 Nx=10 m=7
+Xrcore2 coree2 gnd gnd rppd w=20u l=3.6u m=7
+Xqcore3 cores base coree3 gnd npn13G2 Nx=10 m=7
+Xrcore3 coree3 gnd gnd rppd w=20u l=3.6u m=7
+Xqcore4 cores base coree4 gnd npn13G2 Nx=10 m=7
+Xrcore4 coree4 gnd gnd rppd w=20u l=3.6u m=7
+
+* Steer core tail between output and dump
+Xqcorecasc1 tailc outbase cores gnd npn13G2 Nx=10 ; 0.7 mA per emitter, little collector capacitance on the tail
+Xqcorecasc2 tailc outbase cores gnd npn13G2 Nx=10
+Xqcorecasc3 tailc outbase cores gnd npn13G2 Nx=10
+Xqcorecasc4 tailc outbase cores gnd npn13G2 Nx=10
+Xqcoredump1 cored dumpbase cores gnd npn13G2 Nx=10 ; matches the output cascode
+Xqcoredump2 cored dumpbase cores gnd npn13G2 Nx=10
+Xqcoredump3 cored dumpbase cores gnd npn13G2 Nx=10
+Xqcoredump4 cored dumpbase cores gnd npn13G2 Nx=10
+Xncoredump bleed gate cored gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 28 mA
+Xrcoredump cored gnd gnd rhigh w=0.5u l=24u ; 20 uA, keeps the idle dump Vce below 1.4 V
+* The divider holds the steering node near half the tail voltage with IREF absent, so
+* neither the mirror nor the cascode takes the whole floating tail voltage.
+Xrcorehold1 tailc cores gnd rhigh w=0.5u l=67.6u ; 200 kohm, 2 uA
+Xrcorehold2 cores gnd gnd rhigh w=0.5u l=67.6u ; 200 kohm
+
+* Trickle core tail
+Xqcoretrickle coret base corete gnd npn13G2 Nx=4 ; 0.28 mA, 1% of the tail
+Xrcoretrickle corete gnd gnd rppd w=5u l=3.6u ; trims the 1%
+Xqcoretricklec tailc casc coret gnd npn13G2 Nx=1 ; always on, outside the steering
+
+* Mirror buffer tail
+* 16 units of 1 mA as four instances of four
+Xqbuffer1 buffers base buffere1 gnd npn13G2 Nx=10 m=4 ; 4 mA, its own degeneration for matching
+Xrbuffer1 buffere1 gnd gnd rppd w=20u l=3.6u m=4 ; 50 mV at 1 mA a unit
+Xqbuffer2 buffers base buffere2 gnd npn13G2 Nx=10 m=4
+Xrbuffer2 buffere2 gnd gnd rppd w=20u l=3.6u m=4
+Xqbuffer3 buffers base buffere3 gnd npn13G2 Nx=10 m=4
+Xrbuffer3 buffere3 gnd gnd rppd w=20u l=3.6u m=4
+Xqbuffer4 buffers base buffere4 gnd npn13G2 Nx=10 m=4
+Xrbuffer4 buffere4 gnd gnd rppd w=20u l=3.6u m=4
+
+* Steer buffer tail between output and dump
+Xqbuffercasc1 tailb outbase buffers gnd npn13G2 Nx=10 ; 0.4 mA per emitter, little collector capacitance on the tail
+Xqbuffercasc2 tailb outbase buffers gnd npn13G2 Nx=10
+Xqbuffercasc3 tailb outbase buffers gnd npn13G2 Nx=10
+Xqbuffercasc4 tailb outbase buffers gnd npn13G2 Nx=10
+Xqbufferdump1 bufferd dumpbase buffers gnd npn13G2 Nx=10 ; matches the output cascode
+Xqbufferdump2 bufferd dumpbase buffers gnd npn13G2 Nx=10
+Xqbufferdump3 bufferd dumpbase buffers gnd npn13G2 Nx=10
+Xqbufferdump4 bufferd dumpbase buffers gnd npn13G2 Nx=10
+Xnbufferdump vcc gate bufferd gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 16 mA
+Xrbufferdump bufferd gnd gnd rhigh w=0.5u l=24u ; 20 uA, keeps the idle dump Vce below 1.4 V
+Xrbufferhold1 tailb buffers gnd rhigh w=0.5u l=67.6u ; 200 kohm, 2 uA
+Xrbufferhold2 buffers gnd gnd rhigh w=0.5u l=67.6u ; 200 kohm
+
+* Trickle buffer tail
+Xqbuffertrickle buffert base bufferte gnd npn13G2 Nx=2 ; 0.16 mA, 1% of the tail
+Xrbuffertrickle bufferte gnd gnd rppd w=2.85u l=3.6u ; trims the 1%
+Xqbuffertricklec tailb casc buffert gnd npn13G2 Nx=1 ; always on, outside the steering
+
+* Sink detector and ladder bias
+Xqdet detc base dete gnd npn13G2 Nx=4 ; 0.4 mA
+Xrdet dete gnd gnd rppd w=8u l=3.6u ; 50 mV
+Xndet idet gate detc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; takes idet up to 2.5 V off the HBT
+Xqlad ladc base lade gnd npn13G2 Nx=4 ; 0.4 mA
+Xrlad lade gnd gnd rppd w=8u l=3.6u ; 50 mV
+Xnlad ilad gate ladc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; ilad sits near VCC minus 1.1 V
+
+* Sense core tail
+Xqsense senses base sensee gnd npn13G2 Nx=1 ; 1/280 replica of the core mirror
+Xrsense sensee gnd gnd rppd w=2u l=3.6u ; 50 mV
+Xqsensec sensec outbase senses gnd npn13G2 Nx=1 ; steered with the core tail
+Xqsensed cored dumpbase senses gnd npn13G2 Nx=1 ; dumps into bleed at EN low
+Xnsense sensep gate sensec gnd sg13_hv_nmos w=10u l=0.45u ; hv cascode
+Xpsensed sensep sensep vcc vcc sg13_hv_pmos w=10u l=1u ; mirror input
+Xpsense isns sensep vcc vcc sg13_hv_pmos w=10u l=1u ; 1:1
+Xrisns isns gnd gnd rppd w=0.5u l=19.3u ; 10 kohm, 1% loading by the 1 Mohm tester
+.ends ibias

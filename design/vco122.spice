@@ -1,0 +1,33 @@
+* 122 GHz source
+* The lumped lines (lline) come with the buffer schematic, which includes lines.spice.
+
+.subckt vco122 vcc gnd iref en tune b2 b1 b0 outp outn tsel_det tsel_isns tsel_tune test
+
+* bias and ladder
+Xibias vcc gnd iref en tailc tailb idet ilad isns vfeed ibias
+Xvbias vcc gnd ilad vbc vcasc vbb vcasb vvar vsw vbias
+
+* oscillator, buffer taps the bases
+Xcore vcc vfeed vcasc basep basen bmid vbc emitp emitn tailc vvar vsw tune b2 b1 b0 gnd vco_core
+Xbuffer vcc gnd basep basen vbb vcasb tailb outp outn buffer
+
+* readout
+Xdetector vcc gnd outp outn idet vdet detector
+Xtestmux vcc gnd vdet isns tune tsel_det tsel_isns tsel_tune test testmux
+
+* base and emitter lines
+* 27 pH centres code 3 near 122.5 GHz with TUNE at 0.9 V on the typical corner
+Xlbp basep bmid lline l=27p
+Xlbn basen bmid lline l=27p
+Xlep emitp tailc lline l=150p
+Xlen emitn tailc lline l=150p
+
+* estimated wire loads
+* These stand in for the core's routing until its layout is extracted.
+Xwbp basep gnd cparasitic c=3f
+Xwbn basen gnd cparasitic c=3f
+Xwep emitp gnd cparasitic c=4f
+Xwen emitn gnd cparasitic c=4f
+Xwop outp gnd cparasitic c=5f
+Xwon outn gnd cparasitic c=5f
+.ends vco122

@@ -1,0 +1,1 @@
+"""Measurement of the 122 GHz source's simulated records."""

@@ -1,0 +1,95 @@
+"""Oscillator runs of the whole circuit."""
+import re
+
+from .board import board, tank_noise
+from .record import MeasurementError, read_wrdata
+from .waveform import oscillation
+
+# Every frequency run uses this one maximum step, because the trapezoidal integrator reads a
+# 123 GHz tank low by (w h)^2/12 and ngspice would otherwise pick a different step at each supply.
+MAX_STEP = "0.05p"
+STOP = 2.6e-9
+WINDOW = 0.5e-9
+NOISE_FREQUENCY = 123e9
+TARGET = 122.5e9
+STEP = 2.0e9
+
+
+def tank_noise_density(session, tune=0.9, code=3):
+    """Noise current density across the tank at the operating point, referred by .noise to a probe across it."""
+    body = "\n".join([
+        board(session, tune=tune, code=code),
+        "Iprobe xdut.basen xdut.basep dc 0 ac 1",
+        ".control",
+        "op",
+        f"noise v(xdut.basep, xdut.basen) Iprobe lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
+        "setplot noise1",
+        "let density = inoise_spectrum",
+        "echo \"tank_current_noise $&density\"",
+        ".endc",
+    ])
+    log = session.run("tank_noise", body)
+    return _echoed(log, "tank_current_noise")
+
+
+def _echoed(log, name):
+    found = re.findall(rf"^{name} (\S+)", log, re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"the log holds {len(found)} values of {name}, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{name} is not a number: {found[0]}") from None
+
+
+def saved(vector):
+    """The save name of a vector written as v(node), i(source) or @device[quantity]."""
+    if vector.startswith("@"):
+        return vector
+    kind, name = vector[0], vector[2:-1]
+    return name if kind == "v" else f"{name}#branch"
+
+
+def transient_control(data, stop, vectors, max_step=MAX_STEP, method="trap"):
+    """The .control block of a fixed-step transient that writes the vectors to data."""
+    return "\n".join([
+        f".option method={method}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(saved(vector) for vector in vectors)}",
+        f"tran {max_step} {stop:.6g} 0 {max_step}",
+        f"wrdata {data} {' '.join(vectors)}",
+        ".endc",
+    ])
+
+
+def run(session, name, density, seed, tune=0.9, code=3, vcc=None, stop=STOP):
+    """Run the enabled whole circuit from its operating point, seeded by tank noise, and measure OUTP - OUTN."""
+    data = f"{name}.dat"
+    body = "\n".join([
+        board(session, tune=tune, code=code, vcc=vcc),
+        tank_noise(density, seed),
+        transient_control(data, stop, ["v(outp)", "v(outn)"]),
+    ])
+    session.run(name, body)
+    record = read_wrdata(session.folder / data, stop)
+    result = oscillation(record, "v(outp)", "v(outn)", stop - WINDOW, stop)
+    (session.folder / data).unlink()
+    return result
+
+
+def pick_code(session, density, seed, vcc=None):
+    """Start at code 3 and move by the known step until TUNE 0.9 V sits near the target."""
+    code, tried = 3, {}
+    for _ in range(3):
+        result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc)
+        tried[code] = result
+        print(f"coarse: code {code} at 0.9 V gives {result.freq / 1e9:.3f} GHz", flush=True)
+        move = round((result.freq - TARGET) / STEP)
+        following = min(7, max(0, code + move))
+        if following == code or following in tried:
+            break
+        code = following
+    code = min(tried, key=lambda key: abs(tried[key].freq - TARGET))
+    return code, tried[code]
