@@ -13,8 +13,8 @@ Iref vcc iref 100u
 Rref vcc iref 1meg
 Ven en 0 0
 Xbias vcc 0 iref en tailc tailb idet ilad isns bleed ibias
-Rtailc vcc tailc 10k
-Rtailb vcc tailb 10k
+Rtailc vcc tailc 3.3k
+Rtailb vcc tailb 3.3k
 Rilad vcc ilad 4.7k
 Rbleed vcc bleed 47
 
@@ -60,7 +60,7 @@ echo "detector_off $stop $window 122e9 off" >> detector_runs.txt
 * Read each source power
 alterparam drive=1
 set index = 0
-foreach setting -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3
+foreach setting -10 -8 -6 -4 -2 0 2 3
   alterparam pdbm=$setting
   reset
   tran 0.2p $stop $start 0.2p

@@ -7,6 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from vcomeas.curve import read_curve, read_power  # noqa: E402
+from vcomeas.record import MeasurementError  # noqa: E402
+
 LOAD_OHM = 100.0
 CURVE = Path(__file__).resolve().parents[1] / "data" / "detector_curve.csv"
 LOW_DBM = -10.0
@@ -108,35 +113,6 @@ def measure(run):
     return power_dbm, mean_test
 
 
-def read_curve(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DetectorError(f"curve {path} is missing")
-    lines = [line.strip() for line in path.read_text().splitlines()]
-    lines = [line for line in lines if line and not line.startswith("#")]
-    if not lines or lines[0].replace(" ", "") != "delta_v,p_dbm":
-        raise DetectorError(f"curve {path} lacks its delta_v,p_dbm header")
-    try:
-        data = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
-    except ValueError as error:
-        raise DetectorError(f"curve {path} is garbled: {error}") from error
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise DetectorError(f"curve {path} has too few, short or non-finite rows")
-    delta_v, p_dbm = data.T
-    if np.any(np.diff(delta_v) <= 0) or np.any(np.diff(p_dbm) <= 0):
-        raise DetectorError(f"curve {path} is not monotonic")
-    return delta_v, p_dbm
-
-
-def read_power(delta, curve):
-    delta_v, p_dbm = curve
-    if delta < delta_v[0] or delta > delta_v[-1]:
-        raise DetectorError(
-            f"reading {delta * 1e3:.2f} mV lies outside the curve "
-            f"({delta_v[0] * 1e3:.2f} to {delta_v[-1] * 1e3:.2f} mV)")
-    return float(np.interp(delta, delta_v, p_dbm))
-
-
 def collect(run_dir):
     """Source-on points as (setting, true dBm, delta V) and the source-off TEST voltage."""
     check_log(run_dir)
@@ -185,7 +161,7 @@ def main(argv=None):
         # Report the output power the detector takes from a matched source
         load = max(float(setting) - power for setting, power, _ in points)
         print(f"detector_post: largest drop below the source setting {load:.3f} dB")
-    except DetectorError as error:
+    except (DetectorError, MeasurementError) as error:
         print(f"detector_post: FAILED: {error}", file=sys.stderr)
         return 1
     print(f"err_db = {worst:.4f}")

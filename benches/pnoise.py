@@ -74,6 +74,8 @@ def main():
 
     print(f"tank_q = {quality:.3f}")
     print(f"pn_1mhz_dbc = {10 * math.log10(noise):.2f}")
+    print(f"runs = {session.runs}")
+    print(f"cpu_s = {session.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

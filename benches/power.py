@@ -33,6 +33,8 @@ def main():
 
     print(f"idc_ma = {supply * 1e3:.3f}")
     print(f"pdc_mw = {supply * session.vdd * 1e3:.3f}")
+    print(f"runs = {session.runs}")
+    print(f"cpu_s = {session.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

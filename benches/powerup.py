@@ -69,6 +69,8 @@ def main():
 
     print(f"worst: {worst[1]}", flush=True)
     print(f"bias_err_pct = {worst[0]:.4f}")
+    print(f"runs = {session.runs}")
+    print(f"cpu_s = {session.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

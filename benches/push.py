@@ -33,6 +33,7 @@ def main():
     print(f"code = {code}")
     print(f"pushing_mhz_per_v = {pushing(freqs) / 1e6:.2f}")
     print(f"runs = {session.runs}")
+    print(f"cpu_s = {session.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

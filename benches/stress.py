@@ -11,17 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vcomeas.board import EDGE, board, tank_noise  # noqa: E402
 from vcomeas.netlist import devices  # noqa: E402
 from vcomeas.oscillator import tank_noise_density, transient_control  # noqa: E402
-from vcomeas.record import MeasurementError, read_operating_point, read_wrdata  # noqa: E402
+from vcomeas.dc import hbt_vce  # noqa: E402
+from vcomeas.record import MeasurementError, read_wrdata  # noqa: E402
 from vcomeas.spice import ROOT, Session  # noqa: E402
 
 EN_FALL, EN_RISE, STOP = 0.5e-9, 2.5e-9, 4.5e-9
 RAMP, IREF_LATE, RAMP_STOP = 10e-9, 30e-9, 40e-9
 MAX_STEP = "0.2p"
 SEED = 4409
-
-
-def node_voltage(values, node):
-    return 0.0 if node == "0" else values[f"v({node})"]
 
 
 def lv_pairs(found):
@@ -48,20 +45,12 @@ def lv_peak(session, name, body, nodes, pairs, stop, max_step=MAX_STEP):
     return worst
 
 
-def hbt_vce(session, name, body, nodes, found):
-    """Operating point; return the largest collector-emitter voltage of any HBT."""
-    data = f"{name}.dat"
-    control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "op",
-                         f"wrdata {data} {' '.join(f'v({node})' for node in nodes)}", ".endc"])
-    session.run(name, body + "\n" + control)
-    values = read_operating_point(session.folder / data)
-    worst = (-np.inf, "")
-    for kind, device, terminals in found:
-        if kind == "npn13g2":
-            vce = node_voltage(values, terminals["c"]) - node_voltage(values, terminals["e"])
-            worst = max(worst, (vce, device))
-    print(f"{name}: largest HBT Vce {worst[0]:.3f} V ({worst[1]})", flush=True)
-    return worst
+def worst_vce(session, name, body, found):
+    """The largest collector-emitter voltage of any HBT at an operating point."""
+    vces = hbt_vce(session, name, body, found)
+    device = max(vces, key=vces.get)
+    print(f"{name}: largest HBT Vce {vces[device]:.3f} V ({device})", flush=True)
+    return vces[device], device
 
 
 def main():
@@ -69,15 +58,13 @@ def main():
     found = devices(session.netlist, ROOT / "design" / "vco122.spice")
     pairs = list(lv_pairs(found))
     lv_nodes = sorted({node for _, _, first, second in pairs for node in (first, second)} - {"0"})
-    hbt_nodes = sorted({node for kind, _, terminals in found if kind == "npn13g2"
-                        for node in (terminals["c"], terminals["e"])} - {"0"})
     density = tank_noise_density(session)
     peaks, vces = [], []
 
     # DC states: enabled, disabled, reference absent
-    vces.append(hbt_vce(session, "dc_en_high", board(session, tune=1.6, code=0), hbt_nodes, found))
-    vces.append(hbt_vce(session, "dc_en_low", board(session, tune=1.6, code=0, enable_at=None), hbt_nodes, found))
-    vces.append(hbt_vce(session, "dc_iref_off", board(session, tune=1.6, code=0, iref=False), hbt_nodes, found))
+    vces.append(worst_vce(session, "dc_en_high", board(session, tune=1.6, code=0), found))
+    vces.append(worst_vce(session, "dc_en_low", board(session, tune=1.6, code=0, enable_at=None), found))
+    vces.append(worst_vce(session, "dc_iref_off", board(session, tune=1.6, code=0, iref=False), found))
 
     # tune ends and band ends, both EN edges, oscillating
     for tune, code in itertools.product((0.2, 1.6), (0, 7)):
@@ -102,6 +89,7 @@ def main():
     print(f"lv_peak_v = {peak:.4f}")
     print(f"hbt_vce_v = {vce:.4f}")
     print(f"runs = {session.runs}")
+    print(f"cpu_s = {session.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -56,6 +56,7 @@ def main():
     print(f"pout_dbm = {middle.power_dbm:.3f}")
     print(f"read_err_db = {abs(read - true.power_dbm):.3f}")
     print(f"runs = {session.runs}")
+    print(f"cpu_s = {session.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

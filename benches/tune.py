@@ -41,6 +41,15 @@ def main():
     reach = tuning_range(bottom.freq, top.freq)
     print(f"reach: {bottom.freq / 1e9:.3f} to {top.freq / 1e9:.3f} GHz", flush=True)
 
+    # step of each bank bit from code 0 at the slow corner, where the switches have least overdrive
+    steps = {}
+    if session.corner == "ss_cold":
+        base = oscillator.run(session, "bit_code0", density, SEED, tune=0.9, code=0)
+        for bit in range(3):
+            result = oscillator.run(session, f"bit_code{1 << bit}", density, SEED, tune=0.9, code=1 << bit)
+            steps[bit] = (base.freq - result.freq) / 1e9
+            print(f"bit {bit}: {steps[bit]:.3f} GHz below code 0 at 0.9 V", flush=True)
+
     print(f"code = {code}")
     print(f"f_low_ghz = {min(freqs) / 1e9:.4f}")
     print(f"f_high_ghz = {max(freqs) / 1e9:.4f}")
@@ -50,7 +59,10 @@ def main():
     print(f"pout_min_dbm = {min(in_band):.3f}")
     print(f"cm_ratio_max = {max(result.common_ratio for _, result in curve):.4f}")
     print(f"range_pct = {reach:.3f}")
+    for bit, step in steps.items():
+        print(f"bit{bit}_step_ghz = {step:.4f}")
     print(f"runs = {session.runs}")
+    print(f"cpu_s = {session.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

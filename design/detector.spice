@@ -57,5 +57,5 @@ XRTOPSIL vcc vtop gnd rsil w=0.5u l=128u
 XRTOPPPD vtop vdet gnd rppd w=1u l=2.4u
 
 * Hold capacitor, 96 fF to VCC
-XCH vdet vcc cap_cmim w=8u l=8u
+XCH vdet vcc cap_cmim w=8u l=8u ; 7 ohm at 244 GHz against 2.5 kohm, small beside the 0.2 pF tester
 .ends detector

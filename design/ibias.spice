@@ -58,14 +58,8 @@ Xqcore4 cores base coree4 gnd npn13G2 Nx=10 m=7
 Xrcore4 coree4 gnd gnd rppd w=20u l=3.6u m=7
 
 * Steer core tail between output and dump
-Xqcorecasc1 tailc outbase cores gnd npn13G2 Nx=10 ; 0.7 mA per emitter, little collector capacitance on the tail
-Xqcorecasc2 tailc outbase cores gnd npn13G2 Nx=10
-Xqcorecasc3 tailc outbase cores gnd npn13G2 Nx=10
-Xqcorecasc4 tailc outbase cores gnd npn13G2 Nx=10
-Xqcoredump1 cored dumpbase cores gnd npn13G2 Nx=10 ; matches the output cascode
-Xqcoredump2 cored dumpbase cores gnd npn13G2 Nx=10
-Xqcoredump3 cored dumpbase cores gnd npn13G2 Nx=10
-Xqcoredump4 cored dumpbase cores gnd npn13G2 Nx=10
+Xqcorecasc tailc outbase cores gnd npn13G2 Nx=10 m=4 ; 0.7 mA per emitter, little collector capacitance on the tail
+Xqcoredump cored dumpbase cores gnd npn13G2 Nx=10 m=4 ; matches the output cascode
 Xncoredump bleed gate cored gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 28 mA
 Xrcoredump cored gnd gnd rhigh w=0.5u l=24u ; 20 uA, keeps the idle dump Vce below 1.4 V
 * The divider holds the steering node near half the tail voltage with IREF absent, so
@@ -90,14 +84,8 @@ Xqbuffer4 buffers base buffere4 gnd npn13G2 Nx=10 m=4
 Xrbuffer4 buffere4 gnd gnd rppd w=20u l=3.6u m=4
 
 * Steer buffer tail between output and dump
-Xqbuffercasc1 tailb outbase buffers gnd npn13G2 Nx=10 ; 0.4 mA per emitter, little collector capacitance on the tail
-Xqbuffercasc2 tailb outbase buffers gnd npn13G2 Nx=10
-Xqbuffercasc3 tailb outbase buffers gnd npn13G2 Nx=10
-Xqbuffercasc4 tailb outbase buffers gnd npn13G2 Nx=10
-Xqbufferdump1 bufferd dumpbase buffers gnd npn13G2 Nx=10 ; matches the output cascode
-Xqbufferdump2 bufferd dumpbase buffers gnd npn13G2 Nx=10
-Xqbufferdump3 bufferd dumpbase buffers gnd npn13G2 Nx=10
-Xqbufferdump4 bufferd dumpbase buffers gnd npn13G2 Nx=10
+Xqbuffercasc tailb outbase buffers gnd npn13G2 Nx=10 m=4 ; 0.4 mA per emitter, little collector capacitance on the tail
+Xqbufferdump bufferd dumpbase buffers gnd npn13G2 Nx=10 m=4 ; matches the output cascode
 Xnbufferdump vcc gate bufferd gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 16 mA
 Xrbufferdump bufferd gnd gnd rhigh w=0.5u l=24u ; 20 uA, keeps the idle dump Vce below 1.4 V
 Xrbufferhold1 tailb buffers gnd rhigh w=0.5u l=67.6u ; 200 kohm, 2 uA

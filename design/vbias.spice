@@ -17,7 +17,7 @@ Xpsense alive ilad vcc vcc sg13_hv_pmos w=96u l=2u ng=6 ; 40 uA, pulls alive to 
 Xralive alive gnd gnd rhigh w=0.5u l=67.6u ; 200 kohm, alive low without IREF
 Xpalive keep alive vcc vcc sg13_hv_pmos w=4u l=0.45u ; switch
 Xrkeep1 keep nbb gnd rhigh w=0.5u l=5.02u ; 15 kohm
-Xrkeep2 keep casref gnd rhigh w=0.5u l=2.65u ; 8 kohm
+Xrkeep2 keep casref gnd rhigh w=0.5u l=1.0u ; 3 kohm, lifts vcasc so the core cascode keeps under 1.5 V without IREF
 
 * Ladder
 * The rsil drops give vvar a small drift and vbc a slight positive one, so the core tail

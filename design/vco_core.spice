@@ -2,8 +2,8 @@
 .subckt vco_core vcc vfeed vcasc basep basen bmid vbc emitp emitn tail vvar vsw tune b2 b1 b0 gnd
 
 * collector feed
-* 0.55 V at 28 mA holds the cascode collectors at AC ground with room above them
-Xrfeed vcc vfeed gnd rsil w=10u l=27u
+* 0.65 V at 28 mA holds the cascode collectors at AC ground and takes part of the supply range
+Xrfeed vcc vfeed gnd rsil w=10u l=33u
 Xcfeed vfeed gnd cap_cmim w=30u l=30u
 
 * cascode pair, same current density as the pair below
@@ -26,18 +26,21 @@ Xcsnub snub gnd cap_cmim w=26u l=26u
 Xcfix emitp emitn cap_cmim w=1.2u l=1.2u
 
 * varactors
-* L = 0.25 um gives a 2.3:1 C-V ratio, W = 24 um the 7 GHz span, and the MIM is 4x Cmax
-Xcvp emitp gatep cap_cmim w=14u l=14u
-Xcvn emitn gaten cap_cmim w=14u l=14u
-Xmvp well gatep well well sg13_lv_pmos w=24u l=0.25u ng=12
-Xmvn well gaten well well sg13_lv_pmos w=24u l=0.25u ng=12
+* L = 0.25 um gives a 2.3:1 C-V ratio, W = 30 um the span of one code, and the MIM is 4x Cmax
+Xcvp emitp gatep cap_cmim w=16u l=16u
+Xcvn emitn gaten cap_cmim w=16u l=16u
+Xmvp well gatep well well sg13_lv_pmos w=30u l=0.25u ng=15
+Xmvn well gaten well well sg13_lv_pmos w=30u l=0.25u ng=15
 Xrwell vvar well gnd rppd w=0.5u l=20u
 
 * varactor gate feed
-* The gates sit at 0.8 TUNE, so that the top of the tune range stops short of accumulation,
-* where the capacitance would rise again. 2 Mohm keeps TUNE under 1 uA.
-Xrtune tune gatemid gnd rhigh w=0.5u l=147u
-Xrtgnd gatemid gnd gnd rhigh w=0.5u l=588u
+* The gates sit at 0.45 TUNE + 0.35 vvar, so that the C-V step falls near TUNE 0.9 V and the
+* top of the tune range stops short of accumulation, where the capacitance would rise again.
+* The divider also keeps the gate oxide under 1 V when TUNE is high before vvar comes up.
+* 1 Mohm from TUNE keeps its current under 1 uA.
+Xrtune tune gatemid gnd rhigh w=0.5u l=368u
+Xrtgnd gatemid gnd gnd rhigh w=0.5u l=812u
+Xrtvar vvar gatemid gnd rhigh w=0.5u l=478u
 Xrgp gatemid gatep gnd rhigh w=0.5u l=37u
 Xrgn gatemid gaten gnd rhigh w=0.5u l=37u
 

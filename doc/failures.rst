@@ -46,3 +46,23 @@ Self-heating with a start from zero
 A transient started with ``uic`` from all nodes at zero made the HBT temperature node NaN, and
 the run stopped with 'timestep too small'. Every bench starts from an operating point, and the
 supply-ramp benches ramp VCC from zero in a PWL source instead.
+
+Supply pushing far over 500 MHz/V
+---------------------------------
+The first whole-circuit push runs gave 3117 MHz/V at ss_cold, 978 MHz/V at tt and 622 MHz/V at
+ff_hot, most of it between 3.0 and 3.3 V. Holding the buffer or the core feed on a fixed 3.3 V
+moved the ss_cold step by less than 15%, and the DC tail currents and ladder taps move by under
+0.5%. The Colpitts pair sits with its collector only about 30 mV above its base
+(``vcasc - vbc`` of 0.95 V against a Vbe of 0.95 V), so the base swing forward-biases the
+base-collector junction, and the cascode's Vbe, which falls with its own self-heating as VCC
+rises, moves that junction's bias. The fix is a larger ``vcasc - vbc`` (about 1.2 V), which
+needs the headroom at 3.0 V to be found again in the ladder and the feed drop. It is not made
+in the first cut, and the row stays on the pending list.
+
+Frequency moving with the maximum step
+--------------------------------------
+Halving the frequency benches' maximum step at tt moved code 3 at TUNE 0.9 V from 123.609 GHz
+(0.05 ps) to 123.531 GHz (0.025 ps) and 123.271 GHz (0.0125 ps), trapezoidal, and from
+123.547 to 123.338 GHz with gear (0.025 and 0.0125 ps). The shift grows as the step shrinks,
+so it is not the integrator's (w h)^2/12 error, and its cause is not found yet. The 10 MHz
+check of the step stays open on the pending list.

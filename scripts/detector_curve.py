@@ -1,7 +1,6 @@
 """Typical detector curve from a tt, 27 C run of the detector deck."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -13,27 +12,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import detector_post  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+
+from vcomeas.kit import prepare  # noqa: E402
+
 DECK = ROOT / "benches" / "detector.sp"
 CURVE = ROOT / "data" / "detector_curve.csv"
-CELLS = ("detector", "testmux", "ibias")
 POWERS = range(-12, 6)
-CORNER_LIBS = (
-    ("cornerMOSlv.lib", "mos_tt"),
-    ("cornerMOShv.lib", "mos_tt"),
-    ("cornerRES.lib", "res_typ"),
-    ("cornerCAP.lib", "cap_typ"),
-    ("cornerHBT.lib", "hbt_typ"),
-    ("cornerDIO.lib", "dio_tt"),
-)
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
-
-
-def kit_path():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-
 def write_deck(folder, idet_sink):
-    kit = kit_path()
+    """The detector deck at tt, 27 C with the wider power list; returns the environment for ngspice."""
+    environment = prepare(folder, "tt", temp=27)
     title, *body = DECK.read_text().splitlines()
     text = "\n".join(body)
 
@@ -49,16 +37,9 @@ def write_deck(folder, idet_sink):
         if count != 1:
             raise SystemExit(f"detector_curve: no ibias instance in {DECK}")
 
-    header = [title]
-    header += [f".lib {kit / 'models' / name} {section}" for name, section in CORNER_LIBS]
-    header += [f".include {kit / 'models' / 'sg13g2_bondpad.lib'}", ".temp 27",
-               ".param vdd=3.3", ".param vband=1.2"]
-    header += [f".include {ROOT / 'design' / (cell + '.spice')}" for cell in CELLS]
+    header = [title, f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}"]
     (folder / "run.sp").write_text("\n".join(header) + "\n" + text + "\n")
-
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    init += [f"osdi {kit / 'osdi' / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    return environment
 
 
 def main(argv=None):
@@ -70,14 +51,14 @@ def main(argv=None):
 
     with tempfile.TemporaryDirectory(prefix="detector_curve_") as name:
         folder = Path(name)
-        write_deck(folder, args.idet_sink)
+        environment = write_deck(folder, args.idet_sink)
 
         # Run the widened deck
         print(f"detector_curve: running {len(POWERS)} powers at tt, 27 C in {folder}")
         with open(folder / "run.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT,
-                                    env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+                                    env=environment)
         if result.returncode != 0:
             raise SystemExit(f"detector_curve: ngspice failed with code {result.returncode}")
 

@@ -1,5 +1,4 @@
 """The detector's typical curve."""
-from pathlib import Path
 
 import numpy as np
 import pytest

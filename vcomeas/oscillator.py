@@ -8,10 +8,12 @@ from .waveform import oscillation
 # Every frequency run uses this one maximum step, because the trapezoidal integrator reads a
 # 123 GHz tank low by (w h)^2/12 and ngspice would otherwise pick a different step at each supply.
 MAX_STEP = "0.05p"
-STOP = 2.6e-9
+STOP = 1.4e-9
 WINDOW = 0.5e-9
 NOISE_FREQUENCY = 123e9
-TARGET = 122.5e9
+# TUNE 0.9 V sits just below the varactor's C-V step, so the code whose frequency there is
+# nearest 123.8 GHz has the most room on both sides of 121 to 125 GHz.
+TARGET = 123.8e9
 STEP = 2.0e9
 
 
@@ -50,10 +52,10 @@ def saved(vector):
     return name if kind == "v" else f"{name}#branch"
 
 
-def transient_control(data, stop, vectors, max_step=MAX_STEP, method="trap"):
+def transient_control(data, stop, vectors, max_step=MAX_STEP, method="trap", options=""):
     """The .control block of a fixed-step transient that writes the vectors to data."""
     return "\n".join([
-        f".option method={method}",
+        f".option method={method} {options}".rstrip(),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -64,13 +66,13 @@ def transient_control(data, stop, vectors, max_step=MAX_STEP, method="trap"):
     ])
 
 
-def run(session, name, density, seed, tune=0.9, code=3, vcc=None, stop=STOP):
+def run(session, name, density, seed, tune=0.9, code=3, vcc=None, stop=STOP, max_step=MAX_STEP):
     """Run the enabled whole circuit from its operating point, seeded by tank noise, and measure OUTP - OUTN."""
     data = f"{name}.dat"
     body = "\n".join([
         board(session, tune=tune, code=code, vcc=vcc),
         tank_noise(density, seed),
-        transient_control(data, stop, ["v(outp)", "v(outn)"]),
+        transient_control(data, stop, ["v(outp)", "v(outn)"], max_step=max_step),
     ])
     session.run(name, body)
     record = read_wrdata(session.folder / data, stop)

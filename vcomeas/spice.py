@@ -1,5 +1,6 @@
 """ngspice runs inside signoff's command benches."""
 import os
+import resource
 import subprocess
 from pathlib import Path
 
@@ -47,3 +48,9 @@ class Session:
         if done.returncode != 0:
             raise MeasurementError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
         return check_log(log)
+
+    @staticmethod
+    def cpu_seconds():
+        """CPU time of every simulation this process has run."""
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, and a second review of the
+plan followed. This table keeps every finding with its failing case, its severity, the fix that
+went into the circuit and the test or run that covers it. Rows marked *later* belong to work that
+is not built yet (the drawn core, the Verilog-A model), and the pending list in
+``signoff/pending`` carries them.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Gate held at 0.8 to 1.0 V with source and drain on TUNE: no channel below TUNE of about
+       1.0 V, so the curve is flat over most of the range.
+     - blocking
+     - Source, drain and well on the varactor tap, gate fed from TUNE. The gate feed is a rhigh
+       divider at 0.45 TUNE + 0.35 vvar, which puts the step near TUNE 0.9 V and keeps the top
+       of the range out of accumulation.
+     - ``make varactor-cv`` (C-V with its MIM at ss_cold, tt, ff_hot); tune bench, row
+       cover_monotonic.
+   * - DR2
+     - Fixed well with source and drain on TUNE had no legal bias at both tune ends.
+     - blocking
+     - The well moves with source and drain on the tap.
+     - stress bench, row lv_stress.
+   * - DR3
+     - Bank could not absorb the corner spread with tt on code 4.
+     - blocking
+     - tt on code 3, bank sized for about 2 GHz steps; the bench picks its code.
+     - tune bench at every corner prints ``code``, ``margin_low_ghz`` and ``margin_high_ghz``.
+   * - DR4
+     - Core cascode at 1.70 V and buffer pair at 1.62 V at 3.6 V, ff_hot.
+     - blocking
+     - rsil feed drops (0.65 V core, 0.55 V buffer cascode tap), ladder taps with small drift.
+     - stress bench, row hbt_vce; ``make vce-table`` for every HBT at 3.0 and 3.6 V, 0 and 85 C,
+       each process corner, EN high, EN low and IREF absent.
+   * - DR5
+     - Integrator error reads the frequency low and differs between supplies.
+     - blocking
+     - One maximum step (0.05 ps, trapezoidal) in every frequency run.
+     - ``make solver-checks`` halves the step at tt.
+   * - DR6
+     - Colpitts pair at 0.65 V clips its current peaks.
+     - serious
+     - Pair Vce 0.9 to 1.0 V from the vcasc - vbc difference.
+     - tune bench (pout); ``make vce-table``.
+   * - DR7
+     - Mirror cascodes biased from the ladder they feed: zero-current state.
+     - serious
+     - Cascode rails from IREF alone, rhigh keep-alive into the ladder.
+     - powerup bench, row powerup.
+   * - DR8
+     - Tails fully off at EN low, the emitters float up and the EN edge drives the varactor gates.
+     - serious
+     - A 1% trickle on each tail; the rest of the core tail is steered into the feed node.
+     - stress bench, both EN edges.
+   * - DR9
+     - IREF absent leaves every tap at zero with TUNE across the varactor oxide.
+     - serious
+     - Keep-alive of DR7.
+     - stress bench, IREF-off cases and the supply ramp with IREF late.
+   * - DR10
+     - Band switch at threshold at ss_cold.
+     - serious
+     - Switch tap at 0.1 V, at least 0.4 V of overdrive.
+     - tune bench at ss_cold prints each bit's step (``bit0_step_ghz`` and so on).
+   * - DR11
+     - Detector mismatch of one rectifier against one replica, 1/T slope.
+     - serious
+     - Four instances each, one degenerated bias mirror, reading taken as EN high minus EN low.
+     - detector bench, rows detector and detector_mismatch; top bench, row readout.
+   * - DR12
+     - A silent core reads about 122 GHz from filtered noise.
+     - serious
+     - Records below -20 dBm or with more than 1% envelope change fail; noise only in the first
+       50 ps.
+     - ``tests/test_waveform.py`` (band-limited noise, growing and decaying records).
+   * - DR13
+     - Truncated or aborted runs accepted.
+     - serious
+     - The requested stop time is checked and the log is read.
+     - ``tests/test_record.py`` (record at 0.99 of its stop, empty, NaN, aborted log).
+   * - DR14
+     - Start-up seeded below the solver's noise.
+     - serious
+     - Seeded tank noise sized from ``.noise`` at the enabled operating point, beside mismatch.
+     - ``make solver-checks`` tightens reltol and halves the step of the start-up run.
+   * - DR15
+     - Common mode not damped, halves lock in phase.
+     - serious
+     - Bank and varactors between the emitters, resistors on the joints of the base lines and
+       of the emitter lines, and on the joint of the buffer's base lines.
+     - tune and startup benches print the common-mode to differential ratio.
+   * - DR16
+     - CPU budget of the benches did not close.
+     - serious
+     - Fixed seeds, one coarse code search, 1.4 ns frequency runs, mirror banks drawn as four
+       instances with a multiplier.
+     - ``make cost`` records each bench's runs and CPU time from a signoff run.
+   * - DR17
+     - Push bench on a fixed code.
+     - minor
+     - The push bench finds its own code.
+     - push bench, row pushing.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - The core cascode's feed drop vanishes at EN low, so its Vce rises to about 1.87 V at
+       3.6 V and 85 C.
+     - blocking
+     - The core tail is steered into the feed node at EN low instead of being switched off, so
+       the feed drop stays. With IREF absent a stronger keep-alive lifts ``vcasc``.
+     - stress bench, row hbt_vce, takes the worst of EN high, EN low and IREF absent;
+       ``make vce-table``.
+   * - R2-2
+     - Wires inside the drawn core carry no inductance, so an extracted core can read in band
+       while the chip is not.
+     - serious
+     - *later*: every extracted-core run adds series L and R from the drawn base, emitter and
+       bank wire lengths.
+     - *later*, with the drawn core.
+   * - R2-3
+     - TUNE at 1.6 V during a supply ramp with IREF late puts up to 1.6 V across the varactor
+       oxide while the tap is low.
+     - serious
+     - The gate divider holds the gate at 0.45 TUNE while vvar is low, under 0.75 V.
+     - stress bench, supply ramp with TUNE at 1.6 V and IREF late, row lv_stress.

@@ -1,0 +1,62 @@
+"""Kit model headers for characterisation runs outside signoff."""
+import os
+import tomllib
+from pathlib import Path
+
+from .record import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "vco122.limits.toml"
+CELLS = ["ibias", "vbias", "vco_core", "buffer", "detector", "testmux"]
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def corners():
+    """The locked corners by name."""
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def header(corner_name, vdd=None, temp=None):
+    """Model sections, temperature and parameters of a corner, with supply or temperature replaced."""
+    table = corners()
+    if corner_name not in table:
+        raise MeasurementError(f"no corner {corner_name} in {LIMITS}")
+    corner = table[corner_name]
+    models = kit_root() / "models"
+    process = corner["process"]
+    passive = {"res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"), "hbt": corner.get("hbt", "typ")}
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{passive['res']}",
+        f".lib {models}/cornerCAP.lib cap_{passive['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{passive['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
+        f".temp {corner['temp'] if temp is None else temp}",
+        f".param vdd={corner['vdd'] if vdd is None else vdd}",
+    ]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, corner_name, vdd=None, temp=None):
+    """Write header.spice, cells.spice and .spiceinit into folder; return the environment for ngspice."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner_name, vdd, temp))
+    (folder / "cells.spice").write_text("\n".join((ROOT / "design" / f"{cell}.spice").read_text() for cell in CELLS)
+                                        .replace(".include lines.spice", f".include {ROOT / 'design' / 'lines.spice'}"))
+    osdi = sorted((kit_root() / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise MeasurementError(f"no OSDI models under {kit_root() / 'osdi'}")
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1"] + [f"osdi {path}" for path in osdi]) + "\n")
+    corner = corners()[corner_name]
+    vband = corner.get("params", {}).get("vband", 1.2)
+    return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+            "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner_name,
+            "SIGNOFF_VDD": str(corner["vdd"] if vdd is None else vdd), "SIGNOFF_VBAND": str(vband),
+            "SIGNOFF_TEMP": str(corner["temp"] if temp is None else temp)}
