@@ -46,3 +46,7 @@ solver-checks:
 # results table of the last signoff run into the README
 results:
 	$(PYTHON) scripts/results.py
+
+# runs and CPU time of each bench in the last signoff run
+cost:
+	$(PYTHON) scripts/cost.py

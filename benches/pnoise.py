@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.board import board, tank_noise  # noqa: E402
 from vcomeas.record import MeasurementError, read_wrdata  # noqa: E402
-from vcomeas.spice import Session  # noqa: E402
+from vcomeas.spice import Session, bench  # noqa: E402
 from vcomeas.waveform import oscillation  # noqa: E402
 
 OFFSET = 1e6
@@ -74,13 +74,8 @@ def main():
 
     print(f"tank_q = {quality:.3f}")
     print(f"pn_1mhz_dbc = {10 * math.log10(noise):.2f}")
-    print(f"runs = {session.runs}")
-    print(f"cpu_s = {session.cpu_seconds():.1f}")
+    session.report()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"pnoise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("pnoise", main)

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.board import board, tank_noise  # noqa: E402
-from vcomeas.record import MeasurementError, read_wrdata  # noqa: E402
-from vcomeas.spice import Session  # noqa: E402
+from vcomeas.record import read_wrdata  # noqa: E402
+from vcomeas.spice import Session, bench  # noqa: E402
 from vcomeas.waveform import oscillation, window  # noqa: E402
 
 SEED = 6607
@@ -33,13 +33,8 @@ def main():
 
     print(f"idc_ma = {supply * 1e3:.3f}")
     print(f"pdc_mw = {supply * session.vdd * 1e3:.3f}")
-    print(f"runs = {session.runs}")
-    print(f"cpu_s = {session.cpu_seconds():.1f}")
+    session.report()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"power bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("power", main)

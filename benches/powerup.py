@@ -9,14 +9,15 @@ from vcomeas.board import board  # noqa: E402
 from vcomeas.netlist import INSTANCE, devices  # noqa: E402
 from vcomeas.oscillator import transient_control  # noqa: E402
 from vcomeas.record import MeasurementError, read_operating_point, read_wrdata  # noqa: E402
-from vcomeas.spice import ROOT, Session  # noqa: E402
+from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 
 TAPS = ["vbc", "vcasc", "vbb", "vcasb", "vvar", "vsw"]
 TAILS = {"core tail": ("emitp", "emitn"), "buffer tail": ("tailb",)}
 RAMP = 10e-9
-IREF_LATE = 30e-9
-STOP = 60e-9
-MAX_STEP = "1p"
+IREF_LATE = 150e-9
+STOP = 300e-9
+# The tails are at a trickle and nothing oscillates, so a 10 ps step follows the bias.
+MAX_STEP = "10p"
 
 
 def tail_devices(found):
@@ -69,13 +70,8 @@ def main():
 
     print(f"worst: {worst[1]}", flush=True)
     print(f"bias_err_pct = {worst[0]:.4f}")
-    print(f"runs = {session.runs}")
-    print(f"cpu_s = {session.cpu_seconds():.1f}")
+    session.report()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"powerup bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("powerup", main)

@@ -7,8 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.figures import pushing  # noqa: E402
-from vcomeas.record import MeasurementError  # noqa: E402
-from vcomeas.spice import Session  # noqa: E402
+from vcomeas.spice import Session, bench  # noqa: E402
 
 SUPPLIES = [3.0, 3.3, 3.6]
 SEED = 2203
@@ -32,13 +31,8 @@ def main():
 
     print(f"code = {code}")
     print(f"pushing_mhz_per_v = {pushing(freqs) / 1e6:.2f}")
-    print(f"runs = {session.runs}")
-    print(f"cpu_s = {session.cpu_seconds():.1f}")
+    session.report()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"push bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("push", main)

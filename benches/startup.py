@@ -6,8 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
-from vcomeas.record import MeasurementError  # noqa: E402
-from vcomeas.spice import Session  # noqa: E402
+from vcomeas.spice import Session, bench  # noqa: E402
 from vcomeas.startup import enable_settling  # noqa: E402
 
 SEED = 3307
@@ -22,13 +21,8 @@ def main():
 
     print(f"t90_ns = {delay * 1e9:.4f}")
     print(f"cm_ratio = {common:.4f}")
-    print(f"runs = {session.runs}")
-    print(f"cpu_s = {session.cpu_seconds():.1f}")
+    session.report()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"startup bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("startup", main)

@@ -12,8 +12,8 @@ from vcomeas.board import EDGE, board, tank_noise  # noqa: E402
 from vcomeas.netlist import devices  # noqa: E402
 from vcomeas.oscillator import tank_noise_density, transient_control  # noqa: E402
 from vcomeas.dc import hbt_vce  # noqa: E402
-from vcomeas.record import MeasurementError, read_wrdata  # noqa: E402
-from vcomeas.spice import ROOT, Session  # noqa: E402
+from vcomeas.record import read_wrdata  # noqa: E402
+from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 
 EN_FALL, EN_RISE, STOP = 0.5e-9, 2.5e-9, 4.5e-9
 RAMP, IREF_LATE, RAMP_STOP = 10e-9, 30e-9, 40e-9
@@ -88,13 +88,8 @@ def main():
     print(f"worst sg13_lv: {where}; worst HBT: {device}", flush=True)
     print(f"lv_peak_v = {peak:.4f}")
     print(f"hbt_vce_v = {vce:.4f}")
-    print(f"runs = {session.runs}")
-    print(f"cpu_s = {session.cpu_seconds():.1f}")
+    session.report()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"stress bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("stress", main)

@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.board import board, tank_noise  # noqa: E402
 from vcomeas.curve import read_curve, read_power  # noqa: E402
-from vcomeas.record import MeasurementError, read_wrdata  # noqa: E402
-from vcomeas.spice import Session  # noqa: E402
+from vcomeas.record import read_wrdata  # noqa: E402
+from vcomeas.spice import Session, bench  # noqa: E402
 from vcomeas.waveform import oscillation, window  # noqa: E402
 
 SEED = 5501
@@ -55,13 +55,8 @@ def main():
     print(f"f_mid_ghz = {middle.freq / 1e9:.4f}")
     print(f"pout_dbm = {middle.power_dbm:.3f}")
     print(f"read_err_db = {abs(read - true.power_dbm):.3f}")
-    print(f"runs = {session.runs}")
-    print(f"cpu_s = {session.cpu_seconds():.1f}")
+    session.report()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"top bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("top", main)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.figures import reversals, tuning_range  # noqa: E402
 from vcomeas.record import MeasurementError  # noqa: E402
-from vcomeas.spice import Session  # noqa: E402
+from vcomeas.spice import Session, bench  # noqa: E402
 
 BAND_LOW, BAND_HIGH = 121e9, 125e9
 TUNES = [0.2, 0.48, 0.76, 1.04, 1.32, 1.6]
@@ -36,10 +36,16 @@ def main():
         in_band = [result.power_dbm for _, result in curve]
 
     # reach of all codes
-    top = oscillator.run(session, "reach_code0", density, SEED, tune=1.6, code=0)
-    bottom = oscillator.run(session, "reach_code7", density, SEED, tune=0.2, code=7)
-    reach = tuning_range(bottom.freq, top.freq)
-    print(f"reach: {bottom.freq / 1e9:.3f} to {top.freq / 1e9:.3f} GHz", flush=True)
+    # A band end that does not oscillate leaves the reach unmeasured: the stretch row then reads
+    # as not measured, and the other figures of this corner still stand.
+    try:
+        top = oscillator.run(session, "reach_code0", density, SEED, tune=1.6, code=0)
+        bottom = oscillator.run(session, "reach_code7", density, SEED, tune=0.2, code=7)
+        reach = tuning_range(bottom.freq, top.freq)
+        print(f"reach: {bottom.freq / 1e9:.3f} to {top.freq / 1e9:.3f} GHz", flush=True)
+    except MeasurementError as error:
+        reach = None
+        print(f"reach not measured: {error}", flush=True)
 
     # step of each bank bit from code 0 at the slow corner, where the switches have least overdrive
     steps = {}
@@ -58,16 +64,12 @@ def main():
     print(f"reversals = {reversals(freqs)}")
     print(f"pout_min_dbm = {min(in_band):.3f}")
     print(f"cm_ratio_max = {max(result.common_ratio for _, result in curve):.4f}")
-    print(f"range_pct = {reach:.3f}")
+    if reach is not None:
+        print(f"range_pct = {reach:.3f}")
     for bit, step in steps.items():
         print(f"bit{bit}_step_ghz = {step:.4f}")
-    print(f"runs = {session.runs}")
-    print(f"cpu_s = {session.cpu_seconds():.1f}")
+    session.report()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"tune bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench("tune", main)

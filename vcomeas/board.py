@@ -40,11 +40,14 @@ def board(session, tune=0.9, code=3, enable_at=0.0, select=None, vcc=None, iref=
     lines = [f"Vsupply vcc 0 {pwl(waves['vcc']) if 'vcc' in waves else supply}"]
 
     # reference current into IREF, 1 Mohm source
+    # The bench source complies up to about 3.6 V, like a tester's, so that IREF applied
+    # before VCC does not drive the pin to 100 V.
     if "iref" in waves:
         lines += [f"Iref 0 iref {pwl(waves['iref'])}"]
     elif iref:
         lines += ["Iref 0 iref 100u"]
-    lines += ["Rref iref 0 1meg"]
+    lines += ["Rref iref 0 1meg", "Dref iref ref_limit bench_diode", "Vref_limit ref_limit 0 3.0",
+              ".model bench_diode d"]
 
     # control pins
     if "en" in waves:

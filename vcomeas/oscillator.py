@@ -11,10 +11,12 @@ MAX_STEP = "0.05p"
 STOP = 1.4e-9
 WINDOW = 0.5e-9
 NOISE_FREQUENCY = 123e9
-# TUNE 0.9 V sits just below the varactor's C-V step, so the code whose frequency there is
-# nearest 123.8 GHz has the most room on both sides of 121 to 125 GHz.
-TARGET = 123.8e9
-STEP = 2.0e9
+# TUNE 0.9 V sits on the varactor's C-V step, about 4 GHz above the code's bottom and 2.5 GHz
+# below its top, so the code whose frequency there is nearest 123.5 GHz has the most room on
+# both sides of 121 to 125 GHz. The bank steps by 1.1 to 2.2 GHz.
+TARGET = 123.5e9
+STEP = 1.4e9
+TRIES = 4
 
 
 def tank_noise_density(session, tune=0.9, code=3):
@@ -84,7 +86,7 @@ def run(session, name, density, seed, tune=0.9, code=3, vcc=None, stop=STOP, max
 def pick_code(session, density, seed, vcc=None):
     """Start at code 3 and move by the known step until TUNE 0.9 V sits near the target."""
     code, tried = 3, {}
-    for _ in range(3):
+    for _ in range(TRIES):
         result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc)
         tried[code] = result
         print(f"coarse: code {code} at 0.9 V gives {result.freq / 1e9:.3f} GHz", flush=True)

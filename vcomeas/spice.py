@@ -2,6 +2,7 @@
 import os
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 from .record import MeasurementError, check_log
@@ -49,8 +50,17 @@ class Session:
             raise MeasurementError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
         return check_log(log)
 
-    @staticmethod
-    def cpu_seconds():
-        """CPU time of every simulation this process has run."""
+    def report(self):
+        """Print the count and CPU time of the simulations this bench has run."""
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
+        print(f"runs = {self.runs}")
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+def bench(name, main):
+    """Run a bench's main function, failing with its message when a measurement cannot stand."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
