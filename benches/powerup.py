@@ -14,6 +14,7 @@ from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 TAPS = ["vbc", "vcasc", "vbb", "vcasb", "vvar", "vsw"]
 TAILS = {"core tail": ("emitp", "emitn"), "buffer tail": ("tailb",)}
 RAMP = 10e-9
+IREF_EARLY = 2e-9
 IREF_LATE = 150e-9
 STOP = 300e-9
 # The tails are at a trickle and nothing oscillates, so a 10 ps step follows the bias.
@@ -50,15 +51,19 @@ def main():
     reference = values_of(read_operating_point(session.folder / "operating.dat"), groups)
 
     # ramp VCC from zero, IREF before and after the supply
+    # Every source starts at zero and the run starts from all nodes at zero, because an operating
+    # point at zero supply does not converge cold.
     cases = {
-        "iref_first": {"vcc": [(0, 0), (RAMP, session.vdd)]},
+        "iref_first": {"vcc": [(0, 0), (IREF_EARLY, 0), (IREF_EARLY + RAMP, session.vdd)],
+                       "iref": [(0, 0), (1e-9, 100e-6)]},
         "iref_late": {"vcc": [(0, 0), (RAMP, session.vdd)], "iref": [(0, 0), (IREF_LATE, 0), (IREF_LATE + 1e-9, 100e-6)]},
     }
     worst = (0.0, "")
     for name, waves in cases.items():
         body = board(session, enable_at=None, waves=waves)
         session.run(name, "\n".join([body, ".option savecurrents",
-                                     transient_control(f"{name}.dat", STOP, vectors, max_step=MAX_STEP, method="gear")]))
+                                     transient_control(f"{name}.dat", STOP, vectors, max_step=MAX_STEP, method="gear",
+                                                       from_zero=True)]))
         record = read_wrdata(session.folder / f"{name}.dat", STOP)
         final = values_of({key: values[-1] for key, values in record.vectors.items()}, groups)
         for label, value in final.items():

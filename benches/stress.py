@@ -63,8 +63,9 @@ def main():
 
     # DC states: enabled, disabled, reference absent
     vces.append(worst_vce(session, "dc_en_high", board(session, tune=1.6, code=0), found))
-    vces.append(worst_vce(session, "dc_en_low", board(session, tune=1.6, code=0, enable_at=None), found))
-    vces.append(worst_vce(session, "dc_iref_off", board(session, tune=1.6, code=0, iref=False), found))
+    disabled = worst_vce(session, "dc_en_low", board(session, tune=1.6, code=0, enable_at=None), found)
+    absent = worst_vce(session, "dc_iref_off", board(session, tune=1.6, code=0, iref=False), found)
+    vces += [disabled, absent]
 
     # tune ends and band ends, both EN edges, oscillating
     for tune, code in itertools.product((0.2, 1.6), (0, 7)):
@@ -81,13 +82,17 @@ def main():
     # supply ramp from zero with TUNE already high and IREF late
     waves = {"vcc": [(0, 0), (RAMP, session.vdd)], "iref": [(0, 0), (IREF_LATE, 0), (IREF_LATE + 1e-9, 100e-6)]}
     ramp = board(session, tune=1.6, code=7, enable_at=None, waves=waves)
-    peaks.append(lv_peak(session, "ramp_tune_high_iref_late", ramp, lv_nodes, pairs, RAMP_STOP, max_step="1p"))
+    ramped = lv_peak(session, "ramp_tune_high_iref_late", ramp, lv_nodes, pairs, RAMP_STOP, max_step="1p")
+    peaks.append(ramped)
 
     peak, where = max(peaks)
     vce, device = max(vces)
     print(f"worst sg13_lv: {where}; worst HBT: {device}", flush=True)
     print(f"lv_peak_v = {peak:.4f}")
     print(f"hbt_vce_v = {vce:.4f}")
+    print(f"vce_en_low_v = {disabled[0]:.4f}")
+    print(f"vce_iref_off_v = {absent[0]:.4f}")
+    print(f"lv_ramp_v = {ramped[0]:.4f}")
     session.report()
 
 

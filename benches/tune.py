@@ -52,7 +52,11 @@ def main():
     if session.corner == "ss_cold":
         base = oscillator.run(session, "bit_code0", density, SEED, tune=0.9, code=0)
         for bit in range(3):
-            result = oscillator.run(session, f"bit_code{1 << bit}", density, SEED, tune=0.9, code=1 << bit)
+            try:
+                result = oscillator.run(session, f"bit_code{1 << bit}", density, SEED, tune=0.9, code=1 << bit)
+            except MeasurementError as error:
+                print(f"bit {bit} not measured: {error}", flush=True)
+                continue
             steps[bit] = (base.freq - result.freq) / 1e9
             print(f"bit {bit}: {steps[bit]:.3f} GHz below code 0 at 0.9 V", flush=True)
 

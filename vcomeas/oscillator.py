@@ -54,15 +54,18 @@ def saved(vector):
     return name if kind == "v" else f"{name}#branch"
 
 
-def transient_control(data, stop, vectors, max_step=MAX_STEP, method="trap", options=""):
-    """The .control block of a fixed-step transient that writes the vectors to data."""
+def transient_control(data, stop, vectors, max_step=MAX_STEP, method="trap", options="", from_zero=False):
+    """The .control block of a fixed-step transient that writes the vectors to data.
+
+    from_zero starts every node at 0 V without an operating point, for a supply ramp from zero.
+    """
     return "\n".join([
         f".option method={method} {options}".rstrip(),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(saved(vector) for vector in vectors)}",
-        f"tran {max_step} {stop:.6g} 0 {max_step}",
+        f"tran {max_step} {stop:.6g} 0 {max_step}{' uic' if from_zero else ''}",
         f"wrdata {data} {' '.join(vectors)}",
         ".endc",
     ])

@@ -70,8 +70,9 @@ To read the output power on a tester:
 4. Look up the difference of the two readings in `data/detector_curve.csv` (typical corner,
    27 C), which gives the differential output power in dBm.
 
-TSEL_ISNS gives a voltage proportional to the core tail current (about 60 mV per mA of the
-1/280 replica through 10 kohm), and TSEL_TUNE passes the tune node.
+TSEL_ISNS gives a voltage proportional to the core tail current, a 1/280 replica through
+10 kohm (about 36 mV per mA of core tail, 1.0 V at 28 mA), and TSEL_TUNE passes the tune node.
+With EN low the replica is steered off with the core tail, so TEST reads about 0 V.
 
 ## Layout of the repository
 
