@@ -16,7 +16,7 @@ Xdetector vcc gnd outp outn idet vdet detector
 Xtestmux vcc gnd vdet isns tune tsel_det tsel_isns tsel_tune test testmux
 
 * base and emitter lines
-* 26 pH centres code 3 near 122.5 GHz with TUNE at 0.9 V on the typical corner
+* 26 pH puts code 3 at about 123.6 GHz with TUNE at 0.9 V on the typical corner
 Xlbp basep bmid lline l=26p
 Xlbn basen bmid lline l=26p
 Xlep emitp tailc lline l=150p

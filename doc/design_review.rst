@@ -43,7 +43,8 @@ Findings of the first review
      - blocking
      - rsil feed drops (0.65 V core, 0.55 V buffer cascode tap), ladder taps with small drift.
      - stress bench, row hbt_vce; ``make vce-table`` for every HBT at 3.0 and 3.6 V, 0 and 85 C,
-       each process corner, EN high, EN low and IREF absent.
+       each process corner, EN high, EN low and IREF absent (worst 1.595 V, core cascode, ff
+       process at 3.6 V and 0 C, above the 1.5 V design target).
    * - DR5
      - Integrator error reads the frequency low and differs between supplies.
      - blocking
@@ -127,12 +128,13 @@ Cases of the second review
      - Test or run
    * - R2-1
      - The core cascode's feed drop vanishes at EN low, so its Vce rises to about 1.87 V at
-       3.6 V and 85 C.
+       3.6 V and 85 C. Worked by hand; the first cut was built with the fix, so the plan's
+       version was not simulated.
      - blocking
      - The core tail is steered into the feed node at EN low instead of being switched off, so
        the feed drop stays. With IREF absent a stronger keep-alive lifts ``vcasc``.
-     - stress bench, row hbt_vce, takes the worst of EN high, EN low and IREF absent;
-       ``make vce-table``.
+     - stress bench: row hbt_vce takes the worst of EN high, EN low and IREF absent, and the
+       project rows vce_en_low and vce_iref_off print each state; ``make vce-table``.
    * - R2-2
      - Wires inside the drawn core carry no inductance, so an extracted core can read in band
        while the chip is not.
@@ -142,7 +144,9 @@ Cases of the second review
      - *later*, with the drawn core.
    * - R2-3
      - TUNE at 1.6 V during a supply ramp with IREF late puts up to 1.6 V across the varactor
-       oxide while the tap is low.
+       oxide while the tap is low. Worked by hand; the plan's direct gate feed was not
+       simulated.
      - serious
      - The gate divider holds the gate at 0.45 TUNE while vvar is low, under 0.75 V.
-     - stress bench, supply ramp with TUNE at 1.6 V and IREF late, row lv_stress.
+     - stress bench, supply ramp with TUNE at 1.6 V and IREF late, inside row lv_stress and as
+       the project row lv_ramp.

@@ -30,8 +30,9 @@ Frequency pulled down and output power lost to the buffer
 ---------------------------------------------------------
 Tapping the bases with the buffer moved code 3 at TUNE 0.9 V from 123.4 GHz (core alone) to
 113.4 GHz and gave -2.75 dBm at 20 mA (ideal bias). The buffer loads each side of the tank with
-570 to 780 ohm and about 7 fF. The base lines went from 34 pH to 27 pH, and the core tail from
-16 mA to 28 mA, which also raised the output power to about -0.6 dBm at tt.
+570 to 780 ohm and about 7 fF. The base lines were shortened from 34 pH (26 pH once the varactor
+grew), and the core tail went from 16 mA to 28 mA, which also raised the output power to about
+-0.6 dBm at tt.
 
 Common-mode oscillation of the buffer near 117 GHz
 --------------------------------------------------
@@ -66,3 +67,20 @@ Halving the frequency benches' maximum step at tt moved code 3 at TUNE 0.9 V fro
 123.547 to 123.338 GHz with gear (0.025 and 0.0125 ps). The shift grows as the step shrinks,
 so it is not the integrator's (w h)^2/12 error, and its cause is not found yet. The 10 MHz
 check of the step stays open on the pending list.
+
+Power-up runs that would not start
+----------------------------------
+The power-up bench first drove IREF from an ideal 100 uA source beside 1 Mohm. With VCC still at
+zero nothing sinks that current, and the pin rose towards 100 V until the reference cascode
+stopped the run with 'timestep too small'. The bench source now complies up to about 3.6 V, as a
+tester's does. At ss_cold the operating point at zero supply did not converge either, so the
+ramp runs start from all nodes at zero (``uic``) with every source at zero. The bias then needs
+about 150 ns to settle within 2%, so the runs last 300 ns with a 10 ps step.
+
+Detector bench stopping at ss_cold and 85 C
+-------------------------------------------
+With EN low and its tails on resistors to VCC, ibias in the detector bench stops at the first
+time point with 'timestep too small' at ss_cold and 85 C, after a NaN in the HBT temperature
+limiter during the operating point. gmin, source stepping, reltol, abstol and integration order
+did not help, and expanding the mirror's multiplied instances did not either. The run stays open
+on the pending list.
