@@ -50,8 +50,9 @@ supply-ramp benches ramp VCC from zero in a PWL source instead.
 
 Supply pushing far over 500 MHz/V
 ---------------------------------
-The first whole-circuit push runs gave 3117 MHz/V at ss_cold, 978 MHz/V at tt and 622 MHz/V at
-ff_hot, most of it between 3.0 and 3.3 V. Holding the buffer or the core feed on a fixed 3.3 V
+The push bench of the first whole-circuit ``signoff run`` gave 3117 MHz/V at ss_cold, 978 MHz/V
+at tt and 622 MHz/V at ff_hot, most of it between 3.0 and 3.3 V; the run of the current circuit
+gives 3913, 1188 and 681 MHz/V (README results). Holding the buffer or the core feed on a fixed 3.3 V
 moved the ss_cold step by less than 15%, and the DC tail currents and ladder taps move by under
 0.5%. The Colpitts pair sits with its collector only about 30 mV above its base
 (``vcasc - vbc`` of 0.95 V against a Vbe of 0.95 V), so the base swing forward-biases the
@@ -62,9 +63,10 @@ in the first cut, and the row stays on the pending list.
 
 Frequency moving with the maximum step
 --------------------------------------
-Halving the frequency benches' maximum step at tt moved code 3 at TUNE 0.9 V from 123.609 GHz
-(0.05 ps) to 123.531 GHz (0.025 ps) and 123.271 GHz (0.0125 ps), trapezoidal, and from
-123.547 to 123.338 GHz with gear (0.025 and 0.0125 ps). The shift grows as the step shrinks,
+Halving the frequency benches' maximum step at tt (``make solver-checks`` and the same run at
+0.0125 ps by hand) moved code 3 at TUNE 0.9 V from 123.609 GHz (0.05 ps) to 123.531 GHz
+(0.025 ps) and 123.271 GHz (0.0125 ps), trapezoidal, and from 123.547 to 123.338 GHz with gear
+(0.025 and 0.0125 ps). The shift grows as the step shrinks,
 so it is not the integrator's (w h)^2/12 error, and its cause is not found yet. The 10 MHz
 check of the step stays open on the pending list.
 
@@ -84,3 +86,11 @@ time point with 'timestep too small' at ss_cold and 85 C, after a NaN in the HBT
 limiter during the operating point. gmin, source stepping, reltol, abstol and integration order
 did not help, and expanding the mirror's multiplied instances did not either. The run stays open
 on the pending list.
+
+Start-up time moving with the solver
+------------------------------------
+``make solver-checks`` at ss_cold gave t90 = 1.74 ns at the start-up bench's 0.2 ps step and
+2.15 ns with reltol 1e-4 and a 0.1 ps step, a 23% move against the 5% that the start-up figure
+needs to be trusted. The tighter run is over the 2 ns limit. The seeded tank noise is the same in
+both runs, so the growth rate itself depends on the integration. The check stays open on the
+pending list, and the startup row's margin is not relied on.
