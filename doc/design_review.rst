@@ -49,7 +49,8 @@ Findings of the first review
      - Integrator error reads the frequency low and differs between supplies.
      - blocking
      - One maximum step (0.05 ps, trapezoidal) in every frequency run.
-     - ``make solver-checks`` halves the step at tt.
+     - ``make solver-checks`` halves the step at tt; the frequency moves 78 MHz, so the
+       check is open on the pending list.
    * - DR6
      - Colpitts pair at 0.65 V clips its current peaks.
      - serious
@@ -95,7 +96,8 @@ Findings of the first review
      - Start-up seeded below the solver's noise.
      - serious
      - Seeded tank noise sized from ``.noise`` at the enabled operating point, beside mismatch.
-     - ``make solver-checks`` tightens reltol and halves the step of the start-up run.
+     - ``make solver-checks`` tightens reltol and halves the step of the start-up run; t90
+       moves 23%, so the check is open on the pending list.
    * - DR15
      - Common mode not damped, halves lock in phase.
      - serious
