@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from vcomeas.curve import read_curve, read_power  # noqa: E402
 from vcomeas.record import MeasurementError  # noqa: E402
+from vcomeas.waveform import fundamental, power_dbm  # noqa: E402
 
-LOAD_OHM = 100.0
 CURVE = Path(__file__).resolve().parents[1] / "data" / "detector_curve.csv"
 LOW_DBM = -10.0
 HIGH_DBM = 3.0
@@ -104,13 +104,9 @@ def measure(run):
     span = time[-1] - time[0]
 
     # Project onto the fundamental over whole periods
-    phase = 2 * np.pi * run["frequency"] * time
-    cosine = 2 / span * np.trapezoid(vdiff * np.cos(phase), time)
-    sine = 2 / span * np.trapezoid(vdiff * np.sin(phase), time)
-    power_w = (cosine**2 + sine**2) / (2 * LOAD_OHM)
-    power_dbm = 10 * np.log10(power_w / 1e-3) if power_w > 0 else -np.inf
+    amplitude = fundamental(time, vdiff, run["frequency"], time[0], time[-1])
     mean_test = np.trapezoid(vtest, time) / span
-    return power_dbm, mean_test
+    return power_dbm(amplitude), mean_test
 
 
 def collect(run_dir):
