@@ -43,13 +43,13 @@ Findings of the first review
      - blocking
      - rsil feed drops (0.65 V core, 0.55 V buffer cascode tap), ladder taps with small drift.
      - stress bench, row hbt_vce; ``make vce-table`` for every HBT at 3.0 and 3.6 V, 0 and 85 C,
-       each process corner, EN high, EN low and IREF absent (worst 1.595 V, core cascode, ff
-       process at 3.6 V and 0 C, above the 1.5 V design target).
+       each process corner, EN high, EN low and IREF absent (schematic; worst 1.595 V, core
+       cascode, ff process at 3.6 V and 0 C, above the 1.5 V design target).
    * - DR5
      - Integrator error reads the frequency low and differs between supplies.
      - blocking
      - One maximum step (0.05 ps, trapezoidal) in every frequency run.
-     - ``make solver-checks`` halves the step at tt; the frequency moves 78 MHz, so the
+     - ``make solver-checks`` halves the step at tt; the frequency moves 78 MHz (schematic), so the
        check is open on the pending list.
    * - DR6
      - Colpitts pair at 0.65 V clips its current peaks.
@@ -97,7 +97,7 @@ Findings of the first review
      - serious
      - Seeded tank noise sized from ``.noise`` at the enabled operating point, beside mismatch.
      - ``make solver-checks`` tightens reltol and halves the step of the start-up run; t90
-       moves 23%, so the check is open on the pending list.
+       moves 23% (schematic), so the check is open on the pending list.
    * - DR15
      - Common mode not damped, halves lock in phase.
      - serious

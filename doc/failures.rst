@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the circuit, with its cause and the fix that went in.
+Each entry is a failure met while building the circuit, with its cause and the fix that went in,
+or a plain statement that none has gone in yet. Figures come from scratch ngspice runs of the
+schematic made while designing, except where a make target or the signoff run is named.
 
 Common-mode oscillation of the core
 -----------------------------------
@@ -94,3 +96,28 @@ Start-up time moving with the solver
 needs to be trusted. The tighter run is over the 2 ns limit. The seeded tank noise is the same in
 both runs, so the growth rate itself depends on the integration. The check stays open on the
 pending list, and the startup row's margin is not relied on.
+
+Core cascode over 1.6 V with IREF absent and cold
+-------------------------------------------------
+The first ``make vce-table`` gave the core cascode 1.61 V at tt and 1.69 V at ss_cold, 3.6 V and
+0 C with IREF absent, and 1.69 V with ff process at 3.6 V and 0 C with EN high. Without IREF the
+keep-alive held ``vcasc`` about 0.1 V low while no current flowed through the feed, and at ff and
+0 C the rsil feed drop is at its smallest. The keep-alive into the ``vcasc`` branch went from
+8 kohm to 3 kohm, and the feed drop from 0.55 V to 0.65 V. The table now gives 1.595 V at worst
+(ff, 3.6 V, 0 C, EN high), under the limit but over the 1.5 V design target.
+
+Code search landing outside the band
+------------------------------------
+The tune bench first moved through the bank assuming 2.0 GHz a code and stopped when the next
+step rounded to zero. At ff_hot it stopped on code 6, whose curve starts at 121.46 GHz, and never
+tried code 7. The bank steps by 1.1 to 2.2 GHz, and TUNE 0.9 V sits on the varactor's C-V step,
+so the search now assumes 1.4 GHz a code, aims TUNE 0.9 V at 123.5 GHz and tries up to four codes.
+The clean-clone ``signoff run`` picks code 7 at ff_hot, covering 120.51 to 125.93 GHz.
+
+Low bands that do not start at ss_cold
+--------------------------------------
+In the clean-clone ``signoff run``, code 7 at TUNE 0.2 V does not oscillate at ss_cold, and code 4
+at TUNE 0.9 V grows too slowly to settle in the 1.4 ns run. With more bank capacitance switched
+in, the bank's low Q (4 to 8) and the smaller feedback ratio leave too little loop gain at the slow
+corner. No fix has gone in. The tune bench reports those figures as not measured and keeps the
+rest of the corner's figures, and the pending list carries the miss.

@@ -96,7 +96,8 @@ To read the output power on a tester:
    27 C), which gives the differential output power in dBm.
 
 TSEL_ISNS gives a voltage proportional to the core tail current, a 1/280 replica through
-10 kohm (about 36 mV per mA of core tail, 1.0 V at 28 mA), and TSEL_TUNE passes the tune node.
+10 kohm, about 35 mV per mA of core tail (0.98 V at tt, 1.07 V at ss_cold and 0.90 V at ff_hot,
+from operating points of the whole schematic), and TSEL_TUNE passes the tune node.
 With EN low the replica is steered off with the core tail, so TEST reads about 0 V.
 
 ## Layout of the repository
