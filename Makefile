@@ -1,6 +1,7 @@
 # 122 GHz source
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 .PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost
 
@@ -13,11 +14,13 @@ test: setup
 	$(MAKE) pytest
 	$(MAKE) signoff
 
-# tools and Python packages
-setup:
+# tools and Python packages, once for each change of the requirements
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt scripts/setup.sh
 	bash scripts/setup.sh
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -1,16 +1,21 @@
 #!/usr/bin/env bash
 # Set-up on a fresh machine
 set -euo pipefail
+cd "$(dirname "$0")/.."
+venv=build/venv
 
-# install make when absent
-if ! command -v make >/dev/null 2>&1; then
-    echo "setup: installing make"
+# install the Debian packages the flow needs
+missing=()
+command -v make >/dev/null 2>&1 || missing+=(make)
+python3 -c "import ensurepip, venv" >/dev/null 2>&1 || missing+=(python3-venv)
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "setup: installing ${missing[*]}"
     apt-get update -qq
-    apt-get install -y -qq make
+    apt-get install -y -qq "${missing[@]}"
 fi
 
 # check the tools the flow runs
-for tool in ngspice signoff python3; do
+for tool in ngspice signoff python3 magic netgen; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
@@ -18,6 +23,12 @@ if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
     exit 1
 fi
 
-# install the Python packages
-echo "setup: installing Python packages"
-python3 -m pip install --quiet --disable-pip-version-check -r "$(dirname "$0")/../requirements.txt"
+# install the Python packages into the project's own environment
+# The system python3 of a Debian machine refuses pip installs (PEP 668).
+if [ ! -x "$venv/bin/python" ]; then
+    echo "setup: creating $venv"
+    python3 -m venv "$venv"
+fi
+echo "setup: installing Python packages into $venv"
+"$venv/bin/python" -m pip install --quiet --disable-pip-version-check -r requirements.txt
+touch "$venv/installed"
