@@ -11,7 +11,7 @@ from vcomeas.oscillator import transient_control  # noqa: E402
 from vcomeas.record import MeasurementError, read_operating_point, read_wrdata  # noqa: E402
 from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 
-TAPS = ["vbc", "vcasc", "vbb", "vcasb", "vvar", "vsw"]
+TAPS = ["vbc", "vcolref", "vbb", "vvar", "vsw", "rail", "brail"]
 TAILS = {"core tail": ("emitp", "emitn"), "buffer tail": ("tailb",)}
 RAMP = 10e-9
 IREF_EARLY = 2e-9

@@ -16,13 +16,14 @@ from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 # the cell. The terminal must be where the loop's signal enters the instance (a gate or a base).
 LOOPS = [
     ("helper", "ibias", "Xibias", "Xnhelp", "g"),
+    ("core_regulator", "vreg", "Xvreg", "Xpass", "g"),
+    ("buffer_regulator", "vreg", "Xvregb", "Xpass", "g"),
 ]
 
 # Regenerative return paths that stay under unity gain at every frequency, so they have no
 # crossing and no margin. Their peak gain is printed, and one that reaches 1 fails the bench.
 PATHS = [
-    ("casc_shunt", "vbias", "Xvbias", "Xpcascshunt", "g"),
-    ("casb_shunt", "vbias", "Xvbias", "Xpcasbshunt", "g"),
+    ("colref_shunt", "vbias", "Xvbias", "Xpcascshunt", "g"),
     ("copy_cascode", "ibias", "Xibias", "Xngen", "g"),
 ]
 

@@ -1,6 +1,6 @@
 * Cascode output buffer
 .include lines.spice
-.subckt buffer vcc gnd inp inn vbb vcasb tailb outp outn
+.subckt buffer gnd inp inn vbb tailb outp outn rail sense
 
 * Tank taps
 * The base lines resonate most of the input pair capacitance at 123 GHz, so the small
@@ -20,9 +20,10 @@ XRbias biasc vbb gnd rppd w=1u l=2u           $ about 600 ohm, isolates the ladd
 * Cascode pair
 XQ1 ep bp tailb gnd npn13G2 Nx=4             $ peak fT near 8 mA per side
 XQ2 en bn tailb gnd npn13G2 Nx=4             $ peak fT near 8 mA per side
-XQ3 cp vcasb ep gnd npn13G2 Nx=4             $ matches the input pair current density
-XQ4 cn vcasb en gnd npn13G2 Nx=4             $ matches the input pair current density
-XCcas vcasb vcc cap_cmim w=10u l=10u         $ 150 fF, cascode base follows the supply
+XQ3 cp cbase ep gnd npn13G2 Nx=4             $ matches the input pair current density
+XQ4 cn cbase en gnd npn13G2 Nx=4             $ matches the input pair current density
+XRcas rail cbase gnd rppd w=2u l=2u          $ about 300 ohm, isolates the base decoupling from the rail
+XCcas cbase gnd cap_cmim w=10u l=10u         $ 150 fF, AC ground of the cascode bases
 
 * Second harmonic traps
 * The pair's diffusion charge gives a 246 GHz common-mode current that would add about
@@ -32,10 +33,16 @@ XCtn cn tn cap_cmim w=2.5u l=2.5u            $ 9.8 fF, series resonance at 246 G
 XLtp tp gnd lline l=44p                      $ series resonance at 246 GHz
 XLtn tn gnd lline l=44p                      $ series resonance at 246 GHz
 
+* Rail sense
+* The rail's regulator holds sense on the core's collector reference, so the rail sits at
+* 1.21 times that ground-referred tap, about 2.65 V, whatever the supply.
+XRsense1 rail sense gnd rhigh w=0.5u l=7.72u  $ 21 kohm
+XRsense2 sense gnd gnd rhigh w=0.5u l=36.8u   $ 100 kohm
+
 * Collector feed
 XLchp cp feed lline l=25p                    $ tunes out collector and trap capacitance
 XLchn cn feed lline l=25p                    $ tunes out collector and trap capacitance
-XRfeed vcc feed gnd rsil w=4u l=10.5u        $ 20 ohm, drops 0.33 V to hold cascode Vce near 1.1 V
+XRfeed rail feed gnd rsil w=10u l=5u         $ 3.5 ohm, parts the feed decoupling from the rail's
 XCfeed feed gnd cap_cmim w=26u l=26u         $ 1 pF, AC ground at the feed
 
 * Output match

@@ -1,13 +1,12 @@
 * Base bias ladder
-.subckt vbias vcc gnd ilad vbc vcasc vbb vcasb vvar vsw
+.subckt vbias vcc gnd ilad vbc vcolref vbb vvar vsw
 
 * Mirror the ladder currents from ilad
 * Units are 48u/2u for 20 uA, wide enough to stay saturated with 0.25 V across them at 3.0 V.
 Xpin ilad ilad vcc vcc sg13_hv_pmos w=960u l=2u ng=60 ; input, 0.4 mA from ibias
 Xpbranch nbb ilad vcc vcc sg13_hv_pmos w=120u l=2u ng=8 ; 50 uA into the follower branch
-Xpcascfeed casref ilad vcc vcc sg13_hv_pmos w=312u l=2u ng=19 ; 130 uA into the vcasc branch
-Xpcasc vcasc ilad vcc vcc sg13_hv_pmos w=480u l=2u ng=30 ; 200 uA for the vcasc shunt
-Xpcasb vcasb ilad vcc vcc sg13_hv_pmos w=288u l=2u ng=18 ; 120 uA for the vcasb shunt
+Xpcascfeed casref ilad vcc vcc sg13_hv_pmos w=312u l=2u ng=19 ; 130 uA into the vcolref branch
+Xpcasc vcolref ilad vcc vcc sg13_hv_pmos w=480u l=2u ng=30 ; 200 uA for the vcolref shunt
 Xpsink nref ilad vcc vcc sg13_hv_pmos w=48u l=2u ng=3 ; 20 uA reference for the hv NMOS sinks
 Xpsense alive ilad vcc vcc sg13_hv_pmos w=96u l=2u ng=6 ; 40 uA, pulls alive to VCC
 
@@ -17,7 +16,7 @@ Xpsense alive ilad vcc vcc sg13_hv_pmos w=96u l=2u ng=6 ; 40 uA, pulls alive to 
 Xralive alive gnd gnd rhigh w=0.5u l=67.6u ; 200 kohm, alive low without IREF
 Xpalive keep alive vcc vcc sg13_hv_pmos w=4u l=0.45u ; switch
 Xrkeep1 keep nbb gnd rhigh w=0.5u l=5.02u ; 15 kohm
-Xrkeep2 keep casref gnd rhigh w=0.5u l=1.0u ; 3 kohm, lifts vcasc so the core cascode keeps under 1.5 V without IREF
+Xrkeep2 keep casref gnd rhigh w=0.5u l=1.0u ; 3 kohm, holds vcolref near its level without IREF
 
 * Ladder
 * The rsil drops give vvar a small drift and vbc a slight positive one, so the core tail
@@ -28,9 +27,9 @@ Xrvar vvar ndiode gnd rsil w=0.5u l=167.48u ; 0.3 V
 Xrbc1 vvar nbc1 gnd rsil w=0.5u l=251.54u ; 0.45 V
 Xrbc2 nbc1 refbc gnd rppd w=1u l=1.20u ; trims vbc
 Xqlevel nbc nbc refbc gnd npn13G2 Nx=1 ; cancels the vbc follower Vbe
-Xrbb nbb nbc gnd rppd w=1u l=11.47u ; vbb 0.15 V above vbc
-Xrcasc1 casref ncasc gnd rsil w=0.5u l=409.17u ; vcasc over vbc, rsil part
-Xrcasc2 ncasc refbc gnd rppd w=1u l=25.79u ; vcasc over vbc, rppd part
+Xrbb nbb nbc gnd rppd w=1u l=1u ; vbb at the vbc level, under the buffer cascode emitters
+Xrcasc1 casref ncasc gnd rsil w=0.5u l=181.4u ; vcolref over vbc, rsil part
+Xrcasc2 ncasc refbc gnd rppd w=1u l=11.44u ; vcolref over vbc, rppd part
 
 * Buffer vbc and vbb
 * Each follower hangs from VCC through a diode, which keeps its Vce below 1.5 V at 3.6 V.
@@ -41,29 +40,21 @@ Xqbbdiode vcc vcc cbb gnd npn13G2 Nx=4 ; low Vbe, keeps 0.3 V Vce at 3.0 V
 Xqbb cbb nbb vbb gnd npn13G2 Nx=1 ; follower, 80 uA
 Xrbbpull vbb gnd gnd rhigh w=0.5u l=7.64u ; 80 uA
 
-* Buffer vcasc
+* Buffer the collector reference
 * An HBT follower would need its base above VCC at 3.0 V, so a PMOS shunt holds the tap and
 * a matched diode branch cancels its Vsg.
 Xpcascref gcasc gcasc casref casref sg13_hv_pmos w=160u l=1u ng=16 ; same density as the shunt
 Xncascref gcasc nref gnd gnd sg13_hv_nmos w=10u l=2u ; 50 uA sink
-Xpcascshunt gnd gcasc vcasc vcasc sg13_hv_pmos w=600u l=1u ng=60 ; wide for gm
-Xrcasclink casref vcasc gnd rhigh w=0.5u l=6.7u ; 20 kohm, sets vcasc without IREF
+Xpcascshunt gnd gcasc vcolref vcolref sg13_hv_pmos w=600u l=1u ng=60 ; wide for gm
+Xrcasclink casref vcolref gnd rhigh w=0.5u l=6.7u ; 20 kohm, sets vcolref without IREF
 
-* Generate vcasb
-Xrcasb vcc refcasb gnd rsil w=0.5u l=363.5u ; 0.55 V at 0.1 mA
-Xpcasbref gcasb gcasb refcasb refcasb sg13_hv_pmos w=500u l=1u ng=50 ; same density as the shunt
-Xncasb gcasb nref gnd gnd sg13_hv_nmos w=20u l=2u ng=2 ; 0.1 mA sink
+* Sink reference
 Xnref nref nref gnd gnd sg13_hv_nmos w=4u l=2u ; sink reference
-Xpcasbshunt gnd gcasb vcasb vcasb sg13_hv_pmos w=600u l=1u ng=60 ; wide for gm
-Xrcasblink refcasb vcasb gnd rhigh w=0.5u l=33.8u ; 100 kohm, carries vcasb without IREF
-Xpcasbalive casbkeep alive refcasb refcasb sg13_hv_pmos w=2u l=0.45u ; on only without IREF
-Xrcasbkeep casbkeep gnd gnd rhigh w=0.5u l=10.4u ; 31 kohm, keeps about 0.5 V of drop without IREF
 
 * Decouple taps
-Xcvcasc vcasc gnd cap_cmim w=45u l=45u ; 3 pF
+Xcvcasc vcolref gnd cap_cmim w=45u l=45u ; 3 pF
 Xcvbc vbc gnd cap_cmim w=45u l=45u ; 3 pF
 Xcvbb vbb gnd cap_cmim w=45u l=45u ; 3 pF
-Xcvcasb vcasb gnd cap_cmim w=45u l=45u ; 3 pF
 Xcvvar vvar gnd cap_cmim w=45u l=45u ; 3 pF
 Xcvsw vsw gnd cap_cmim w=45u l=45u ; 3 pF
 .ends vbias

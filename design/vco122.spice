@@ -4,21 +4,23 @@
 .subckt vco122 vcc gnd iref en tune b2 b1 b0 outp outn tsel_det tsel_isns tsel_tune test
 
 * bias and ladder
-Xibias vcc gnd iref en tailc tailb idet ilad isns vfeed ibias
-Xvbias vcc gnd ilad vbc vcasc vbb vcasb vvar vsw vbias
+Xibias vcc gnd iref en tailc tailb idet ilad isns rail ibias
+Xvbias vcc gnd ilad vbc vcolref vbb vvar vsw vbias
+Xvreg vcc gnd vcolref rail rail vreg
+Xvregb vcc gnd vcolref brail bsense vreg
 
 * oscillator, buffer taps the bases
-Xcore vcc vfeed vcasc basep basen bmid vbc emitp emitn tailc vvar vsw tune b2 b1 b0 gnd vco_core
-Xbuffer vcc gnd basep basen vbb vcasb tailb outp outn buffer
+Xcore rail basep basen bmid vbc emitp emitn tailc vvar vsw tune b2 b1 b0 gnd vco_core
+Xbuffer gnd basep basen vbb tailb outp outn brail bsense buffer
 
 * readout
 Xdetector vcc gnd outp outn idet vdet detector
 Xtestmux vcc gnd vdet isns tune tsel_det tsel_isns tsel_tune test testmux
 
 * base and emitter lines
-* 26 pH puts code 3 at about 123.6 GHz with TUNE at 0.9 V on the typical corner
-Xlbp basep bmid lline l=26p
-Xlbn basen bmid lline l=26p
+* 31.5 pH puts code 3 near 123 GHz with TUNE at 0.9 V on the typical corner
+Xlbp basep bmid lline l=31.5p
+Xlbn basen bmid lline l=31.5p
 Xlep emitp tailc lline l=150p
 Xlen emitn tailc lline l=150p
 

@@ -1,19 +1,14 @@
 * Colpitts core
-.subckt vco_core vcc vfeed vcasc basep basen bmid vbc emitp emitn tail vvar vsw tune b2 b1 b0 gnd
+.subckt vco_core rail basep basen bmid vbc emitp emitn tail vvar vsw tune b2 b1 b0 gnd
 
-* collector feed
-* 0.65 V at 28 mA holds the cascode collectors at AC ground and takes part of the supply range
-Xrfeed vcc vfeed gnd rsil w=10u l=33u
-Xcfeed vfeed gnd cap_cmim w=30u l=30u
-
-* cascode pair, same current density as the pair below
-Xcasp vfeed vcasc colp gnd npn13G2 Nx=8
-Xcasn vfeed vcasc coln gnd npn13G2 Nx=8
+* Collector decoupling
+* The collectors sit straight on the regulated rail, which holds them at AC ground.
+Xcrail rail gnd cap_cmim w=30u l=30u
 
 * Colpitts pair
 * Nx = 8 gives the gm to start at code 7 with the bank's low Q, at 14 mA each
-Xqp colp basep emitp gnd npn13G2 Nx=8
-Xqn coln basen emitn gnd npn13G2 Nx=8
+Xqp rail basep emitp gnd npn13G2 Nx=8
+Xqn rail basen emitn gnd npn13G2 Nx=8
 
 * common-mode damping
 * The base lines meet at bmid and the emitter lines at tail. Both are virtual grounds for the

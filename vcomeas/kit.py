@@ -7,7 +7,15 @@ from .record import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vco122.limits.toml"
-CELLS = ["ibias", "vbias", "vco_core", "buffer", "detector", "testmux"]
+CONFIG = ROOT / "signoff" / "vco122.toml"
+
+
+def configuration():
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle)
+
+
+CELLS = configuration()["library"]["cells"]
 
 
 def kit_root():
@@ -39,6 +47,9 @@ def header(corner_name, vdd=None, temp=None):
         f".temp {corner['temp'] if temp is None else temp}",
         f".param vdd={corner['vdd'] if vdd is None else vdd}",
     ]
+    options = configuration().get("spice", {}).get("options")
+    if options:
+        lines.append(f".option {options}")
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 
