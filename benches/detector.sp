@@ -8,15 +8,16 @@ Vcc vcc 0 {vdd}
 
 * Bias from ibias, EN low
 * IREF is a 100 uA source with 1 Mohm beside it; the unused outputs sit on resistors to VCC.
-* BLEED takes the whole dumped core tail at EN low, so its resistor is small.
+* BLEED and BLEEDB take the dumped core and buffer tails at EN low, so their resistors are small.
 Iref vcc iref 100u
 Rref vcc iref 1meg
 Ven en 0 0
-Xbias vcc 0 iref en tailc tailb idet ilad isns bleed ibias
+Xbias vcc 0 iref en tailc tailb idet ilad isns bleed bleedb ibias
 Rtailc vcc tailc 3.3k
 Rtailb vcc tailb 3.3k
 Rilad vcc ilad 4.7k
 Rbleed vcc bleed 47
+Rbleedb vcc bleedb 82
 
 * Matched 122 GHz source, 100 ohm differential
 Vsp srcp 0 dc {vdd} sin({vdd} {amplitude} 122g 0 0 0)

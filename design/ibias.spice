@@ -1,5 +1,5 @@
 * Bias current mirror
-.subckt ibias vcc gnd iref en tailc tailb idet ilad isns bleed
+.subckt ibias vcc gnd iref en tailc tailb idet ilad isns bleed bleedb
 
 * Reference with beta helper
 * The helper is an hv NMOS follower, because an HBT collector on VCC would see over 2 V of Vce.
@@ -86,7 +86,7 @@ Xrbuffer4 buffere4 gnd gnd rppd w=20u l=3.6u m=4
 * Steer buffer tail between output and dump
 Xqbuffercasc tailb outbase buffers gnd npn13G2 Nx=10 m=4 ; 0.4 mA per emitter, little collector capacitance on the tail
 Xqbufferdump bufferd dumpbase buffers gnd npn13G2 Nx=10 m=4 ; matches the output cascode
-Xnbufferdump vcc gate bufferd gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 16 mA
+Xnbufferdump bleedb gate bufferd gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 16 mA
 Xrbufferdump bufferd gnd gnd rhigh w=0.5u l=24u ; 20 uA, keeps the idle dump Vce below 1.4 V
 Xrbufferhold1 tailb buffers gnd rhigh w=0.5u l=67.6u ; 200 kohm, 2 uA
 Xrbufferhold2 buffers gnd gnd rhigh w=0.5u l=67.6u ; 200 kohm

@@ -28,8 +28,9 @@ Xrbc1 vvar nbc1 gnd rsil w=0.5u l=251.54u ; 0.45 V
 Xrbc2 nbc1 refbc gnd rppd w=1u l=1.20u ; trims vbc
 Xqlevel nbc nbc refbc gnd npn13G2 Nx=1 ; cancels the vbc follower Vbe
 Xrbb nbb nbc gnd rppd w=1u l=1u ; vbb at the vbc level, under the buffer cascode emitters
-Xrcasc1 casref ncasc gnd rsil w=0.5u l=181.4u ; vcolref over vbc, rsil part
-Xrcasc2 ncasc refbc gnd rppd w=1u l=11.44u ; vcolref over vbc, rppd part
+* vcolref sits 0.57 V over vbc, all of it on rppd: rsil's temperature coefficient would add
+* a third to the drop at ss and 85 C and put the Colpitts pair over 1.6 V of Vce.
+Xrcasc casref refbc gnd rppd w=1u l=21.8u ; vcolref over vbc
 
 * Buffer vbc and vbb
 * Each follower hangs from VCC through a diode, which keeps its Vce below 1.5 V at 3.6 V.

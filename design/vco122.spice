@@ -4,13 +4,14 @@
 .subckt vco122 vcc gnd iref en tune b2 b1 b0 outp outn tsel_det tsel_isns tsel_tune test
 
 * bias and ladder
-Xibias vcc gnd iref en tailc tailb idet ilad isns rail ibias
+Xibias vcc gnd iref en tailc tailb idet ilad isns rail brail ibias
 Xvbias vcc gnd ilad vbc vcolref vbb vvar vsw vbias
 Xvreg vcc gnd vcolref rail rail vreg
 Xvregb vcc gnd vcolref brail bsense vreg
 
 * oscillator, buffer taps the bases
-Xcore rail basep basen bmid vbc emitp emitn tailc vvar vsw tune b2 b1 b0 gnd vco_core
+Xcore rail basep basen emitp emitn gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n gate0 gate1 gate2 gnd vco_core
+Xcorebias rail bmid vbc tailc vvar vsw tune b2 b1 b0 gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n gate0 gate1 gate2 gnd corebias
 Xbuffer gnd basep basen vbb tailb outp outn brail bsense buffer
 
 * readout

@@ -15,7 +15,7 @@ from vcomeas.spice import ROOT  # noqa: E402
 
 CORNERS = ["ss_cold", "tt", "ff_hot"]
 TAPS = {"ss_cold": 1.232, "tt": 1.186, "ff_hot": 1.128}
-BRANCH = ["Xcvp", "Xmvp", "Xrwell", "Xrtune", "Xrtgnd", "Xrtvar", "Xrgp"]
+BRANCH = ["Xcvp", "Xmvp", "Xrwell", "Xcwell", "Xrtune", "Xrtgnd", "Xrtvar", "Xcgm1", "Xcgm2", "Xrgp"]
 FREQ = 122e9
 TUNES = np.arange(0.2, 1.6001, 0.05)
 OUTPUT = ROOT / "doc" / "generated" / "varactor_cv.csv"
@@ -24,20 +24,16 @@ WORK = ROOT / "build" / "varactor_cv"
 
 
 def branch_lines():
-    """The core's own varactor branch, one side, as drawn in design/vco_core.spice."""
-    text = (ROOT / "design" / "vco_core.spice").read_text()
+    """One side of the varactor branch, from the drawn core and its bias network."""
+    text = "\n".join((ROOT / "design" / f"{cell}.spice").read_text() for cell in ("vco_core", "corebias"))
     lines = [line for line in text.split("\n") if line.split() and line.split()[0] in BRANCH]
     if len(lines) != len(BRANCH):
-        raise MeasurementError(f"found {len(lines)} of the {len(BRANCH)} varactor branch lines in vco_core")
+        raise MeasurementError(f"found {len(lines)} of the {len(BRANCH)} varactor branch lines in vco_core and corebias")
     return [line.replace(" gnd ", " 0 ") .replace(" gnd", " 0") for line in lines]
 
 
 def sweep(corner):
-    """Capacitance seen from the emitter, in fF, against TUNE.
-
-    The well is a virtual ground of the differential mode in the core, so the fixture holds it
-    with a large capacitor.
-    """
+    """Capacitance seen from the emitter, in fF, against TUNE."""
     environment = prepare(WORK / corner, corner)
     deck = "\n".join([
         f"varactor C-V at {corner}",
@@ -46,8 +42,7 @@ def sweep(corner):
         f"Vvar vvar 0 {TAPS[corner]}",
         "Vtune tune 0 0.2",
         *branch_lines(),
-        "Xrgn gatemid gaten 0 rhigh w=0.5u l=37u",
-        "Cvirtual well 0 100p",
+        "Xrgn gatemid gaten 0 rppd w=0.5u l=1.9u",
         ".control",
         f"foreach setting {' '.join(f'{value:.2f}' for value in TUNES)}",
         "  alter Vtune dc = $setting",
