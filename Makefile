@@ -1,9 +1,12 @@
 # 122 GHz source
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+export PDK_ROOT
 PYTHON := $(VENV)/bin/python
 
-.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost
+.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost layout png core-wires
 
 # whole circuit at the typical corner
 main: setup
@@ -53,3 +56,25 @@ results:
 # runs and CPU time of each bench in the last signoff run
 cost:
 	$(PYTHON) scripts/cost.py
+
+# drawn core, from the kit's cells and generators
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl layout/kit_pcell.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl < /dev/null
+	test -s $@
+
+signoff: layout
+
+# picture of the drawn core for the documents
+png: doc/vco_core_layout.png
+
+doc/vco_core_layout.png: build/layout/vco_core.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
+# series L and R of the drawn port wires, for the whole circuit
+core-wires: design/core_wires.spice
+
+design/core_wires.spice: layout/vco_core.tcl scripts/core_wires.py | setup
+	$(PYTHON) scripts/core_wires.py layout/vco_core.tcl $@

@@ -1,0 +1,369 @@
+# Colpitts core layout
+
+# Device sizes, as in design/vco_core.spice
+set npn_per_side 8
+set varactor_width 30.0
+set varactor_length 0.25
+set varactor_fingers 15
+set varactor_mim 16.0
+set fixed_mim 1.2
+set bank_mim {3.4 4.8 6.8}
+set switch_width {16.0 32.0 64.0}
+set switch_length 0.13
+set switch_fingers {4 8 16}
+
+# Pair array and its wires
+# Neighbouring npn13G2 cells share their substrate ring at these pitches.
+set npn_columns 4
+set npn_pitch_x 5.8
+set npn_pitch_y 6.21
+set npn_inner 6.5
+set strap_height 1.95
+set trunk_width 1.0
+
+# Bank, varactor and axis wires
+set bank_strap_height 1.2
+set switch_gap 0.6
+set via_pad 1.5
+set plate_gap 1.0
+set plane_gap 1.64
+set well_strap_height 1.0
+
+# Paths
+set kit [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]/ihp-sg13g2
+set build build/layout
+set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
+
+# Geometry helpers, in um on the 5 nm grid
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc area {x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+}
+
+proc draw {layers x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    foreach layer $layers {
+        paint $layer
+    }
+}
+
+# Draw a shape and its mirror image about the differential axis
+proc both {layers x1 y1 x2 y2} {
+    draw $layers $x1 $y1 $x2 $y2
+    draw $layers [expr {-$x1}] $y1 [expr {-$x2}] $y2
+}
+
+# Stack vias from metal bottom to metal top over one pad
+# TopVia1 needs 0.1 um of Metal5 around it, the others 0.05 um.
+proc stack {bottom top x1 y1 x2 y2} {
+    for {set level $bottom} {$level <= $top} {incr level} {
+        draw metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        set inset [expr {$level == 5 ? 0.0 : 0.05}]
+        draw via$level [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+            [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+    }
+}
+
+proc both_stack {bottom top x1 y1 x2 y2} {
+    stack $bottom $top $x1 $y1 $x2 $y2
+    stack $bottom $top [expr {-$x1}] $y1 [expr {-$x2}] $y2
+}
+
+# Substrate or well tie: diffusion around a contact strip
+proc tie {diffusion contact x1 y1 x2 y2} {
+    draw $diffusion [expr {min($x1, $x2) - 0.1}] [expr {min($y1, $y2) - 0.1}] \
+        [expr {max($x1, $x2) + 0.1}] [expr {max($y1, $y2) + 0.1}]
+    draw $contact $x1 $y1 $x2 $y2
+}
+
+proc both_tie {diffusion contact x1 y1 x2 y2} {
+    tie $diffusion $contact $x1 $y1 $x2 $y2
+    tie $diffusion $contact [expr {-$x1}] $y1 [expr {-$x2}] $y2
+}
+
+proc tag {name layer x y} {
+    area [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+}
+
+# Place a cell with its origin at x, y
+proc place {cell x y {orient 0}} {
+    set x [snap $x]
+    set y [snap $y]
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+}
+
+# Make a kit generator's cell without leaving an instance
+proc generate {kind args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$kind scratch {*}$args
+    set cell [instance list celldef scratch]
+    select cell scratch
+    delete
+    select clear
+    return $cell
+}
+
+# Read the kit's cells
+puts "vco_core: reading the kit's npn13G2 and the fixed MIM"
+file mkdir $build
+exec $python layout/kit_pcell.py $build/cap_cmim_fixed.gds cap_cmim_fixed cmim \
+    w=${fixed_mim}u l=${fixed_mim}u >@ stdout
+gds readonly true
+gds flatten false
+gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+gds read $build/cap_cmim_fixed.gds
+
+cellname create vco_core
+load vco_core
+
+# Derive the device geometry
+if {$npn_per_side % $npn_columns} {
+    error "vco_core: $npn_per_side npn13G2 cells do not fill rows of $npn_columns"
+}
+set switch_pitch [expr {$switch_length + 0.38}]
+set varactor_pitch [expr {$varactor_length + 0.38}]
+set varactor_finger [expr {$varactor_width / $varactor_fingers}]
+set axis 0.0
+foreach bit {0 1 2} {
+    set fingers [expr {[lindex $switch_fingers $bit] / 2}]
+    set finger_width [expr {[lindex $switch_width $bit] / [lindex $switch_fingers $bit]}]
+    lappend half_fingers $fingers
+    lappend finger_widths $finger_width
+    lappend half_widths [expr {$fingers * $switch_pitch / 2.0 + 0.15}]
+    lappend switch_heights [expr {$finger_width + 0.74}]
+    if {0.6 + $bank_strap_height > $finger_width / 2.0 - 0.12} {
+        error "vco_core: bit $bit's $finger_width um fingers are too short for its switch straps"
+    }
+    set reach [expr {$switch_gap / 2.0 + 2 * [lindex $half_widths end] + 0.3 + $via_pad + 0.3}]
+    set axis [expr {max($axis, $reach)}]
+}
+
+# Colpitts pair
+# Each side is npn_per_side kit cells of one emitter, in rows that share the substrate ring.
+puts "vco_core: placing the pair"
+set npn_rows [expr {$npn_per_side / $npn_columns}]
+for {set row 0} {$row < $npn_rows} {incr row} {
+    for {set column 0} {$column < $npn_columns} {incr column} {
+        set x [expr {-($npn_inner + $column * $npn_pitch_x)}]
+        set y [expr {$row * $npn_pitch_y}]
+        place npn13G2 $x $y
+        place npn13G2 [expr {-$x}] $y
+    }
+}
+set array_outer [expr {$npn_inner + ($npn_columns - 1) * $npn_pitch_x}]
+set array_top [expr {($npn_rows - 1) * $npn_pitch_y}]
+
+# Tie the shared substrate rings
+for {set row 0} {$row <= $npn_rows} {incr row} {
+    set y [expr {$row * $npn_pitch_y - 2.88}]
+    both_tie psd psc [expr {-($npn_inner - 2.9 - 0.08)}] [expr {$y - 0.15}] [expr {-($array_outer + 2.9 + 0.08)}] [expr {$y + 0.15}]
+}
+for {set column 0} {$column <= $npn_columns} {incr column} {
+    set x [expr {-($npn_inner - 2.9 + $column * $npn_pitch_x)}]
+    both_tie psd psc [expr {$x - 0.15}] -2.96 [expr {$x + 0.15}] [expr {$array_top + 3.41}]
+}
+
+# Base, collector and emitter contacts of every cell
+for {set row 0} {$row < $npn_rows} {incr row} {
+    set y [expr {$row * $npn_pitch_y}]
+    for {set column 0} {$column < $npn_columns} {incr column} {
+        set x [expr {-($npn_inner + $column * $npn_pitch_x)}]
+        both metal1 [expr {$x - 0.925}] [expr {$y - 1.75}] [expr {$x + 0.925}] [expr {$y - 1.01}]
+        both via1 [expr {$x - 0.8}] [expr {$y - 1.7}] [expr {$x + 0.8}] [expr {$y - 1.06}]
+        both metal1 [expr {$x - 0.975}] [expr {$y + 1.02}] [expr {$x + 0.975}] [expr {$y + 1.76}]
+        both via1 [expr {$x - 0.8}] [expr {$y + 1.07}] [expr {$x + 0.8}] [expr {$y + 1.71}]
+        both via2 [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$x + 0.8}] [expr {$y + 0.665}]
+        both_stack 3 5 [expr {$x - 0.925}] [expr {$y - 0.77}] [expr {$x + 0.925}] [expr {$y + 0.785}]
+        both_stack 5 6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
+    }
+
+    # Join each row's bases and collectors on Metal2 and Metal3
+    both_stack 2 3 [expr {-($array_outer + 3.4)}] [expr {$y - 1.01 - $strap_height}] \
+        [expr {-($npn_inner - 0.925)}] [expr {$y - 1.01}]
+    both_stack 2 3 [expr {-($array_outer + 0.975)}] [expr {$y + 1.02}] \
+        [expr {-($npn_inner - 3.4)}] [expr {$y + 1.02 + $strap_height}]
+}
+
+# Base trunk on the outside, collector trunks beside the axis
+set base_bottom [expr {-1.01 - $strap_height}]
+set base_top [expr {$array_top - 1.01}]
+both metal3 [expr {-($array_outer + 3.4)}] $base_bottom [expr {-($array_outer + 3.4 - $trunk_width)}] $base_top
+set rail_bottom [expr {$array_top + 3.9}]
+set rail_top [expr {$rail_bottom + $trunk_width}]
+both metal3 [expr {-($npn_inner - 3.4)}] 1.02 [expr {-($npn_inner - 3.4 + $trunk_width)}] $rail_top
+draw metal3 [expr {-($npn_inner - 3.4 + $trunk_width)}] $rail_bottom [expr {$npn_inner - 3.4 + $trunk_width}] $rail_top
+
+# Fixed capacitor across the axis
+# Its top plate joins the emitp plane, its bottom plate rises to the emitn plane.
+puts "vco_core: placing the fixed capacitor, bank and varactors"
+set fixed_x [expr {-($plane_gap / 2.0 + 0.03 + $fixed_mim)}]
+set shift [expr {$fixed_mim + 1.8}]
+set fixed_y [expr {$array_top / 2.0 - $fixed_mim / 2.0 - $shift / 2.0}]
+place cap_cmim_fixed $fixed_x $fixed_y
+draw metal5 [expr {$fixed_x + $fixed_mim + 0.6}] [expr {$fixed_y - 0.6}] \
+    [expr {$plane_gap / 2.0 + 1.4}] [expr {$fixed_y + $fixed_mim + 0.6}]
+draw via5 [expr {$plane_gap / 2.0 + 0.38}] [expr {$fixed_y + $fixed_mim / 2.0 - 0.5}] \
+    [expr {$plane_gap / 2.0 + 1.38}] [expr {$fixed_y + $fixed_mim / 2.0 + 0.5}]
+
+# Balance the bottom plate
+# That Metal5 belongs to emitn alone. Its mirror image, one plate higher and tied to the
+# emitp plane, gives emitp the same capacitance to the substrate and the rail.
+draw metal5 [expr {-($fixed_x - 0.6)}] [expr {$fixed_y - 0.6 + $shift}] \
+    [expr {-($plane_gap / 2.0 + 1.4)}] [expr {$fixed_y + $fixed_mim + 0.6 + $shift}]
+draw via5 [expr {-($plane_gap / 2.0 + 0.38)}] [expr {$fixed_y + $fixed_mim / 2.0 - 0.5 + $shift}] \
+    [expr {-($plane_gap / 2.0 + 1.38)}] [expr {$fixed_y + $fixed_mim / 2.0 + 0.5 + $shift}]
+
+# Band bank
+# Each switch is split into two halves, the second turned by 180 degrees across the
+# axis with its source and drain exchanged, so that both switch nodes see the same layout.
+set block_top [expr {-3.33 - 1.0}]
+set bank_widest [tcl::mathfunc::max {*}$bank_mim]
+set row_top $block_top
+foreach bit {2 1 0} {
+    set mim [lindex $bank_mim $bit]
+    set fingers [lindex $half_fingers $bit]
+    set finger_width [lindex $finger_widths $bit]
+    set half_width [lindex $half_widths $bit]
+    set height [expr {max($mim + 1.8, [lindex $switch_heights $bit] + 2.0)}]
+    set y [expr {$row_top - $height / 2.0}]
+    set row_top [expr {$row_top - $height}]
+
+    # Capacitors, top plate on the emitter
+    set cell [generate cap_cmim w $mim l $mim]
+    set mim_x [expr {-($axis + 0.6 + $mim / 2.0)}]
+    place $cell $mim_x $y
+    place $cell [expr {-$mim_x}] $y
+
+    # Switch halves
+    set cell [generate sg13_lv_nmos w $finger_width l $switch_length nf $fingers \
+        topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+    set left [expr {-($switch_gap / 2.0 + $half_width)}]
+    place $cell $left $y
+    place $cell [expr {-$left}] $y 180
+
+    # Gate bars joined across the axis
+    foreach side {1 -1} {
+        draw metal1 $left [expr {$y + $side * ($finger_width / 2.0 + 0.14)}] \
+            [expr {-$left}] [expr {$y + $side * ($finger_width / 2.0 + 0.3)}]
+    }
+    tag gate$bit metal1 0 [expr {$y + $finger_width / 2.0 + 0.22}]
+
+    # Switch straps: sw_p above the centre line, sw_n below, each reaching its own capacitor
+    set strap_low [expr {$y + 0.6}]
+    set strap_high [expr {$strap_low + $bank_strap_height}]
+    set via_right [expr {$left - $half_width - 0.3}]
+    set via_left [expr {$via_right - $via_pad}]
+    set last_p [expr {-$left + ($fingers / 2.0 - 1) * $switch_pitch}]
+    draw metal2 $via_left $strap_low [expr {$last_p + 0.13}] $strap_high
+    draw metal2 [expr {-$via_left}] [expr {2 * $y - $strap_low}] [expr {-$last_p - 0.13}] [expr {2 * $y - $strap_high}]
+    stack 2 5 $via_left $strap_low $via_right $strap_high
+    stack 2 5 [expr {-$via_left}] [expr {2 * $y - $strap_low}] [expr {-$via_right}] [expr {2 * $y - $strap_high}]
+    draw metal5 [expr {-$axis}] $strap_low $via_left $strap_high
+    draw metal5 $axis [expr {2 * $y - $strap_low}] [expr {-$via_left}] [expr {2 * $y - $strap_high}]
+    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+        set x [expr {$left + ($stripe - $fingers / 2.0) * $switch_pitch}]
+        if {$stripe % 2 == 0} {
+            draw via1 [expr {$x - 0.13}] [expr {$strap_low + 0.05}] [expr {$x + 0.13}] [expr {$strap_high - 0.05}]
+            draw via1 [expr {-$x - 0.13}] [expr {2 * $y - $strap_low - 0.05}] [expr {-$x + 0.13}] [expr {2 * $y - $strap_high + 0.05}]
+        } else {
+            draw via1 [expr {-$x - 0.13}] [expr {$strap_low + 0.05}] [expr {-$x + 0.13}] [expr {$strap_high - 0.05}]
+            draw via1 [expr {$x - 0.13}] [expr {2 * $y - $strap_low - 0.05}] [expr {$x + 0.13}] [expr {2 * $y - $strap_high + 0.05}]
+        }
+    }
+    tag sw${bit}p metal2 $left [expr {($strap_low + $strap_high) / 2.0}]
+    tag sw${bit}n metal2 [expr {-$left}] [expr {2 * $y - ($strap_low + $strap_high) / 2.0}]
+
+    # Substrate ties above and below the switch
+    foreach side {1 -1} {
+        set tie [expr {$y + $side * ([lindex $switch_heights $bit] / 2.0 + 0.55)}]
+        tie psd psc [expr {$left - $half_width}] [expr {$tie - 0.18}] [expr {-$left + $half_width}] [expr {$tie + 0.18}]
+        lappend ties $tie
+    }
+    set bank_low [expr {$y - $mim / 2.0}]
+}
+set bank_bottom $row_top
+tag gnd metal1 0 [lindex $ties 0]
+
+# Varactor capacitors, outboard of the bank
+set varactor_plate [expr {$varactor_mim + 1.2}]
+set varactor_x [expr {-($axis + $bank_widest + 1.2 + $plate_gap + $varactor_plate / 2.0)}]
+set varactor_y [expr {$block_top - $varactor_plate / 2.0}]
+set cell [generate cap_cmim w $varactor_mim l $varactor_mim]
+place $cell $varactor_x $varactor_y
+place $cell [expr {-$varactor_x}] $varactor_y
+
+# Varactors under their capacitors, in one n-well each
+# The top gate bar sits just under the capacitor's bottom plate, so that the gate wire is one via stack.
+set cell [generate sg13_lv_pmos w $varactor_finger l $varactor_length nf $varactor_fingers \
+    topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+set device_half [expr {$varactor_fingers * $varactor_pitch / 2.0}]
+set plate_bottom [expr {$varactor_y - $varactor_plate / 2.0}]
+set gate_low [expr {$plate_bottom - 0.9}]
+set mos_y [expr {$gate_low - $varactor_finger / 2.0 - 0.14}]
+place $cell $varactor_x $mos_y
+place $cell [expr {-$varactor_x}] $mos_y
+set well_half [expr {$device_half + 1.6}]
+set well_bottom [expr {$mos_y - $varactor_finger / 2.0 - 1.0}]
+both nwell [expr {$varactor_x - $well_half}] $well_bottom \
+    [expr {$varactor_x + $well_half}] [expr {$mos_y + $varactor_finger / 2.0 + 1.0}]
+foreach side {1 -1} {
+    set x [expr {$varactor_x + $side * ($device_half + 0.9)}]
+    both_tie nsd nsc [expr {$x - 0.18}] [expr {$mos_y - $varactor_finger / 2.0 + 0.1}] \
+        [expr {$x + 0.18}] [expr {$mos_y + $varactor_finger / 2.0 - 0.1}]
+    both via1 [expr {$x - 0.18}] [expr {$mos_y - 0.6}] [expr {$x + 0.18}] [expr {$mos_y + 0.6}]
+}
+
+# Gate pad up to the capacitor's bottom plate
+both metal1 [expr {$varactor_x - 0.6}] $gate_low [expr {$varactor_x + 0.6}] [expr {$gate_low + 1.0}]
+both_stack 1 5 [expr {$varactor_x - 0.6}] [expr {$gate_low + 0.2}] [expr {$varactor_x + 0.6}] [expr {$plate_bottom + 0.3}]
+tag gatep metal5 $varactor_x [expr {$gate_low + 0.7}]
+tag gaten metal5 [expr {-$varactor_x}] [expr {$gate_low + 0.7}]
+
+# Source, drain and well joined on Metal2, then under the bank and across the axis
+both metal2 [expr {$varactor_x - $device_half - 1.1}] [expr {$mos_y - $well_strap_height / 2.0}] \
+    [expr {$varactor_x + $device_half + 1.1}] [expr {$mos_y + $well_strap_height / 2.0}]
+for {set stripe 0} {$stripe <= $varactor_fingers} {incr stripe} {
+    set x [expr {$varactor_x + ($stripe - $varactor_fingers / 2.0) * $varactor_pitch}]
+    both via1 [expr {$x - 0.13}] [expr {$mos_y - 0.4}] [expr {$x + 0.13}] [expr {$mos_y + 0.4}]
+}
+set well_y [expr {min($bank_bottom, $well_bottom) - 1.0}]
+set drop [expr {$varactor_x + $device_half + 1.1}]
+both metal2 [expr {$drop - $well_strap_height}] [expr {$well_y - $well_strap_height / 2.0}] $drop $mos_y
+draw metal2 [expr {$drop - $well_strap_height}] [expr {$well_y - $well_strap_height / 2.0}] \
+    [expr {-$drop + $well_strap_height}] [expr {$well_y + $well_strap_height / 2.0}]
+tag well metal2 0 $well_y
+
+# Emitter planes on TopMetal1 over the pair, the bank and the varactor capacitors
+set plane_outer [expr {min(-($array_outer + 3.4), $varactor_x - $varactor_plate / 2.0)}]
+both metal6 $plane_outer $block_top [expr {-$plane_gap / 2.0}] [expr {$array_top + 3.0}]
+set varactor_inner [expr {$varactor_x + $varactor_plate / 2.0}]
+both metal6 $plane_outer [expr {$varactor_y - $varactor_plate / 2.0 + 0.6}] $varactor_inner $block_top
+both metal6 $varactor_inner $bank_low [expr {-($axis + 0.3)}] $block_top
+
+# Port labels
+# The base labels sit halfway between the row straps, the emitter labels over the array's centre.
+set middle [expr {$array_top / 2.0}]
+set base_middle [expr {$middle - 1.01 - $strap_height / 2.0}]
+tag rail metal3 0 [expr {($rail_bottom + $rail_top) / 2.0}]
+tag basep metal3 [expr {-($array_outer + 3.4 - $trunk_width / 2.0)}] $base_middle
+tag basen metal3 [expr {$array_outer + 3.4 - $trunk_width / 2.0}] $base_middle
+tag emitp metal6 [expr {-($npn_inner + ($npn_columns - 1) * $npn_pitch_x / 2.0)}] $middle
+tag emitn metal6 [expr {$npn_inner + ($npn_columns - 1) * $npn_pitch_x / 2.0}] $middle
+
+# Write the GDS
+select top cell
+puts "vco_core: box [box values] um"
+gds write $build/vco_core.gds
+puts "vco_core: wrote $build/vco_core.gds"
+quit -noprompt
