@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas.record import MeasurementError, check_log  # noqa: E402
-from vcomeas.spice import Session, bench  # noqa: E402
+from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 from vcomeas.symmetry import FREQUENCY, capacitance_control, imbalance_pct, read_capacitances, worst_imbalance  # noqa: E402
 
 # Operating point of the enabled core at the typical corner
@@ -19,39 +19,37 @@ VVAR = 1.18
 SWITCH_NODES = 0.1
 CODES = (0, 7)
 TUNES = (0.2, 1.6)
+TANK_PORTS = "gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n gate0 gate1 gate2"
 
 
 def deck(code, tune, vband):
-    """The core with its bias feeds at one band code and tune voltage."""
-    gate = 0.45 * tune + 0.35 * VVAR
-    band = [vband if code >> bit & 1 else 0.0 for bit in range(3)]
+    """The core on its bias network at one band code and tune voltage.
+
+    The network sets the varactor gates to 0.45 TUNE + 0.35 vvar and the wells to vvar, and it
+    holds its own decoupling, so the varactors and switches see what they see in the whole circuit.
+    """
     lines = [
-        "xcore rail basep basen emitp emitn gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n gate0 gate1 gate2 0 vco_core",
+        f".include {ROOT / 'design' / 'corebias.spice'}",
+        f"xcore rail basep basen emitp emitn {TANK_PORTS} 0 vco_core",
+        f"xbias rail bmid bmid tail vvar vsw tune b2 b1 b0 {TANK_PORTS} 0 corebias",
+        "",
+        "* bases, emitters and rail held at their operating point, each driven in turn",
         f"vrail rail 0 dc {RAIL} ac 0",
         f"vbasep basep 0 dc {BASE} ac 0",
         f"vbasen basen 0 dc {BASE} ac 0",
         f"vemitp emitp 0 dc {EMITTER} ac 0",
         f"vemitn emitn 0 dc {EMITTER} ac 0",
+        f"vbmid bmid 0 dc {BASE}",
+        f"vtail tail 0 dc {EMITTER}",
         "",
-        "* varactor gates and well, fed as by the bias network",
-        f"vgate gatemid 0 dc {gate:.4f}",
-        "xrgp gatemid gatep 0 rhigh w=0.5u l=37u",
-        "xrgn gatemid gaten 0 rhigh w=0.5u l=37u",
+        "* bias network inputs",
+        f"vtune tune 0 dc {tune}",
         f"vvar vvar 0 dc {VVAR}",
-        "xrwell vvar well 0 rppd w=0.5u l=20u",
-        "",
-        "* switch nodes and gates",
         f"vsw vsw 0 dc {SWITCH_NODES}",
     ]
-    for bit in range(3):
-        lines += [
-            f"xr{bit}p sw{bit}p vsw 0 rppd w=0.5u l=20u",
-            f"xr{bit}n sw{bit}n vsw 0 rppd w=0.5u l=20u",
-            f"vb{bit} b{bit} 0 dc {band[bit]}",
-            f"xrg{bit} b{bit} gate{bit} 0 rppd w=0.5u l=10u",
-            f"xcg{bit} gate{bit} 0 cap_cmim w=11.5u l=11.5u",
-        ]
-    operating_point = ["op", "let emitter_current = i(vemitp)", 'echo "emitter_current = $&emitter_current"']
+    lines += [f"vb{bit} b{bit} 0 dc {vband if code >> bit & 1 else 0.0}" for bit in range(3)]
+    operating_point = ["op", "let emitter_current = i(vemitp)", 'echo "emitter_current = $&emitter_current"',
+                       "let gate = v(gatep)", 'echo "gate_voltage = $&gate"']
     return "\n".join(lines + ["", capacitance_control(first=operating_point)])
 
 
@@ -82,11 +80,12 @@ def main():
             log = run(session, name, deck(code, tune, session.vband))
             capacitances = read_capacitances(log)
             current = re.search(r"^emitter_current = (\S+)$", log, re.M)
-            if not current:
+            gate = re.search(r"^gate_voltage = (\S+)$", log, re.M)
+            if not current or not gate:
                 raise MeasurementError(f"{name}: no operating point printed")
             conditions[f"code {code}, tune {tune:g} V"] = capacitances
             value, pair = imbalance_pct(capacitances)
-            print(f"code {code}, tune {tune:g} V: emitter current {float(current[1]) * 1e3:.2f} mA each, bases {capacitances['basep'] * 1e15:.3f} / "
+            print(f"code {code}, tune {tune:g} V: gates at {float(gate[1]):.3f} V, emitter current {float(current[1]) * 1e3:.2f} mA each, bases {capacitances['basep'] * 1e15:.3f} / "
                   f"{capacitances['basen'] * 1e15:.3f} fF, emitters {capacitances['emitp'] * 1e15:.3f} / "
                   f"{capacitances['emitn'] * 1e15:.3f} fF, worst {pair} {value:.4f}%", flush=True)
 
