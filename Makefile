@@ -6,10 +6,10 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 PYTHON := $(VENV)/bin/python
 
-.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost layout png core-wires
+.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost layout png core-wires extracted code-map
 
 # whole circuit at the typical corner
-main: setup
+main: setup layout extracted
 	signoff sim signoff/vco122.toml top --corner tt
 
 # unit tests, then every configuration in full
@@ -46,7 +46,7 @@ varactor-cv:
 	$(PYTHON) scripts/varactor_cv.py
 
 # frequency against the maximum step, start-up against step and reltol
-solver-checks:
+solver-checks: setup extracted
 	$(PYTHON) scripts/solver_checks.py
 
 # results table of the last signoff run into the README
@@ -65,7 +65,7 @@ build/layout/vco_core.gds: layout/vco_core.tcl layout/kit_pcell.py
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl < /dev/null
 	test -s $@
 
-signoff: layout
+signoff: layout extracted
 
 # picture of the drawn core for the documents
 png: doc/vco_core_layout.png
@@ -78,3 +78,14 @@ core-wires: design/core_wires.spice
 
 design/core_wires.spice: layout/vco_core.tcl scripts/core_wires.py | setup
 	$(PYTHON) scripts/core_wires.py layout/vco_core.tcl $@
+
+# extracted core with its parallel fingers merged, for the whole circuit
+extracted: build/extracted/vco_core_merged.spice
+
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds scripts/merge_fingers.py | setup
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice $@
+
+# every band code at both tune ends and three corners, schematic
+code-map: setup extracted
+	$(PYTHON) scripts/code_map.py

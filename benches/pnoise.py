@@ -17,15 +17,43 @@ OFFSET = 1e6
 SPAN = 1e9
 SEED = 7703
 
+TUNE_STEP = 0.05
+
 # This is an estimate, not a periodic noise analysis, which ngspice lacks. The noise current
 # across the tank comes from .noise at the operating point, the tank capacitance from the slope
 # of its susceptance, and L = i^2 / (4 C^2 w^2 V^2) is Leeson's formula written with them.
+# The varactor gates add their baseband noise as frequency modulation, L = (K v)^2 / (2 f^2),
+# with K the tank's frequency change per volt on the gates.
 
 
-def admittance(session, name, freq, enable_at):
+def gate_noise(session):
+    """Noise density on a varactor gate at OFFSET, and the gate's DC level, at the enabled operating point."""
+    body = "\n".join([
+        board(session),
+        ".control",
+        "op",
+        "let gate = v(xdut.gatep)",
+        "echo \"gate_level $&gate\"",
+        f"noise v(xdut.gatep) Vtune lin 1 {OFFSET:g} {OFFSET:g}",
+        "setplot noise1",
+        "let density = onoise_spectrum",
+        "echo \"gate_noise $&density\"",
+        ".endc",
+    ])
+    log = session.run("gate_noise", body)
+    return oscillator.echoed(log, "gate_noise"), oscillator.echoed(log, "gate_level")
+
+
+def gate_level(session, name, tune):
+    body = "\n".join([board(session, tune=tune), ".control", "op", "let gate = v(xdut.gatep)",
+                      "echo \"gate_level $&gate\"", ".endc"])
+    return oscillator.echoed(session.run(name, body), "gate_level")
+
+
+def admittance(session, name, freq, enable_at, tune=0.9):
     """Differential admittance across the tank at freq - SPAN, freq and freq + SPAN."""
     body = "\n".join([
-        board(session, enable_at=enable_at),
+        board(session, enable_at=enable_at, tune=tune),
         "Iprobe xdut.basen xdut.basep dc 0 ac 1",
         ".control",
         "op",
@@ -72,8 +100,25 @@ def main():
     print(f"tank: {tank.freq / 1e9:.3f} GHz, {tank.amplitude:.3f} V, C {capacitance * 1e15:.2f} fF, "
           f"Q {quality:.2f}, noise {density:.3g} A/rtHz (estimate)", flush=True)
 
+    # gate sensitivity from the susceptance moved by a TUNE step, at the oscillation frequency
+    slope = (enabled[2] - enabled[0]) / (2 * SPAN)
+    _, lower = admittance(session, "tune_low", tank.freq, 0.0, tune=0.9 - TUNE_STEP)
+    _, upper = admittance(session, "tune_high", tank.freq, 0.0, tune=0.9 + TUNE_STEP)
+    gate_step = gate_level(session, "gate_high", 0.9 + TUNE_STEP) - gate_level(session, "gate_low", 0.9 - TUNE_STEP)
+    sensitivity = -(upper[1] - lower[1]) / slope / gate_step
+    gate_density, _ = gate_noise(session)
+    modulation = (sensitivity * gate_density) ** 2 / (2 * OFFSET ** 2)
+    print(f"varactor gates: {gate_density * 1e9:.2f} nV/rtHz at {OFFSET / 1e6:g} MHz, "
+          f"{sensitivity / 1e9:.2f} GHz/V (estimate)", flush=True)
+    print("left out: baseband noise of the bias taps, the collector rails and the tail current, "
+          "whose frequency sensitivities are not computed", flush=True)
+
     print(f"tank_q = {quality:.3f}")
-    print(f"pn_1mhz_dbc = {10 * math.log10(noise):.2f}")
+    print(f"gate_noise_nv = {gate_density * 1e9:.3f}")
+    print(f"gate_ghz_per_v = {sensitivity / 1e9:.3f}")
+    print(f"pn_tank_dbc = {10 * math.log10(noise):.2f}")
+    print(f"pn_gate_dbc = {10 * math.log10(modulation):.2f}")
+    print(f"pn_1mhz_dbc = {10 * math.log10(noise + modulation):.2f}")
     session.report()
 
 

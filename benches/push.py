@@ -18,16 +18,16 @@ def main():
     density = oscillator.tank_noise_density(session)
 
     # find the in-band code at the middle supply
-    code, middle = oscillator.pick_code(session, density, SEED, vcc=3.3)
+    code, _ = oscillator.pick_code(session, density, SEED, vcc=3.3)
     print(f"chosen code: {code}", flush=True)
 
-    # step the supply
+    # step the supply, each run settled
     freqs = {}
     for supply in SUPPLIES:
-        result = middle if supply == 3.3 else oscillator.run(session, f"push_{supply:.1f}", density, SEED + code,
-                                                              tune=0.9, code=code, vcc=supply)
-        freqs[supply] = result.freq
-        print(f"VCC {supply:.1f} V: {result.freq / 1e9:.4f} GHz", flush=True)
+        result = oscillator.run(session, f"push_{supply:.1f}", density, SEED + code, tune=0.9, code=code, vcc=supply,
+                                settle=True)
+        freqs[supply] = result.settled.freq
+        print(f"VCC {supply:.1f} V: {result.settled.freq / 1e9:.4f} GHz", flush=True)
 
     print(f"code = {code}")
     print(f"pushing_mhz_per_v = {pushing(freqs) / 1e6:.2f}")

@@ -23,55 +23,45 @@ def main():
     print(f"chosen code: {code}", flush=True)
 
     # sweep the chosen code
+    # The ends give the coverage, so they run until settled. Every point is also read in the
+    # same early window, where the curve's steps compare alike.
     curve = []
     for tune in TUNES:
-        result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code)
+        settle = tune in (TUNES[0], TUNES[-1])
+        result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code, settle=settle)
         curve.append((tune, result))
-        print(f"code {code}, tune {tune:.2f} V: {result.freq / 1e9:.3f} GHz, {result.power_dbm:.2f} dBm, "
-              f"common/differential {result.common_ratio:.3f}", flush=True)
-    freqs = [result.freq for _, result in curve]
-    in_band = [result.power_dbm for _, result in curve if BAND_LOW <= result.freq <= BAND_HIGH]
+        print(f"code {code}, tune {tune:.2f} V: {result.final.freq / 1e9:.4f} GHz "
+              f"({result.short.freq / 1e9:.4f} GHz early), {result.final.power_dbm:.2f} dBm, "
+              f"common/differential {result.final.common_ratio:.3f}", flush=True)
+    low, high = curve[0][1].final.freq, curve[-1][1].final.freq
+    in_band = [result.final.power_dbm for _, result in curve if BAND_LOW <= result.final.freq <= BAND_HIGH]
     if not in_band:
         print("no tuning point falls inside 121 to 125 GHz; pout is the lowest over the curve", flush=True)
-        in_band = [result.power_dbm for _, result in curve]
+        in_band = [result.final.power_dbm for _, result in curve]
 
     # reach of all codes
     # A band end that does not oscillate leaves the reach unmeasured: the stretch row then reads
     # as not measured, and the other figures of this corner still stand.
     try:
-        top = oscillator.run(session, "reach_code0", density, SEED, tune=1.6, code=0)
-        bottom = oscillator.run(session, "reach_code7", density, SEED, tune=0.2, code=7)
+        top = oscillator.run(session, "reach_code0", density, SEED, tune=1.6, code=0).short
+        bottom = oscillator.run(session, "reach_code7", density, SEED, tune=0.2, code=7).short
         reach = tuning_range(bottom.freq, top.freq)
-        print(f"reach: {bottom.freq / 1e9:.3f} to {top.freq / 1e9:.3f} GHz", flush=True)
+        print(f"reach: {bottom.freq / 1e9:.3f} to {top.freq / 1e9:.3f} GHz (early windows)", flush=True)
     except MeasurementError as error:
         reach = None
         print(f"reach not measured: {error}", flush=True)
 
-    # step of each bank bit from code 0 at the slow corner, where the switches have least overdrive
-    steps = {}
-    if session.corner == "ss_cold":
-        base = oscillator.run(session, "bit_code0", density, SEED, tune=0.9, code=0)
-        for bit in range(3):
-            try:
-                result = oscillator.run(session, f"bit_code{1 << bit}", density, SEED, tune=0.9, code=1 << bit)
-            except MeasurementError as error:
-                print(f"bit {bit} not measured: {error}", flush=True)
-                continue
-            steps[bit] = (base.freq - result.freq) / 1e9
-            print(f"bit {bit}: {steps[bit]:.3f} GHz below code 0 at 0.9 V", flush=True)
-
     print(f"code = {code}")
-    print(f"f_low_ghz = {min(freqs) / 1e9:.4f}")
-    print(f"f_high_ghz = {max(freqs) / 1e9:.4f}")
-    print(f"margin_low_ghz = {(BAND_LOW - min(freqs)) / 1e9:.4f}")
-    print(f"margin_high_ghz = {(max(freqs) - BAND_HIGH) / 1e9:.4f}")
-    print(f"reversals = {reversals(freqs)}")
+    print(f"f_low_ghz = {low / 1e9:.4f}")
+    print(f"f_high_ghz = {high / 1e9:.4f}")
+    print(f"margin_low_ghz = {(BAND_LOW - low) / 1e9:.4f}")
+    print(f"margin_high_ghz = {(high - BAND_HIGH) / 1e9:.4f}")
+    print(f"drift_mhz_max = {max(abs(result.drift) for _, result in curve if result.drift is not None) / 1e6:.2f}")
+    print(f"reversals = {reversals([result.short.freq for _, result in curve])}")
     print(f"pout_min_dbm = {min(in_band):.3f}")
-    print(f"cm_ratio_max = {max(result.common_ratio for _, result in curve):.4f}")
+    print(f"cm_ratio_max = {max(result.final.common_ratio for _, result in curve):.4f}")
     if reach is not None:
         print(f"range_pct = {reach:.3f}")
-    for bit, step in steps.items():
-        print(f"bit{bit}_step_ghz = {step:.4f}")
     session.report()
 
 

@@ -152,3 +152,113 @@ Cases of the second review
      - The gate divider holds the gate at 0.45 TUNE while vvar is low, under 0.75 V.
      - stress bench, supply ramp with TUNE at 1.6 V and IREF late, inside row lv_stress and as
        the project row lv_ramp.
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR18
+     - Colpitts pair at zero DC collector-base bias (base 1.637 V, collector 1.670 V at tt), core
+       cascode at 0.33 V of Vce at ss, 3.0 V, 85 C; pushing 681 to 3913 MHz/V.
+     - blocking
+     - Core cascode removed. The pair's collectors sit on ``rail``, held by the regulator
+       ``vreg`` (sg13_hv PMOS pass device) at ``vcolref``, a ladder tap 0.57 V over ``vbc``, so
+       the pair keeps 0.54 to 0.59 V of DC Vcb at any supply. The buffer gets a second
+       ``vreg`` for its own rail.
+     - push bench, row pushing; stack bench, project rows pair_vcb, pair_vcb_peak and
+       cascode_vce at 3.0 V; stability bench (both regulator loops); powerup bench (``rail``
+       and ``brail`` taps).
+   * - DR19
+     - Frequency read before it settles and moving with the step: the varactor gates relax over
+       hundreds of ns behind the divider, and in the kit's four-terminal varactor the common
+       well node has no capacitance to ground, so it floats at twice the oscillation frequency.
+       With the well floating, halving the step from 0.025 to 0.0125 ps moved the core alone by
+       up to 3 GHz.
+     - blocking
+     - A 2 pF MIM on the varactor well, and a 30 pF reservoir on the divider's output with
+       1 kohm to each gate.
+     - see the entries of the same name in ``doc/failures.rst``.
+   * - DR20
+     - Phase noise estimate left out the tune network: 70 nV/rtHz at the varactor gate from the
+       rhigh divider.
+     - serious
+     - The gate reservoir filters the divider above 13 kHz; 1 kohm to each gate remains.
+     - pnoise bench.
+
+Review of the regulated stack
+-----------------------------
+
+The revised stack was given, before it was built, with the specification and the locked limits
+to one reviewer who had no part in it. Each finding was worked in numbers on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - The buffer tail's EN-low dump ran into VCC, so the buffer rail's load fell from 16 mA to
+       0.16 mA at EN low and the rail sagged 1.3 V for 63 ns at enable (ss_cold); the loop's
+       margin at the light load was 42 to 45 degrees.
+     - blocking
+     - The dump drain moves to the buffer rail (``ibias`` port ``bleedb``), as the core's does.
+     - stack and stability benches at EN high; startup bench at the EN edge.
+   * - R3-2
+     - A ground-referred cascode tap ``vcasb`` of about vbc + 1.0 V needs 2.89 to 3.21 V at ss,
+       85 C, above what a PMOS source can make at 3.0 V.
+     - blocking for the crossed corners
+     - No ``vcasb`` tap. The buffer cascode's base sits on the buffer rail, which its regulator
+       holds at 1.21 times ``vcolref``; in dropout the rail follows VCC and the cascode keeps
+       one Vbe of Vce.
+     - crossed-corner runs (``make crossed-corners``).
+   * - R3-3
+     - With 46% of the ``vcolref`` drop on rsil, its +35% at ss, wcs, 85 C puts the pair at
+       1.61 to 1.64 V of Vce at 3.6 V.
+     - serious
+     - The whole drop is on rppd (0.57 V nominal).
+     - stress bench, row hbt_vce; crossed-corner runs.
+   * - R3-4
+     - Pair Vcb 0.44 to 0.47 V at res bcs, 0 C.
+     - minor
+     - As R3-3: all-rppd drop gives about 0.50 V there.
+     - crossed-corner runs; stack bench, row pair_vcb.
+   * - R3-5
+     - Removing the cascode moves the tank up about 9 GHz.
+     - serious
+     - Base lines from 26 pH to 31.5 pH.
+     - tune and top benches.
+   * - R3-6
+     - The plan's claim of 0.6 V on every HBT cascode is false for the mirror's steering
+       cascodes (0.18 to 0.40 V), which the DC stack budgets at 0.3 to 0.5 V each.
+     - minor
+     - The claim now names the buffer cascode only; the steering cascodes keep their budget.
+     - stack bench, row cascode_vce (buffer cascode).
+   * - R3-7
+     - The buffer input pair's DC Vcb spans -0.10 to +0.22 V, not 0.1 to 0.15 V.
+     - minor
+     - Accepted: the input pair's collector carries no swing behind the cascode, and output
+       power holds.
+     - stack bench prints it; tune bench, row pout.
+   * - R3-8
+     - The pass device was sized for 0.74 V of Vsd, but ss, 85 C, 3.0 V leaves 0.43 V.
+     - minor
+     - The 2 mm pass device keeps the core loop's DC gain there; the margin is measured.
+     - stability bench; crossed-corner runs.
+   * - R3-9
+     - Suspicion: inductance between the collectors and their MIM adds second-harmonic ripple
+       to the rail, about 10 mV a pH.
+     - suspicion
+     - The drawn core keeps its collector decoupling next to the pair.
+     - extracted-core runs.

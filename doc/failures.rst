@@ -53,24 +53,49 @@ supply-ramp benches ramp VCC from zero in a PWL source instead.
 Supply pushing far over 500 MHz/V
 ---------------------------------
 The push bench of the first whole-circuit ``signoff run`` gave 3117 MHz/V at ss_cold, 978 MHz/V
-at tt and 622 MHz/V at ff_hot, most of it between 3.0 and 3.3 V; the run of the current circuit
-gives 3913, 1188 and 681 MHz/V (README results). Holding the buffer or the core feed on a fixed 3.3 V
-moved the ss_cold step by less than 15%, and the DC tail currents and ladder taps move by under
-0.5%. The Colpitts pair sits with its collector only about 30 mV above its base
-(``vcasc - vbc`` of 0.95 V against a Vbe of 0.95 V), so the base swing forward-biases the
-base-collector junction, and the cascode's Vbe, which falls with its own self-heating as VCC
-rises, moves that junction's bias. The fix is a larger ``vcasc - vbc`` (about 1.2 V), which
-needs the headroom at 3.0 V to be found again in the ladder and the feed drop. It is not made
-in the first cut, and the row stays on the pending list.
+at tt and 622 MHz/V at ff_hot, most of it between 3.0 and 3.3 V; the run of the first cut's last
+version gave 3913, 1188 and 681 MHz/V. The Colpitts pair sat with its collector about 30 mV above
+its base, so the base swing forward-biased the base-collector junction, and the cascode's Vbe,
+which fell with its own self-heating as VCC rose, moved that junction's bias. At 3.0 V the core
+cascode and the buffer's input pair were also saturated.
+
+The stack was rebuilt: the core cascode is gone, the pair's collectors sit on a rail that an
+sg13_hv PMOS regulator holds 0.57 V above the base tap, and the buffer's collectors and cascode
+base sit on a second regulated rail. With only the core changed, code 3 at TUNE 0.9 V moved by
+0.36 GHz from 3.0 to 3.6 V at tt, because the buffer still saturated at 3.0 V; with both rails it
+moved by 19 MHz at tt (125.362 to 125.342 GHz) and 23 MHz at ss_cold.
 
 Frequency moving with the maximum step
 --------------------------------------
-Halving the frequency benches' maximum step at tt (``make solver-checks`` and the same run at
-0.0125 ps by hand) moved code 3 at TUNE 0.9 V from 123.609 GHz (0.05 ps) to 123.531 GHz
-(0.025 ps) and 123.271 GHz (0.0125 ps), trapezoidal, and from 123.547 to 123.338 GHz with gear
-(0.025 and 0.0125 ps). The shift grows as the step shrinks,
-so it is not the integrator's (w h)^2/12 error, and its cause is not found yet. The 10 MHz
-check of the step stays open on the pending list.
+Halving the frequency benches' maximum step at tt moved code 3 at TUNE 0.9 V from 123.609 GHz
+(0.05 ps) to 123.531 GHz (0.025 ps) and 123.271 GHz (0.0125 ps), so the error grew as the step
+shrank. The core alone, with ideal bias and a kick, showed the same: 127.53, 127.56, 127.29 and
+125.74 GHz at 0.1, 0.05, 0.025 and 0.0125 ps. Replacing the two varactors by fixed capacitors made
+it converge (126.09 and 126.17 GHz at 0.025 and 0.0125 ps), and switching off the pair's
+self-heating did not.
+
+The cause is the varactor well. Source, drain and n-well of both varactors share one node fed
+through 10 kohm, and the kit's four-terminal sg13_lv_pmos has no well-to-substrate junction, so
+that node had almost no capacitance to ground. The varactors' channel charge drives it at twice
+the oscillation frequency, and its bias, and with it the varactors' capacitance, then depended on
+the step. A 2 pF MIM from the well to ground, which stands for the well junction and a tap
+capacitor, fixes it: the core alone gives 126.391, 126.365, 126.367 and 126.395 GHz at 0.05 to
+0.00625 ps. The whole circuit now gives 122.398, 122.445 and 122.447 GHz at 0.1, 0.05 and
+0.025 ps in its settled window (code 3, TUNE 0.9 V, tt, schematic); ``make solver-checks`` keeps
+the check.
+
+Frequency still moving at the end of the window
+-----------------------------------------------
+With the gates fed through 100 kohm from the rhigh divider, the typical tune deck fell by
+0.58 GHz from 0.9 ns to 40 ns and was still falling. In a 30 ns run the gate's average relaxed from
+0.864 V to 0.836 V while the rail and tail did not move, so the gate was the cause. Self-heating
+moved the pair's thermal node by only 0.15 K over 2 ns.
+
+The divider's output now carries a 30 pF reservoir, with 1 kohm to each gate. The swing rectified
+on the varactors is then taken by the reservoir, and the frequency settles with the envelope:
+-75, -22, -7 and -3 MHz between windows 0.5 ns apart from 0.9 ns on (tt, code 3, 0.1 ps, schematic).
+Frequency figures now come from settled runs, which go on to 2.4 ns and fail unless their last two
+windows agree within 10 MHz.
 
 Power-up runs that would not start
 ----------------------------------
@@ -121,3 +146,22 @@ at TUNE 0.9 V grows too slowly to settle in the 1.4 ns run. With more bank capac
 in, the bank's low Q (4 to 8) and the smaller feedback ratio leave too little loop gain at the slow
 corner. No fix has gone in. The tune bench reports those figures as not measured and keeps the
 rest of the corner's figures, and the pending list carries the miss.
+
+Operating point of the whole circuit with the regulators
+--------------------------------------------------------
+With the two collector-rail regulators in, the operating point at ff_hot, and then at tt and
+3.0 V, failed in gmin stepping and in source stepping, with ngspice naming the IREF reference
+cascode. A nodeset on the two rails converged to the same solution through source stepping, so
+the circuit has one operating point and the high-gain loops only defeat the homotopy. A 1 Tohm
+shunt on every node (``rshunt=1e12`` in the configuration's spice options, and in the
+characterisation scripts through ``vcomeas/kit.py``) converges at every corner, supply and EN
+state, to the same values. An error amplifier biased from the ``nref`` sink also made the
+operating point fragile, so its tail is a rhigh resistor from the inputs' common source.
+
+Extracted core far below the band
+---------------------------------
+The first drawing of the core drew each Colpitts transistor as eight one-emitter cells joined by
+straps, under a TopMetal1 emitter plane. Its extraction gave, on each side, 10 fF from base to
+emitter, 7.4 fF from base to the rail, 7.5 fF from base to ground and 9 to 10 fF from the emitter to
+the rail and to ground, against a tank of about 30 fF a side. The whole circuit with that core
+oscillated near 103 GHz at code 3, and the bank moved it by only 2 GHz from code 0 to code 3.

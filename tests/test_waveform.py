@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from vcomeas.record import MeasurementError, Record
-from vcomeas.waveform import envelope, frequency, fundamental, oscillation, power_dbm, settling_time
+from vcomeas.waveform import envelope, frequency, fundamental, oscillation, power_dbm, settled_oscillation, settling_time
 
 FREQ = 122.7e9
 STOP = 1.2e-9
@@ -121,3 +121,34 @@ def test_settling_of_a_silent_record_fails():
     wave = 1e-4 * np.sin(2 * np.pi * FREQ * time)
     with pytest.raises(MeasurementError, match="no oscillation"):
         settling_time(time, wave, 0.3e-9, 5e-9, 6e-9)
+
+
+def chirped(time, start_freq, slope, amplitude=0.4):
+    """OUTP and OUTN of a differential sine whose frequency moves linearly in time."""
+    phase = 2 * np.pi * (start_freq * time + 0.5 * slope * time ** 2)
+    return {"v(outp)": 2.9 + 0.5 * amplitude * np.sin(phase), "v(outn)": 2.9 - 0.5 * amplitude * np.sin(phase)}
+
+
+@pytest.mark.parametrize("slope", [40e6 / 0.5e-9, -40e6 / 0.5e-9])
+def test_settled_oscillation_fails_while_the_frequency_moves(slope):
+    # 40 MHz between window centres, up or down, against a 10 MHz limit
+    time = uneven_time(stop=2.4e-9)
+    record = Record(time, chirped(time, FREQ, slope), 2.4e-9)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settled_oscillation(record, "v(outp)", "v(outn)", 2.4e-9, 0.5e-9, 10e6)
+
+
+@pytest.mark.parametrize("slope", [4e6 / 0.5e-9, -4e6 / 0.5e-9])
+def test_settled_oscillation_reads_the_late_window_and_its_drift(slope):
+    time = uneven_time(stop=2.4e-9)
+    record = Record(time, chirped(time, FREQ, slope), 2.4e-9)
+    late, drift = settled_oscillation(record, "v(outp)", "v(outn)", 2.4e-9, 0.5e-9, 10e6)
+    assert late.freq == pytest.approx(FREQ + slope * 2.15e-9, abs=0.5e6)
+    assert drift == pytest.approx(slope * 0.5e-9, abs=0.5e6)
+
+
+def test_settled_oscillation_needs_both_windows_inside_the_record():
+    time = uneven_time(stop=0.8e-9)
+    record = Record(time, differential(time, 0.4), 0.8e-9)
+    with pytest.raises(MeasurementError, match="not inside the record"):
+        settled_oscillation(record, "v(outp)", "v(outn)", 0.8e-9, 0.5e-9, 10e6)

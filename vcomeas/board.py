@@ -81,3 +81,23 @@ def tank_noise(density, seed, start=0.0, duration=50e-12, sample=0.5e-12):
         times, values = np.append(0.0, times), np.append(0.0, values)
     points = " ".join(f"{time:.4g} {value:.4g}" for time, value in zip(times, values))
     return f"Inoise xdut.basep xdut.basen pwl({points})"
+
+
+def tank_tones(density, seed, start=0.0, centre=123e9, span=50e9, count=101):
+    """Tank noise from start on as seeded sines across the band, sized from its density.
+
+    Sines set no breakpoints, so unlike a PWL the noise can last the whole start-up without
+    resetting the integration order at every sample.
+    """
+    if not np.isfinite(density) or density <= 0:
+        raise MeasurementError(f"the tank noise density {density} is not a positive number")
+    if count < 2 or span <= 0 or span >= 2 * centre:
+        raise MeasurementError(f"{count} tones across {span:g} Hz do not make a band around {centre:g} Hz")
+    generator = np.random.default_rng(seed)
+    spacing = span / (count - 1)
+    freqs = centre - span / 2 + spacing * np.arange(count)
+    # each tone carries the noise power of its slot, density^2 times the spacing
+    amplitude = density * np.sqrt(2 * spacing)
+    phases = generator.uniform(0, 360, count)
+    return "\n".join(f"Inoise{index} xdut.basep xdut.basen sin(0 {amplitude:.4g} {freq:.6g} {start:.4g} 0 {phase:.2f})"
+                     for index, (freq, phase) in enumerate(zip(freqs, phases)))

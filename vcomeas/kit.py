@@ -54,12 +54,27 @@ def header(corner_name, vdd=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def prepare(folder, corner_name, vdd=None, temp=None):
-    """Write header.spice, cells.spice and .spiceinit into folder; return the environment for ngspice."""
+def cell_netlist(cell, extracted):
+    """A cell's schematic, or its extracted netlist where signoff simulates one and extracted is set."""
+    if extracted:
+        for entry in configuration().get("cell", []):
+            if entry.get("name") == cell and entry.get("extracted"):
+                path = ROOT / entry["extracted"]
+                if not path.is_file():
+                    raise MeasurementError(f"no extracted netlist of {cell} at {path}; run make extracted")
+                return path.read_text()
+    return (ROOT / "design" / f"{cell}.spice").read_text()
+
+
+def prepare(folder, corner_name, vdd=None, temp=None, extracted=False):
+    """Write header.spice, cells.spice and .spiceinit into folder; return the environment for ngspice.
+
+    With extracted set, the drawn cells come from their extracted netlists, as in signoff.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner_name, vdd, temp))
-    (folder / "cells.spice").write_text("\n".join((ROOT / "design" / f"{cell}.spice").read_text() for cell in CELLS)
+    (folder / "cells.spice").write_text("\n".join(cell_netlist(cell, extracted) for cell in CELLS)
                                         .replace(".include lines.spice", f".include {ROOT / 'design' / 'lines.spice'}"))
     osdi = sorted((kit_root() / "osdi").glob("*.osdi"))
     if not osdi:

@@ -1,15 +1,21 @@
 """Oscillator runs of the whole circuit."""
 import re
+from dataclasses import dataclass
 
 from .board import board, tank_noise
 from .record import MeasurementError, read_wrdata
-from .waveform import oscillation
+from .waveform import Oscillation, oscillation, settled_oscillation
 
 # Every frequency run uses this one maximum step, because the trapezoidal integrator reads a
 # 123 GHz tank low by (w h)^2/12 and ngspice would otherwise pick a different step at each supply.
+# Halving it moves a settled figure by under 2 MHz (make solver-checks).
 MAX_STEP = "0.05p"
 STOP = 1.4e-9
 WINDOW = 0.5e-9
+# The envelope and the varactor gates settle over about 1.5 ns from the start. A settled run goes
+# on to 2.4 ns and must read the same frequency within 10 MHz in its last two windows.
+SETTLED_STOP = 2.4e-9
+SETTLED_DRIFT = 10e6
 NOISE_FREQUENCY = 123e9
 # TUNE 0.9 V sits on the varactor's C-V step, about 4 GHz above the code's bottom and 2.5 GHz
 # below its top, so the code whose frequency there is nearest 123.5 GHz has the most room on
@@ -33,10 +39,11 @@ def tank_noise_density(session, tune=0.9, code=3):
         ".endc",
     ])
     log = session.run("tank_noise", body)
-    return _echoed(log, "tank_current_noise")
+    return echoed(log, "tank_current_noise")
 
 
-def _echoed(log, name):
+def echoed(log, name):
+    """The one number that a deck echoed after name."""
     found = re.findall(rf"^{name} (\S+)", log, re.M)
     if len(found) != 1:
         raise MeasurementError(f"the log holds {len(found)} values of {name}, not one")
@@ -71,8 +78,25 @@ def transient_control(data, stop, vectors, max_step=MAX_STEP, method="trap", opt
     ])
 
 
-def run(session, name, density, seed, tune=0.9, code=3, vcc=None, stop=STOP, max_step=MAX_STEP):
-    """Run the enabled whole circuit from its operating point, seeded by tank noise, and measure OUTP - OUTN."""
+@dataclass
+class Run:
+    """One oscillator run: the window ending at STOP, and for a settled run its last window and drift."""
+    short: Oscillation
+    settled: Oscillation = None
+    drift: float = None
+
+    @property
+    def final(self):
+        return self.settled if self.settled is not None else self.short
+
+
+def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_STEP, settle=False):
+    """Run the enabled whole circuit from its operating point, seeded by tank noise, and measure OUTP - OUTN.
+
+    Every run is measured in the window ending at STOP, so short runs and the first part of settled
+    runs compare alike. A settled run goes on to SETTLED_STOP and fails unless its last two windows agree.
+    """
+    stop = SETTLED_STOP if settle else STOP
     data = f"{name}.dat"
     body = "\n".join([
         board(session, tune=tune, code=code, vcc=vcc),
@@ -81,7 +105,12 @@ def run(session, name, density, seed, tune=0.9, code=3, vcc=None, stop=STOP, max
     ])
     session.run(name, body)
     record = read_wrdata(session.folder / data, stop)
-    result = oscillation(record, "v(outp)", "v(outn)", stop - WINDOW, stop)
+    result = Run(oscillation(record, "v(outp)", "v(outn)", STOP - WINDOW, STOP))
+    if settle:
+        result.settled, result.drift = settled_oscillation(record, "v(outp)", "v(outn)", stop, WINDOW, SETTLED_DRIFT)
+        print(f"{name}: settled at {result.settled.freq / 1e9:.4f} GHz, {result.drift / 1e6:+.1f} MHz over the "
+              f"last two windows, {(result.settled.freq - result.short.freq) / 1e6:+.1f} MHz from the "
+              f"window ending at {STOP * 1e9:.1f} ns", flush=True)
     (session.folder / data).unlink()
     return result
 
@@ -90,7 +119,7 @@ def pick_code(session, density, seed, vcc=None):
     """Start at code 3 and move by the known step until TUNE 0.9 V sits near the target."""
     code, tried = 3, {}
     for _ in range(TRIES):
-        result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc)
+        result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc).short
         tried[code] = result
         print(f"coarse: code {code} at 0.9 V gives {result.freq / 1e9:.3f} GHz", flush=True)
         move = round((result.freq - TARGET) / STEP)

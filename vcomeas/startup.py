@@ -1,6 +1,6 @@
 """Start-up of the whole circuit from enable."""
 from . import oscillator
-from .board import EDGE, board, tank_noise
+from .board import EDGE, board, tank_tones
 from .record import read_wrdata
 from .waveform import fundamental, settling_time, window
 
@@ -15,11 +15,13 @@ def enable_settling(session, name, density, seed, stop=STOP, max_step=MAX_STEP, 
     """Time from the EN edge to 90% of the final output amplitude, the final amplitude and the common-mode ratio.
 
     The final amplitude is the mean over the last 2 ns, because self-heating settles in about 5 ns.
+    The tank noise runs from the EN edge to the end, so the oscillation grows from it and not
+    from the solver's own error.
     """
     data = f"{name}.dat"
     body = "\n".join([
         board(session, tune=0.9, code=3, enable_at=ENABLE_AT),
-        tank_noise(density, seed, start=ENABLE_AT),
+        tank_tones(density, seed, start=ENABLE_AT),
         oscillator.transient_control(data, stop, ["v(outp)", "v(outn)"], max_step=max_step, options=options),
     ])
     session.run(name, body)

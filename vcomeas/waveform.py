@@ -91,6 +91,20 @@ def oscillation(record, positive, negative, start, stop, load=LOAD_OHM):
     return Oscillation(freq, amplitude, power, change, common_amplitude / amplitude)
 
 
+def settled_oscillation(record, positive, negative, stop, span, limit):
+    """Measure the last span before stop, failing unless the span before it gives the same frequency within limit.
+
+    Returns the late window's measurement and the drift from the early window to the late one.
+    """
+    early = oscillation(record, positive, negative, stop - 2 * span, stop - span)
+    late = oscillation(record, positive, negative, stop - span, stop)
+    drift = late.freq - early.freq
+    if abs(drift) > limit:
+        raise MeasurementError(f"the frequency moves by {drift / 1e6:.1f} MHz between the two windows "
+                               f"before {stop:.4g} s, more than {limit / 1e6:.0f} MHz: not settled")
+    return late, drift
+
+
 def envelope(time, values, period):
     """Half the peak-to-peak value over each whole period, at each period's centre."""
     edges = np.arange(time[0], time[-1] - period, period)
