@@ -12,21 +12,22 @@ set switch_width {16.0 32.0 64.0}
 set switch_length 0.13
 set switch_fingers {4 8 16}
 
-# Pair array and its wires
-# Neighbouring npn13G2 cells share their substrate ring at these pitches.
-set npn_columns 4
-set npn_pitch_x 5.8
-set npn_pitch_y 6.21
-set npn_inner 6.5
-set strap_height 1.95
-set trunk_width 1.0
+# Pair and its wires
+# The kit's PCell draws all emitters of one npn13G2 in one row at its own pitch.
+set npn_columns 8
+set npn_pitch 1.85
+set leg_width 2.0
+set leg_head 5.0
+set base_depth 2.2
+set rail_top 4.9
+set rail_bar 1.0
+set fixed_reach 1.6
 
 # Bank, varactor and axis wires
 set bank_strap_height 1.2
 set switch_gap 0.6
 set via_pad 1.5
 set plate_gap 1.0
-set plane_gap 1.64
 set well_strap_height 1.0
 
 # Paths
@@ -61,13 +62,14 @@ proc both {layers x1 y1 x2 y2} {
 }
 
 # Stack vias from metal bottom to metal top over one pad
-# TopVia1 needs 0.1 um of Metal5 around it, the others 0.05 um.
+# Magic keeps its cuts 0.1 um inside a TopVia1 area, and TopMetal1 must reach 0.42 um past
+# each cut, so that area is 0.32 um inside the pad. The other vias need 0.05 um of metal around them.
 proc stack {bottom top x1 y1 x2 y2} {
     for {set level $bottom} {$level <= $top} {incr level} {
         draw metal$level $x1 $y1 $x2 $y2
     }
     for {set level $bottom} {$level < $top} {incr level} {
-        set inset [expr {$level == 5 ? 0.0 : 0.05}]
+        set inset [expr {$level == 5 ? 0.32 : 0.05}]
         draw via$level [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
             [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
     }
@@ -114,22 +116,23 @@ proc generate {kind args} {
     return $cell
 }
 
-# Read the kit's cells
-puts "vco_core: reading the kit's npn13G2 and the fixed MIM"
+# Read the kit's PCells
+puts "vco_core: drawing the kit's npn13G2 and fixed MIM PCells"
 file mkdir $build
+exec $python layout/kit_pcell.py $build/npn13G2_pair.gds npn13G2_pair npn13G2 Nx=$npn_per_side >@ stdout
 exec $python layout/kit_pcell.py $build/cap_cmim_fixed.gds cap_cmim_fixed cmim \
     w=${fixed_mim}u l=${fixed_mim}u >@ stdout
 gds readonly true
 gds flatten false
-gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+gds read $build/npn13G2_pair.gds
 gds read $build/cap_cmim_fixed.gds
 
 cellname create vco_core
 load vco_core
 
 # Derive the device geometry
-if {$npn_per_side % $npn_columns} {
-    error "vco_core: $npn_per_side npn13G2 cells do not fill rows of $npn_columns"
+if {$npn_per_side != $npn_columns} {
+    error "vco_core: the npn13G2 PCell draws its $npn_per_side emitters in one row of $npn_columns"
 }
 set switch_pitch [expr {$switch_length + 0.38}]
 set varactor_pitch [expr {$varactor_length + 0.38}]
@@ -148,81 +151,6 @@ foreach bit {0 1 2} {
     set reach [expr {$switch_gap / 2.0 + 2 * [lindex $half_widths end] + 0.3 + $via_pad + 0.3}]
     set axis [expr {max($axis, $reach)}]
 }
-
-# Colpitts pair
-# Each side is npn_per_side kit cells of one emitter, in rows that share the substrate ring.
-puts "vco_core: placing the pair"
-set npn_rows [expr {$npn_per_side / $npn_columns}]
-for {set row 0} {$row < $npn_rows} {incr row} {
-    for {set column 0} {$column < $npn_columns} {incr column} {
-        set x [expr {-($npn_inner + $column * $npn_pitch_x)}]
-        set y [expr {$row * $npn_pitch_y}]
-        place npn13G2 $x $y
-        place npn13G2 [expr {-$x}] $y
-    }
-}
-set array_outer [expr {$npn_inner + ($npn_columns - 1) * $npn_pitch_x}]
-set array_top [expr {($npn_rows - 1) * $npn_pitch_y}]
-
-# Tie the shared substrate rings
-for {set row 0} {$row <= $npn_rows} {incr row} {
-    set y [expr {$row * $npn_pitch_y - 2.88}]
-    both_tie psd psc [expr {-($npn_inner - 2.9 - 0.08)}] [expr {$y - 0.15}] [expr {-($array_outer + 2.9 + 0.08)}] [expr {$y + 0.15}]
-}
-for {set column 0} {$column <= $npn_columns} {incr column} {
-    set x [expr {-($npn_inner - 2.9 + $column * $npn_pitch_x)}]
-    both_tie psd psc [expr {$x - 0.15}] -2.96 [expr {$x + 0.15}] [expr {$array_top + 3.41}]
-}
-
-# Base, collector and emitter contacts of every cell
-for {set row 0} {$row < $npn_rows} {incr row} {
-    set y [expr {$row * $npn_pitch_y}]
-    for {set column 0} {$column < $npn_columns} {incr column} {
-        set x [expr {-($npn_inner + $column * $npn_pitch_x)}]
-        both metal1 [expr {$x - 0.925}] [expr {$y - 1.75}] [expr {$x + 0.925}] [expr {$y - 1.01}]
-        both via1 [expr {$x - 0.8}] [expr {$y - 1.7}] [expr {$x + 0.8}] [expr {$y - 1.06}]
-        both metal1 [expr {$x - 0.975}] [expr {$y + 1.02}] [expr {$x + 0.975}] [expr {$y + 1.76}]
-        both via1 [expr {$x - 0.8}] [expr {$y + 1.07}] [expr {$x + 0.8}] [expr {$y + 1.71}]
-        both via2 [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$x + 0.8}] [expr {$y + 0.665}]
-        both_stack 3 5 [expr {$x - 0.925}] [expr {$y - 0.77}] [expr {$x + 0.925}] [expr {$y + 0.785}]
-        both_stack 5 6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
-    }
-
-    # Join each row's bases and collectors on Metal2 and Metal3
-    both_stack 2 3 [expr {-($array_outer + 3.4)}] [expr {$y - 1.01 - $strap_height}] \
-        [expr {-($npn_inner - 0.925)}] [expr {$y - 1.01}]
-    both_stack 2 3 [expr {-($array_outer + 0.975)}] [expr {$y + 1.02}] \
-        [expr {-($npn_inner - 3.4)}] [expr {$y + 1.02 + $strap_height}]
-}
-
-# Base trunk on the outside, collector trunks beside the axis
-set base_bottom [expr {-1.01 - $strap_height}]
-set base_top [expr {$array_top - 1.01}]
-both metal3 [expr {-($array_outer + 3.4)}] $base_bottom [expr {-($array_outer + 3.4 - $trunk_width)}] $base_top
-set rail_bottom [expr {$array_top + 3.9}]
-set rail_top [expr {$rail_bottom + $trunk_width}]
-both metal3 [expr {-($npn_inner - 3.4)}] 1.02 [expr {-($npn_inner - 3.4 + $trunk_width)}] $rail_top
-draw metal3 [expr {-($npn_inner - 3.4 + $trunk_width)}] $rail_bottom [expr {$npn_inner - 3.4 + $trunk_width}] $rail_top
-
-# Fixed capacitor across the axis
-# Its top plate joins the emitp plane, its bottom plate rises to the emitn plane.
-puts "vco_core: placing the fixed capacitor, bank and varactors"
-set fixed_x [expr {-($plane_gap / 2.0 + 0.03 + $fixed_mim)}]
-set shift [expr {$fixed_mim + 1.8}]
-set fixed_y [expr {$array_top / 2.0 - $fixed_mim / 2.0 - $shift / 2.0}]
-place cap_cmim_fixed $fixed_x $fixed_y
-draw metal5 [expr {$fixed_x + $fixed_mim + 0.6}] [expr {$fixed_y - 0.6}] \
-    [expr {$plane_gap / 2.0 + 1.4}] [expr {$fixed_y + $fixed_mim + 0.6}]
-draw via5 [expr {$plane_gap / 2.0 + 0.38}] [expr {$fixed_y + $fixed_mim / 2.0 - 0.5}] \
-    [expr {$plane_gap / 2.0 + 1.38}] [expr {$fixed_y + $fixed_mim / 2.0 + 0.5}]
-
-# Balance the bottom plate
-# That Metal5 belongs to emitn alone. Its mirror image, one plate higher and tied to the
-# emitp plane, gives emitp the same capacitance to the substrate and the rail.
-draw metal5 [expr {-($fixed_x - 0.6)}] [expr {$fixed_y - 0.6 + $shift}] \
-    [expr {-($plane_gap / 2.0 + 1.4)}] [expr {$fixed_y + $fixed_mim + 0.6 + $shift}]
-draw via5 [expr {-($plane_gap / 2.0 + 0.38)}] [expr {$fixed_y + $fixed_mim / 2.0 - 0.5 + $shift}] \
-    [expr {-($plane_gap / 2.0 + 1.38)}] [expr {$fixed_y + $fixed_mim / 2.0 + 0.5 + $shift}]
 
 # Band bank
 # Each switch is split into two halves, the second turned by 180 degrees across the
@@ -290,7 +218,7 @@ foreach bit {2 1 0} {
         tie psd psc [expr {$left - $half_width}] [expr {$tie - 0.18}] [expr {-$left + $half_width}] [expr {$tie + 0.18}]
         lappend ties $tie
     }
-    set bank_low [expr {$y - $mim / 2.0}]
+    set bank_centre($bit) $y
 }
 set bank_bottom $row_top
 tag gnd metal1 0 [lindex $ties 0]
@@ -344,22 +272,59 @@ draw metal2 [expr {$drop - $well_strap_height}] [expr {$well_y - $well_strap_hei
     [expr {-$drop + $well_strap_height}] [expr {$well_y + $well_strap_height / 2.0}]
 tag well metal2 0 $well_y
 
-# Emitter planes on TopMetal1 over the pair, the bank and the varactor capacitors
-set plane_outer [expr {min(-($array_outer + 3.4), $varactor_x - $varactor_plate / 2.0)}]
-both metal6 $plane_outer $block_top [expr {-$plane_gap / 2.0}] [expr {$array_top + 3.0}]
-set varactor_inner [expr {$varactor_x + $varactor_plate / 2.0}]
-both metal6 $plane_outer [expr {$varactor_y - $varactor_plate / 2.0 + 0.6}] $varactor_inner $block_top
-both metal6 $varactor_inner $bank_low [expr {-($axis + 0.3)}] $block_top
+# Emitter legs
+# The bank leg runs down the inner edges of the bank capacitors' top plates, the varactor
+# leg onto the inner edge of the varactor capacitor's top plate. Both plates lie 0.2 um inside their MIM.
+set bank_leg [expr {-($axis + 0.8 + $leg_width / 2.0)}]
+set varactor_leg [expr {$varactor_x + $varactor_plate / 2.0 - 0.8 - $leg_width / 2.0}]
+
+# Colpitts pair
+# Each side is one npn13G2 PCell, its emitters centred between the two legs, the n side its mirror image.
+puts "vco_core: placing the pair"
+set npn_x [expr {($bank_leg + $varactor_leg) / 2.0 - ($npn_columns - 1) * $npn_pitch / 2.0}]
+set npn_last [expr {$npn_x + ($npn_columns - 1) * $npn_pitch}]
+place npn13G2_pair $npn_x 0
+place npn13G2_pair [expr {-$npn_x}] 0 h
+
+# Tie the substrate ring along its bottom side
+both_tie psd psc [expr {$npn_x - 2.9}] -3.03 [expr {$npn_last + 2.9}] -2.73
+
+# Base
+# Metal1 widened under the PCell's base strip, out across the ring on the outer side.
+both metal1 [expr {$npn_x - 3.85}] [expr {-$base_depth}] [expr {$npn_last + 0.975}] -1.02
+
+# Collector
+# Metal1 widened over the PCell's collector strip, out across the ring and joined over the axis.
+both metal1 [expr {$npn_x - 0.925}] 1.02 [expr {$npn_last + 0.925}] $rail_top
+draw metal1 [expr {$npn_last + 0.925}] [expr {$rail_top - $rail_bar}] [expr {-($npn_last + 0.925)}] $rail_top
+
+# Emitter strip on Metal2, out past the ring to the fixed capacitor
+both metal2 [expr {$npn_x - 0.925}] -0.785 [expr {-$fixed_reach}] 0.77
+
+# Emitter legs down to the tank capacitors on TopMetal1
+foreach leg [list $bank_leg $varactor_leg] bottom [list $bank_centre(0) [expr {$varactor_y + $varactor_plate / 2.0 - 1.8}]] {
+    both_stack 2 6 [expr {$leg - $leg_head / 2.0}] -0.785 [expr {$leg + $leg_head / 2.0}] 0.77
+    both metal6 [expr {$leg - $leg_head / 2.0}] -0.885 [expr {$leg + $leg_head / 2.0}] 0.77
+    both metal6 [expr {$leg - $leg_width / 2.0}] $bottom [expr {$leg + $leg_width / 2.0}] 0.77
+}
+
+# Fixed capacitor across the axis
+# Its top plate joins emitp on TopMetal1, its bottom plate emitn on Metal5.
+puts "vco_core: placing the fixed capacitor"
+place cap_cmim_fixed [expr {-$fixed_mim / 2.0}] [expr {-$fixed_mim / 2.0}]
+both_stack 2 5 [expr {-($fixed_reach + $leg_width)}] -0.785 [expr {-$fixed_reach}] 0.77
+stack 5 6 [expr {-($fixed_reach + $leg_width)}] -0.785 [expr {-$fixed_reach}] 0.77
+draw metal6 [expr {-($fixed_reach + $leg_width)}] -0.9 [expr {$fixed_mim / 2.0 + 0.03}] 0.9
+draw metal5 [expr {$fixed_mim / 2.0 + 0.6}] -0.785 $fixed_reach 0.77
 
 # Port labels
-# The base labels sit halfway between the row straps, the emitter labels over the array's centre.
-set middle [expr {$array_top / 2.0}]
-set base_middle [expr {$middle - 1.01 - $strap_height / 2.0}]
-tag rail metal3 0 [expr {($rail_bottom + $rail_top) / 2.0}]
-tag basep metal3 [expr {-($array_outer + 3.4 - $trunk_width / 2.0)}] $base_middle
-tag basen metal3 [expr {$array_outer + 3.4 - $trunk_width / 2.0}] $base_middle
-tag emitp metal6 [expr {-($npn_inner + ($npn_columns - 1) * $npn_pitch_x / 2.0)}] $middle
-tag emitn metal6 [expr {$npn_inner + ($npn_columns - 1) * $npn_pitch_x / 2.0}] $middle
+set npn_middle [expr {($npn_x + $npn_last) / 2.0}]
+set base_middle [expr {-($base_depth + 1.02) / 2.0}]
+tag rail metal1 0 [expr {$rail_top - $rail_bar / 2.0}]
+tag basep metal1 [expr {$npn_x - 3.6}] $base_middle
+tag basen metal1 [expr {-($npn_x - 3.6)}] $base_middle
+tag emitp metal2 $npn_middle 0
+tag emitn metal2 [expr {-$npn_middle}] 0
 
 # Write the GDS
 select top cell

@@ -24,9 +24,15 @@ CUTS = {"via1": (0.005, 0.19, 0.22, 0.29), "via2": (0.005, 0.19, 0.22, 0.29), "v
 LARGE = 1.42
 MU0_4PI = 1e-7
 
-NAMES = ("npn_per_side", "npn_columns", "npn_pitch_x", "npn_pitch_y", "npn_inner", "strap_height", "trunk_width",
-         "bank_mim", "switch_width", "switch_length", "switch_fingers", "bank_strap_height", "switch_gap", "via_pad",
-         "varactor_mim", "plate_gap")
+NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "leg_width", "leg_head", "base_depth", "bank_mim", "switch_width",
+         "switch_length", "switch_fingers", "bank_strap_height", "switch_gap", "via_pad", "varactor_mim", "plate_gap")
+
+# Fixed offsets of the kit's cells and of the script's rows (um)
+BLOCK_TOP = -3.33 - 1.0
+PLATE_INSET = 0.8
+EMITTER_STRIP = (-0.785, 0.77)
+BASE_TOP = -1.02
+BASE_LABEL = 3.6
 
 
 @dataclass
@@ -115,57 +121,56 @@ def lumped(segments, contact_ohms=0.0):
     return inductance, resistance
 
 
+def axis_reach(v):
+    """Half the gap that the bank switches take about the differential axis."""
+    pitch = v["switch_length"] + 0.38
+    half_widths = [fingers / 2 * pitch / 2 + 0.15 for fingers in v["switch_fingers"]]
+    return max(v["switch_gap"] / 2 + 2 * width + 0.3 + v["via_pad"] + 0.3 for width in half_widths)
+
+
+def pair_places(v):
+    """Emitter places, legs and capacitor centres of the emitp half, as the layout script derives them."""
+    axis = axis_reach(v)
+    plate = v["varactor_mim"] + 1.2
+    varactor_x = -(axis + max(v["bank_mim"]) + 1.2 + v["plate_gap"] + plate / 2)
+    bank_leg = -(axis + PLATE_INSET + v["leg_width"] / 2)
+    varactor_leg = varactor_x + plate / 2 - PLATE_INSET - v["leg_width"] / 2
+    first = (bank_leg + varactor_leg) / 2 - (v["npn_columns"] - 1) * v["npn_pitch"] / 2
+    emitters = [first + column * v["npn_pitch"] for column in range(round(v["npn_columns"]))]
+
+    # Bank capacitors from bit 2 down, then the varactor capacitor
+    capacitors, top = [], BLOCK_TOP
+    for bit in sorted(range(len(v["bank_mim"])), reverse=True):
+        side = v["bank_mim"][bit]
+        finger_width = v["switch_width"][bit] / v["switch_fingers"][bit]
+        height = max(side + 1.8, finger_width + 0.74 + 2.0)
+        capacitors.append((f"bank bit {bit}", bank_leg, (-(axis + 0.6 + side / 2), top - height / 2), side))
+        top -= height
+    capacitors.append(("varactor", varactor_leg, (varactor_x, BLOCK_TOP - plate / 2), v["varactor_mim"]))
+    return emitters, capacitors
+
+
 def base_wire(v):
-    """From the base contacts of one half along the row straps and the outer trunk to the label."""
-    rows = round(v["npn_per_side"] / v["npn_columns"])
-    columns = round(v["npn_columns"])
-    outer = v["npn_inner"] + (columns - 1) * v["npn_pitch_x"]
-    trunk_x = -(outer + 3.4 - v["trunk_width"] / 2)
-    strap_y = [row * v["npn_pitch_y"] - 1.01 - v["strap_height"] / 2 for row in range(rows)]
-    label_y = (strap_y[0] + strap_y[-1]) / 2
-
-    # Trunk on Metal3, straps on Metal2 and Metal3 in parallel
-    segments = fed_line("y", (trunk_x, middle("metal3")), label_y, [(y, 1 / rows) for y in strap_y],
-                        v["trunk_width"], "metal3")
-    stack_middle = (LAYERS["metal2"][0] + sum(LAYERS["metal3"])) / 2
-    stack_thickness = sum(LAYERS["metal3"]) - LAYERS["metal2"][0]
-    for y in strap_y:
-        taps = [(-(v["npn_inner"] + column * v["npn_pitch_x"]), 1 / (rows * columns)) for column in range(columns)]
-        segments += fed_line("x", (y, stack_middle), trunk_x, taps, v["strap_height"], "metal2",
-                             stack_thickness, SHEET["metal2"] / 2)
-
-    # Via1 onto each cell's base strip, all cells in parallel
-    contact = VIA_OHMS["via1"] / cut_count("via1", 1.6, 0.64) / (rows * columns)
-    return lumped(segments, contact)
+    """From the base contacts along the widened Metal1 base strip to the label outside the ring."""
+    emitters, _ = pair_places(v)
+    label = emitters[0] - BASE_LABEL
+    width = v["base_depth"] + BASE_TOP
+    segments = fed_line("x", (0.0, middle("metal1")), label, [(x, 1 / len(emitters)) for x in emitters],
+                        width, "metal1")
+    return lumped(segments)
 
 
 def emitter_wire(v):
-    """From the emitters of one half up their via stacks and across the TopMetal1 plane to the label."""
-    rows = round(v["npn_per_side"] / v["npn_columns"])
-    columns = round(v["npn_columns"])
-    count = rows * columns
-    label = (-(v["npn_inner"] + (columns - 1) * v["npn_pitch_x"] / 2), (rows - 1) * v["npn_pitch_y"] / 2)
-    cells = [(-(v["npn_inner"] + column * v["npn_pitch_x"]), row * v["npn_pitch_y"])
-             for row in range(rows) for column in range(columns)]
+    """From the emitters along the Metal2 strip to the label at its middle."""
+    emitters, _ = pair_places(v)
+    label = (emitters[0] + emitters[-1]) / 2
+    width = EMITTER_STRIP[1] - EMITTER_STRIP[0]
+    segments = fed_line("x", (0.0, middle("metal2")), label, [(x, 1 / len(emitters)) for x in emitters],
+                        width, "metal2")
 
-    # Via stacks from Metal2 to TopMetal1, side by side
-    bottom, top = sum(LAYERS["metal2"]), LAYERS["topmetal1"][0]
-    segments = [Segment("z", bottom, top, cell, 1.85, 1.555, 1 / count, 0.0) for cell in cells]
-    inductance, _ = lumped(segments)
-    per_cell = (VIA_OHMS["via2"] / cut_count("via2", 1.6, 1.315) + VIA_OHMS["via3"] / cut_count("via3", 1.75, 1.455)
-                + VIA_OHMS["via4"] / cut_count("via4", 1.75, 1.455) + VIA_OHMS["topvia1"] / cut_count("topvia1", 3.0, 3.0))
-
-    # The plane is wider than it is long, so each contact's share is taken as its own strip
-    # one cell pitch wide, straight from the label, with no coupling between the strips.
-    plane_l = plane_r = 0.0
-    for x, y in cells:
-        length = math.dist((x, y), label)
-        strip = Segment("x", 0.0, length, (0.0, middle("topmetal1")), v["npn_pitch_x"], LAYERS["topmetal1"][1],
-                        1 / count, SHEET["topmetal1"] * length / v["npn_pitch_x"])
-        strip_l, strip_r = lumped([strip])
-        plane_l += strip_l
-        plane_r += strip_r
-    return inductance + plane_l, per_cell / count + plane_r
+    # Via1 from each emitter's Metal1 to the strip, eight cuts an emitter, all emitters in parallel
+    contact = VIA_OHMS["via1"] / 8 / len(emitters)
+    return lumped(segments, contact)
 
 
 def bank_wire(v, bit):
@@ -188,36 +193,26 @@ def bank_wire(v, bit):
     return lumped(segments, vias)
 
 
-def tank_plane(v):
-    """TopMetal1 from the emitter label to each tank capacitor's centre, as a strip as wide as the capacitor.
+def tank_wires(v):
+    """From the emitter label to each tank capacitor's centre: the Metal2 strip to its leg, up the via
+    stack and down the TopMetal1 leg, then across the capacitor's top plate.
 
     This part lies between the pair and the tank inside the core, so no port wire holds it.
     """
-    pitch = v["switch_length"] + 0.38
-    rows = round(v["npn_per_side"] / v["npn_columns"])
-    label = (-(v["npn_inner"] + (v["npn_columns"] - 1) * v["npn_pitch_x"] / 2), (rows - 1) * v["npn_pitch_y"] / 2)
-    half_widths = [fingers / 2 * pitch / 2 + 0.15 for fingers in v["switch_fingers"]]
-    axis = max(v["switch_gap"] / 2 + 2 * width + 0.3 + v["via_pad"] + 0.3 for width in half_widths)
-    block_top = -3.33 - 1.0
-
-    # Bank capacitors from bit 2 down, then the varactor capacitor outboard of them
-    capacitors, top = [], block_top
-    for bit in sorted(range(len(v["bank_mim"])), reverse=True):
-        side = v["bank_mim"][bit]
-        finger_width = v["switch_width"][bit] / v["switch_fingers"][bit]
-        height = max(side + 1.8, finger_width + 0.74 + 2.0)
-        capacitors.append((f"bank bit {bit}", (-(axis + 0.6 + side / 2), top - height / 2), side))
-        top -= height
-    plate = v["varactor_mim"] + 1.2
-    centre = (-(axis + max(v["bank_mim"]) + 1.2 + v["plate_gap"] + plate / 2), block_top - plate / 2)
-    capacitors.append(("varactor", centre, v["varactor_mim"]))
+    emitters, capacitors = pair_places(v)
+    label = (emitters[0] + emitters[-1]) / 2
+    strip = EMITTER_STRIP[1] - EMITTER_STRIP[0]
+    bottom, top = sum(LAYERS["metal2"]), LAYERS["topmetal1"][0]
+    stack = sum(VIA_OHMS[via] / cut_count(via, v["leg_head"] - 0.1, strip - 0.1) for via in ("via2", "via3", "via4"))
+    stack += VIA_OHMS["topvia1"] / cut_count("topvia1", v["leg_head"] - 0.64, strip - 0.64)
 
     found = []
-    for name, place, side in capacitors:
-        length = math.dist(label, place)
-        strip = Segment("x", 0.0, length, (0.0, middle("topmetal1")), side, LAYERS["topmetal1"][1], 1.0,
-                        SHEET["topmetal1"] * length / side)
-        found.append((name, *lumped([strip])))
+    for name, leg, (x, y), side in capacitors:
+        segments = fed_line("x", (0.0, middle("metal2")), label, [(leg, 1.0)], strip, "metal2")
+        segments.append(Segment("z", bottom, top, (leg, 0.0), v["leg_head"], strip, 1.0, 0.0))
+        segments += fed_line("y", (leg, middle("topmetal1")), 0.0, [(y, 1.0)], v["leg_width"], "topmetal1")
+        segments += fed_line("x", (y, middle("topmetal1")), leg, [(x, 1.0)], side, "topmetal1")
+        found.append((name, *lumped(segments, stack)))
     return found
 
 
@@ -241,8 +236,8 @@ def main():
     for port, what, inductance, resistance in wires:
         print(f"core_wires: {port:6s} {what:18s} {inductance * 1e12:7.3f} pH {resistance:7.3f} ohm")
 
-    plane = tank_plane(variables)
-    for name, inductance, resistance in plane:
+    tank = tank_wires(variables)
+    for name, inductance, resistance in tank:
         print(f"core_wires: inside the core, emitter label to the {name} capacitor: {inductance * 1e12:.3f} pH {resistance:.3f} ohm")
 
     # Write the subcircuit
@@ -259,8 +254,8 @@ def main():
         lines += [f"* {what}", f"L{port} {port} {port}_wire {inductance * 1e12:.4g}p",
                   f"R{port} {port}_wire {port}_core {resistance:.4g}"]
     lines.append(".ends core_wires")
-    lines.append("* Inside the core, in no port wire: TopMetal1 from the emitter label to each tank capacitor")
-    lines += [f"* {name}: {inductance * 1e12:.4g} pH, {resistance:.4g} ohm" for name, inductance, resistance in plane]
+    lines.append("* Inside the core, in no port wire: from the emitter label to each tank capacitor")
+    lines += [f"* {name}: {inductance * 1e12:.4g} pH, {resistance:.4g} ohm" for name, inductance, resistance in tank]
     output.write_text("\n".join(lines) + "\n")
     print(f"core_wires: wrote {output}")
 
