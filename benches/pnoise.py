@@ -30,11 +30,12 @@ def gate_noise(session):
     """Noise density on a varactor gate at OFFSET, and the gate's DC level, at the enabled operating point."""
     body = "\n".join([
         board(session),
+        "Iprobe xdut.gatep 0 dc 0 ac 1",
         ".control",
         "op",
         "let gate = v(xdut.gatep)",
         "echo \"gate_level $&gate\"",
-        f"noise v(xdut.gatep) Vtune lin 1 {OFFSET:g} {OFFSET:g}",
+        f"noise v(xdut.gatep) Iprobe lin 1 {OFFSET:g} {OFFSET:g}",
         "setplot noise1",
         "let density = onoise_spectrum",
         "echo \"gate_noise $&density\"",

@@ -27,6 +27,7 @@ class Session:
         self.vband = float(environment.get("SIGNOFF_VBAND", "1.2"))
         self.temp = float(environment.get("SIGNOFF_TEMP", "27"))
         self.seed = int(environment.get("SIGNOFF_SEED") or 0)
+        self.top = ROOT / "design" / "vco122.spice"
         self.runs = 0
 
     def run(self, name, body, timeout_points=None):
@@ -37,7 +38,7 @@ class Session:
             f"* {name} at {self.corner}",
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {ROOT / 'design' / 'vco122.spice'}",
+            f".include {self.top}",
             body,
             ".end",
             "",
