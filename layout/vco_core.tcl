@@ -17,17 +17,19 @@ set switch_fingers {4 8 16}
 set npn_columns 8
 set npn_pitch 1.85
 set leg_width 2.0
-set leg_head 5.0
+set stack_length 6.0
 set base_depth 2.2
 set rail_top 4.9
 set rail_bar 1.0
-set fixed_reach 1.6
+set fixed_reach 1.45
+set fixed_pad 1.4
 
 # Bank, varactor and axis wires
 set bank_strap_height 1.2
 set switch_gap 0.6
 set via_pad 1.5
 set plate_gap 1.0
+set plate_space 0.3
 set well_strap_height 1.0
 
 # Paths
@@ -158,6 +160,8 @@ foreach bit {0 1 2} {
 set block_top [expr {-3.33 - 1.0}]
 set bank_widest [tcl::mathfunc::max {*}$bank_mim]
 set row_top $block_top
+set tank_top [expr {-($base_depth + 0.3)}]
+set plate_top $tank_top
 foreach bit {2 1 0} {
     set mim [lindex $bank_mim $bit]
     set fingers [lindex $half_fingers $bit]
@@ -168,10 +172,19 @@ foreach bit {2 1 0} {
     set row_top [expr {$row_top - $height}]
 
     # Capacitors, top plate on the emitter
+    # Each rises towards the pair as far as its switch straps still land on its bottom plate,
+    # and that plate stretches up to the one above, so that the emitter leg runs over Metal5 only.
     set cell [generate cap_cmim w $mim l $mim]
     set mim_x [expr {-($axis + 0.6 + $mim / 2.0)}]
-    place $cell $mim_x $y
-    place $cell [expr {-$mim_x}] $y
+    set cell_half [expr {$mim / 2.0 + 0.6}]
+    set slack [expr {$cell_half - 0.6 - $bank_strap_height - 0.05}]
+    set mim_y [expr {min($y + $slack, $plate_top - $cell_half)}]
+    place $cell $mim_x $mim_y
+    place $cell [expr {-$mim_x}] $mim_y
+    if {$plate_top - ($mim_y + $cell_half) > 0.01} {
+        both metal5 [expr {$mim_x - $cell_half}] [expr {$mim_y + $cell_half}] [expr {$mim_x + $cell_half}] $plate_top
+    }
+    set plate_top [expr {$mim_y - $cell_half - $plate_space}]
 
     # Switch halves
     set cell [generate sg13_lv_nmos w $finger_width l $switch_length nf $fingers \
@@ -218,7 +231,7 @@ foreach bit {2 1 0} {
         tie psd psc [expr {$left - $half_width}] [expr {$tie - 0.18}] [expr {-$left + $half_width}] [expr {$tie + 0.18}]
         lappend ties $tie
     }
-    set bank_centre($bit) $y
+    set bank_centre($bit) $mim_y
 }
 set bank_bottom $row_top
 tag gnd metal1 0 [lindex $ties 0]
@@ -226,7 +239,7 @@ tag gnd metal1 0 [lindex $ties 0]
 # Varactor capacitors, outboard of the bank
 set varactor_plate [expr {$varactor_mim + 1.2}]
 set varactor_x [expr {-($axis + $bank_widest + 1.2 + $plate_gap + $varactor_plate / 2.0)}]
-set varactor_y [expr {$block_top - $varactor_plate / 2.0}]
+set varactor_y [expr {$tank_top - $varactor_plate / 2.0}]
 set cell [generate cap_cmim w $varactor_mim l $varactor_mim]
 place $cell $varactor_x $varactor_y
 place $cell [expr {-$varactor_x}] $varactor_y
@@ -272,16 +285,18 @@ draw metal2 [expr {$drop - $well_strap_height}] [expr {$well_y - $well_strap_hei
     [expr {-$drop + $well_strap_height}] [expr {$well_y + $well_strap_height / 2.0}]
 tag well metal2 0 $well_y
 
-# Emitter legs
-# The bank leg runs down the inner edges of the bank capacitors' top plates, the varactor
-# leg onto the inner edge of the varactor capacitor's top plate. Both plates lie 0.2 um inside their MIM.
-set bank_leg [expr {-($axis + 0.8 + $leg_width / 2.0)}]
-set varactor_leg [expr {$varactor_x + $varactor_plate / 2.0 - 0.8 - $leg_width / 2.0}]
+# Emitter comb
+# One TopMetal1 plate over the middle of the emitter strip reaches down onto the inner edge of the
+# varactor capacitor's top plate and onto the bank leg, which runs down the inner edges of the bank
+# capacitors' top plates. Each top plate lies 0.8 um inside its cell.
+set comb_right [expr {-($axis + 0.8)}]
+set comb_left [expr {$varactor_x + $varactor_plate / 2.0 - 0.8 - $leg_width}]
+set comb_bottom [expr {$tank_top - 0.8 - $leg_width}]
 
 # Colpitts pair
-# Each side is one npn13G2 PCell, its emitters centred between the two legs, the n side its mirror image.
+# Each side is one npn13G2 PCell, its emitters centred on the comb, the n side its mirror image.
 puts "vco_core: placing the pair"
-set npn_x [expr {($bank_leg + $varactor_leg) / 2.0 - ($npn_columns - 1) * $npn_pitch / 2.0}]
+set npn_x [expr {($comb_left + $comb_right) / 2.0 - ($npn_columns - 1) * $npn_pitch / 2.0}]
 set npn_last [expr {$npn_x + ($npn_columns - 1) * $npn_pitch}]
 place npn13G2_pair $npn_x 0
 place npn13G2_pair [expr {-$npn_x}] 0 h
@@ -301,20 +316,20 @@ draw metal1 [expr {$npn_last + 0.925}] [expr {$rail_top - $rail_bar}] [expr {-($
 # Emitter strip on Metal2, out past the ring to the fixed capacitor
 both metal2 [expr {$npn_x - 0.925}] -0.785 [expr {-$fixed_reach}] 0.77
 
-# Emitter legs down to the tank capacitors on TopMetal1
-foreach leg [list $bank_leg $varactor_leg] bottom [list $bank_centre(0) [expr {$varactor_y + $varactor_plate / 2.0 - 1.8}]] {
-    both_stack 2 6 [expr {$leg - $leg_head / 2.0}] -0.785 [expr {$leg + $leg_head / 2.0}] 0.77
-    both metal6 [expr {$leg - $leg_head / 2.0}] -0.885 [expr {$leg + $leg_head / 2.0}] 0.77
-    both metal6 [expr {$leg - $leg_width / 2.0}] $bottom [expr {$leg + $leg_width / 2.0}] 0.77
-}
+# Emitter comb and bank leg on TopMetal1
+# The via stack covers only the middle of the strip: each um of it adds about 0.09 fF to ground.
+set comb_middle [expr {($comb_left + $comb_right) / 2.0}]
+both_stack 2 6 [expr {$comb_middle - $stack_length / 2.0}] -0.785 [expr {$comb_middle + $stack_length / 2.0}] 0.77
+both metal6 $comb_left $comb_bottom $comb_right 0.77
+both metal6 [expr {$comb_right - $leg_width}] $bank_centre(0) $comb_right $comb_bottom
 
 # Fixed capacitor across the axis
 # Its top plate joins emitp on TopMetal1, its bottom plate emitn on Metal5.
 puts "vco_core: placing the fixed capacitor"
 place cap_cmim_fixed [expr {-$fixed_mim / 2.0}] [expr {-$fixed_mim / 2.0}]
-both_stack 2 5 [expr {-($fixed_reach + $leg_width)}] -0.785 [expr {-$fixed_reach}] 0.77
-stack 5 6 [expr {-($fixed_reach + $leg_width)}] -0.785 [expr {-$fixed_reach}] 0.77
-draw metal6 [expr {-($fixed_reach + $leg_width)}] -0.9 [expr {$fixed_mim / 2.0 + 0.03}] 0.9
+both_stack 2 5 [expr {-($fixed_reach + $fixed_pad)}] -0.785 [expr {-$fixed_reach}] 0.77
+stack 5 6 [expr {-($fixed_reach + $fixed_pad)}] -0.785 [expr {-$fixed_reach}] 0.77
+draw metal6 [expr {-($fixed_reach + $fixed_pad)}] -0.85 [expr {$fixed_mim / 2.0 + 0.03}] 0.85
 draw metal5 [expr {$fixed_mim / 2.0 + 0.6}] -0.785 $fixed_reach 0.77
 
 # Port labels

@@ -24,8 +24,9 @@ CUTS = {"via1": (0.005, 0.19, 0.22, 0.29), "via2": (0.005, 0.19, 0.22, 0.29), "v
 LARGE = 1.42
 MU0_4PI = 1e-7
 
-NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "leg_width", "leg_head", "base_depth", "bank_mim", "switch_width",
-         "switch_length", "switch_fingers", "bank_strap_height", "switch_gap", "via_pad", "varactor_mim", "plate_gap")
+NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "leg_width", "stack_length", "base_depth", "bank_mim",
+         "switch_width", "switch_length", "switch_fingers", "bank_strap_height", "switch_gap", "via_pad", "varactor_mim",
+         "plate_gap", "plate_space")
 
 # Fixed offsets of the kit's cells and of the script's rows (um)
 BLOCK_TOP = -3.33 - 1.0
@@ -129,30 +130,35 @@ def axis_reach(v):
 
 
 def pair_places(v):
-    """Emitter places, legs and capacitor centres of the emitp half, as the layout script derives them."""
+    """Emitter places, comb and capacitor centres of the emitp half, as the layout script derives them."""
     axis = axis_reach(v)
     plate = v["varactor_mim"] + 1.2
+    tank_top = -(v["base_depth"] + 0.3)
     varactor_x = -(axis + max(v["bank_mim"]) + 1.2 + v["plate_gap"] + plate / 2)
-    bank_leg = -(axis + PLATE_INSET + v["leg_width"] / 2)
-    varactor_leg = varactor_x + plate / 2 - PLATE_INSET - v["leg_width"] / 2
-    first = (bank_leg + varactor_leg) / 2 - (v["npn_columns"] - 1) * v["npn_pitch"] / 2
+    comb = (varactor_x + plate / 2 - PLATE_INSET - v["leg_width"], -(axis + PLATE_INSET))
+    middle_x = sum(comb) / 2
+    first = middle_x - (v["npn_columns"] - 1) * v["npn_pitch"] / 2
     emitters = [first + column * v["npn_pitch"] for column in range(round(v["npn_columns"]))]
 
-    # Bank capacitors from bit 2 down, then the varactor capacitor
-    capacitors, top = [], BLOCK_TOP
+    # Bank capacitors from bit 2 down, each as high as its switch straps allow, then the varactor capacitor
+    capacitors, row_top, plate_top = [], BLOCK_TOP, tank_top
     for bit in sorted(range(len(v["bank_mim"])), reverse=True):
         side = v["bank_mim"][bit]
         finger_width = v["switch_width"][bit] / v["switch_fingers"][bit]
         height = max(side + 1.8, finger_width + 0.74 + 2.0)
-        capacitors.append((f"bank bit {bit}", bank_leg, (-(axis + 0.6 + side / 2), top - height / 2), side))
-        top -= height
-    capacitors.append(("varactor", varactor_leg, (varactor_x, BLOCK_TOP - plate / 2), v["varactor_mim"]))
-    return emitters, capacitors
+        half = side / 2 + 0.6
+        slack = half - 0.6 - v["bank_strap_height"] - 0.05
+        y = min(row_top - height / 2 + slack, plate_top - half)
+        capacitors.append((f"bank bit {bit}", (-(axis + 0.6 + side / 2), y), side))
+        row_top -= height
+        plate_top = y - half - v["plate_space"]
+    capacitors.append(("varactor", (varactor_x, tank_top - plate / 2), v["varactor_mim"]))
+    return emitters, comb, capacitors
 
 
 def base_wire(v):
     """From the base contacts along the widened Metal1 base strip to the label outside the ring."""
-    emitters, _ = pair_places(v)
+    emitters, _, _ = pair_places(v)
     label = emitters[0] - BASE_LABEL
     width = v["base_depth"] + BASE_TOP
     segments = fed_line("x", (0.0, middle("metal1")), label, [(x, 1 / len(emitters)) for x in emitters],
@@ -162,7 +168,7 @@ def base_wire(v):
 
 def emitter_wire(v):
     """From the emitters along the Metal2 strip to the label at its middle."""
-    emitters, _ = pair_places(v)
+    emitters, _, _ = pair_places(v)
     label = (emitters[0] + emitters[-1]) / 2
     width = EMITTER_STRIP[1] - EMITTER_STRIP[0]
     segments = fed_line("x", (0.0, middle("metal2")), label, [(x, 1 / len(emitters)) for x in emitters],
@@ -194,24 +200,32 @@ def bank_wire(v, bit):
 
 
 def tank_wires(v):
-    """From the emitter label to each tank capacitor's centre: the Metal2 strip to its leg, up the via
-    stack and down the TopMetal1 leg, then across the capacitor's top plate.
+    """From the emitter label to each tank capacitor's centre: up the via stack, down the TopMetal1 comb,
+    along the bank leg for a bank capacitor, then across the capacitor's top plate.
 
     This part lies between the pair and the tank inside the core, so no port wire holds it.
     """
-    emitters, capacitors = pair_places(v)
+    emitters, (left, right), capacitors = pair_places(v)
     label = (emitters[0] + emitters[-1]) / 2
     strip = EMITTER_STRIP[1] - EMITTER_STRIP[0]
+    length = v["stack_length"]
     bottom, top = sum(LAYERS["metal2"]), LAYERS["topmetal1"][0]
-    stack = sum(VIA_OHMS[via] / cut_count(via, v["leg_head"] - 0.1, strip - 0.1) for via in ("via2", "via3", "via4"))
-    stack += VIA_OHMS["topvia1"] / cut_count("topvia1", v["leg_head"] - 0.64, strip - 0.64)
+    stack = sum(VIA_OHMS[via] / cut_count(via, length - 0.1, strip - 0.1) for via in ("via2", "via3", "via4"))
+    stack += VIA_OHMS["topvia1"] / cut_count("topvia1", length - 0.64, strip - 0.64)
+    leg = right - v["leg_width"] / 2
+    comb_foot = -(v["base_depth"] + 0.3) - PLATE_INSET - v["leg_width"] / 2
 
     found = []
-    for name, leg, (x, y), side in capacitors:
-        segments = fed_line("x", (0.0, middle("metal2")), label, [(leg, 1.0)], strip, "metal2")
-        segments.append(Segment("z", bottom, top, (leg, 0.0), v["leg_head"], strip, 1.0, 0.0))
-        segments += fed_line("y", (leg, middle("topmetal1")), 0.0, [(y, 1.0)], v["leg_width"], "topmetal1")
-        segments += fed_line("x", (y, middle("topmetal1")), leg, [(x, 1.0)], side, "topmetal1")
+    for name, (x, y), side in capacitors:
+        segments = [Segment("z", bottom, top, (label, 0.0), length, strip, 1.0, 0.0)]
+        segments += fed_line("y", (label, middle("topmetal1")), 0.0, [(comb_foot, 1.0)], right - left, "topmetal1")
+        if name.startswith("bank"):
+            segments += fed_line("x", (comb_foot, middle("topmetal1")), label, [(leg, 1.0)], v["leg_width"], "topmetal1")
+            segments += fed_line("y", (leg, middle("topmetal1")), comb_foot, [(y, 1.0)], v["leg_width"], "topmetal1")
+            segments += fed_line("x", (y, middle("topmetal1")), leg, [(x, 1.0)], side, "topmetal1")
+        else:
+            segments += fed_line("x", (comb_foot, middle("topmetal1")), label, [(x, 1.0)], side, "topmetal1")
+            segments += fed_line("y", (x, middle("topmetal1")), comb_foot, [(y, 1.0)], side, "topmetal1")
         found.append((name, *lumped(segments, stack)))
     return found
 
