@@ -1,5 +1,6 @@
 * 122 GHz source
 * The lumped lines (lline) come with the buffer schematic, which includes lines.spice.
+.include core_wires.spice
 
 .subckt vco122 vcc gnd iref en tune b2 b1 b0 outp outn tsel_det tsel_isns tsel_tune test
 
@@ -10,7 +11,10 @@ Xvreg vcc gnd vcolref rail rail vreg
 Xvregb vcc gnd vcolref brail bsense vreg
 
 * oscillator, buffer taps the bases
-Xcore rail basep basen emitp emitn gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n gate0 gate1 gate2 gnd vco_core
+Xcore rail basep_core basen_core emitp_core emitn_core gatep gaten well sw0p_core sw0n_core sw1p_core sw1n_core
++ sw2p_core sw2n_core gate0 gate1 gate2 gnd vco_core
+Xwires basep basep_core basen basen_core emitp emitp_core emitn emitn_core sw0p sw0p_core sw0n sw0n_core
++ sw1p sw1p_core sw1n sw1n_core sw2p sw2p_core sw2n sw2n_core core_wires
 Xcorebias rail bmid vbc tailc vvar vsw tune b2 b1 b0 gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n gate0 gate1 gate2 gnd corebias
 Xbuffer gnd basep basen vbb tailb outp outn brail bsense buffer
 
@@ -19,18 +23,14 @@ Xdetector vcc gnd outp outn idet vdet detector
 Xtestmux vcc gnd vdet isns tune tsel_det tsel_isns tsel_tune test testmux
 
 * base and emitter lines
-* 31.5 pH puts code 3 near 123 GHz with TUNE at 0.9 V on the typical corner
-Xlbp basep bmid lline l=31.5p
-Xlbn basen bmid lline l=31.5p
+* 26.5 pH puts code 3 near 123.7 GHz with TUNE at 0.9 V on the typical corner, extracted core
+Xlbp basep bmid lline l=26.5p
+Xlbn basen bmid lline l=26.5p
 Xlep emitp tailc lline l=150p
 Xlen emitn tailc lline l=150p
 
-* estimated wire loads
-* These stand in for the core's routing until its layout is extracted.
-Xwbp basep gnd cparasitic c=3f
-Xwbn basen gnd cparasitic c=3f
-Xwep emitp gnd cparasitic c=4f
-Xwen emitn gnd cparasitic c=4f
+* estimated output wire loads
+* The buffer is not drawn, so these stand in for its routing to the pads.
 Xwop outp gnd cparasitic c=5f
 Xwon outn gnd cparasitic c=5f
 .ends vco122

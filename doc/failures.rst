@@ -165,3 +165,24 @@ straps, under a TopMetal1 emitter plane. Its extraction gave, on each side, 10 f
 emitter, 7.4 fF from base to the rail, 7.5 fF from base to ground and 9 to 10 fF from the emitter to
 the rail and to ground, against a tank of about 30 fF a side. The whole circuit with that core
 oscillated near 103 GHz at code 3, and the bank moved it by only 2 GHz from code 0 to code 3.
+
+Coverage at the slow and fast corners
+-------------------------------------
+No band code covers 121 to 125 GHz at ss_cold, because code 0, the highest band, does not reach
+125 GHz at TUNE 1.6 V. Each attempt so far, with its figure at ss_cold and TUNE 1.6 V on code 0:
+
+1. The first cut, clean-clone ``signoff run``: 123.65 GHz.
+2. The regulated stack with the schematic core and 31.5 pH base lines: 124.32 GHz, while code 7
+   at TUNE 0.2 V reads 120.46 GHz at ff_hot, so the whole reach between the two corners
+   (5.3 GHz down at ss_cold, 5.2 GHz up at ff_hot against tt) leaves 3.9 GHz where 4.6 GHz are
+   needed. Each code spans 7.5 GHz (code 0) to 4.7 GHz (code 7) at tt.
+3. The varactor widened from 30 to 45 um with a 20 um MIM, the bank capacitors and switches
+   made 1.45 times larger and the base lines cut to 24 pH, schematic core: code 3 at TUNE 0.2 V
+   no longer starts at tt and gives -6.5 dBm at TUNE 1.6 V, because the larger capacitances
+   lower the tank's impedance and Q faster than the pair's gain can follow.
+4. The drawn core, extracted, with 26 pH base lines: 124.09 GHz, and code 7 at TUNE 0.2 V reads
+   123.19 GHz at ff_hot. The drawn wiring adds fixed capacitance, so each code spans only about
+   5 GHz.
+
+The tank needs more tuning range relative to its fixed capacitance before the bank can cover
+the corner spread; the rows stay on the pending list with these figures.

@@ -7,13 +7,19 @@ varactors between its emitters and by a pin-set 3-bit band bank. A cascode buffe
 multiplexer lets a production tester read the detector, the core tail current or the tune node
 at DC. Supply is 3.0 to 3.6 V and temperature 0 to 85 C.
 
+The Colpitts pair's collectors and the buffer's collectors sit on two rails that sg13_hv PMOS
+regulators (`vreg`) hold against ground-referred taps of the bias ladder, so the supply range
+lands on the pass devices and the tank's DC state does not follow VCC. The pair keeps about
+0.55 V of collector-base bias at every corner.
+
 ```
- IREF ──► ibias ──┬─ core tail (EN; steered into the feed at EN low, 1% trickle) ─┐
-  EN ───►         ├─ buffer tail (EN; 1% trickle when low) ──────────────┐        │
+ IREF ──► ibias ──┬─ core tail (EN; steered into rail at EN low, 1% trickle) ──┐
+  EN ───►         ├─ buffer tail (EN; steered into brail at EN low) ─────┐        │
                   ├─ detector bias (always on) ──┐                       │        │
                   └─ ladder feed ─► vbias (+ keep-alive from VCC)         │        │
-                                      │ taps: vbc, vcasc, vbb, vcasb, vvar, vsw  │
- TUNE ─(rhigh divider)─► varactor gates                                   │        │
+                                      │ taps: vbc, vcolref, vbb, vvar, vsw        │
+                          vcolref ─► vreg ─► rail, vreg ─► brail (1.21 vcolref)   │
+ TUNE ─(rhigh divider, 30 pF)─► corebias ─► varactor gates                │        │
  B2 B1 B0 (1.2 V) ───────────► vco_core ── bases ──► buffer ──► OUTP/OUTN (100 ohm)
                                  ▲ base and emitter lines (lumped, Q 15)          │
                                                                             detector ─► VDET
@@ -59,18 +65,21 @@ Rows that are not met are listed, with their best figure and reason, in `signoff
 
 ## Quick start
 
-The flow needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3
-with numpy, scipy, pytest and matplotlib, GNU make, and the sign-off tool `signoff`. signoff
+The flow needs ngspice, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default
+`/opt/pdk`), Python 3 with venv, GNU make, and the sign-off tool `signoff`. The Python packages
+(numpy, scipy, pytest, matplotlib) are installed into `build/venv`, because a Debian system
+Python refuses pip installs. signoff
 judges every row of the specification at the locked corners. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make main` | installs the Python packages, then simulates the whole circuit at the typical corner: it picks the band code, prints the frequency at TUNE 0.9 V and the output power, and reads the detector through TEST as a tester would |
-| `make test` | installs the Python packages, runs the pytest suite, then `signoff run` on every configuration in `signoff/` |
+| `make main` | installs the Python packages, draws and extracts the core, then simulates the whole circuit at the typical corner: it picks the band code, prints the settled frequency at TUNE 0.9 V and the output power, and reads the detector through TEST as a tester would |
+| `make test` | installs the Python packages once, runs the pytest suite, draws and extracts the core, then `signoff run` on every configuration in `signoff/` |
 
-On a machine without make, run `bash scripts/setup.sh` first; it installs make from Debian's
-packages and the Python packages from PyPI. `.ci/run` does exactly this and then `make test`.
+`.ci/run` installs make from Debian's packages where it is missing and calls `make test`, which
+runs `scripts/setup.sh` (Debian's python3-venv where missing, then the Python packages from
+PyPI into `build/venv`) once for each change of `requirements.txt`.
 
 ## Pins
 
@@ -79,7 +88,7 @@ packages and the Python packages from PyPI. `.ci/run` does exactly this and then
 | VCC, GND | supply | 3.0 to 3.6 V | one supply; GND is also the substrate |
 | IREF | in | 100 uA into the pin | reference current, from a source of 1 Mohm or more; the pin sits at 1.0 to 2.0 V |
 | EN | in | 0 / VCC | high: core and buffer on; low: 1% trickle, ladder and detector biased |
-| TUNE | in | 0.2 to 1.6 V | frequency rises with TUNE; under 1 uA |
+| TUNE | in | 0.2 to 1.6 V | frequency rises with TUNE; at most 0.5 uA; 12 kHz bandwidth, set by a 30 pF reservoir behind the 0.45 Mohm divider that filters its noise |
 | B2 B1 B0 | in | 0 / 1.14 to 1.26 V | band code, B2 the largest step; a higher code is a lower frequency |
 | OUTP, OUTN | out | RF | into 100 ohm differential |
 | TSEL_DET, TSEL_ISNS, TSEL_TUNE | in | 0 / VCC | one-hot test select; all low leaves TEST open |
@@ -104,7 +113,8 @@ With EN low the replica is steered off with the core tail, so TEST reads about 0
 
 | Folder | Contents |
 |---|---|
-| `design/` | one SPICE subcircuit per block, `lines.spice` (lumped lines) and `vco122.spice` (the top level) |
+| `design/` | one SPICE subcircuit per block, `lines.spice` (lumped lines), `core_wires.spice` (generated series L and R of the drawn core's port wires) and `vco122.spice` (the top level) |
+| `layout/` | the Magic script that draws the core, and its helpers |
 | `benches/` | signoff benches: plain decks and the Python commands that run ngspice |
 | `vcomeas/` | the measurement package: records, frequency, amplitude, power, start-up, netlist device lookup |
 | `scripts/` | set-up and characterisation scripts behind the make targets |
@@ -119,7 +129,20 @@ named in the file:
 |---|---|
 | `make vce-table` | Vce of every HBT at 3.0 and 3.6 V, 0 and 85 C, on each process corner, EN high, EN low and IREF absent |
 | `make varactor-cv` | varactor C-V with its MIM and gate divider at ss_cold, tt and ff_hot, and `doc/varactor_cv.png` |
-| `make solver-checks` | frequency with the maximum step halved, start-up with reltol and step tightened |
+| `make solver-checks` | settled frequency with the maximum step halved, start-up with reltol and step tightened (extracted core) |
+| `make code-map` | frequency and power of every band code at TUNE 0.2 and 1.6 V at the three corners, and whether it starts (extracted core) |
+| `make crossed-corners` | bias, stack, oscillation, loop margins and detector at the crossed process, supply and temperature corners |
 | `make detector-curve` | the typical detector curve `data/detector_curve.csv` |
 | `make cost` | runs and CPU time of each bench from the last `signoff run` |
 | `make results` | the results table above, from the last `signoff run` |
+
+Layout targets write under `build/`, except the picture:
+
+| Target | Result |
+|---|---|
+| `make layout` | `build/layout/vco_core.gds`, the drawn core |
+| `make extracted` | `build/extracted/vco_core_merged.spice`, the core extracted by signoff with its parallel fingers merged, which the whole-circuit benches simulate |
+| `make core-wires` | `design/core_wires.spice`, series L and R of the drawn port wires from the layout script's geometry |
+| `make png` | `doc/vco_core_layout.png` |
+
+![Drawn Colpitts core](doc/vco_core_layout.png)
