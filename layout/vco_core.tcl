@@ -17,10 +17,10 @@ set switch_fingers {4 8 16}
 set npn_columns 8
 set npn_pitch 1.85
 set leg_width 2.0
-set stack_length 6.0
 set base_depth 2.2
 set rail_top 4.9
 set rail_bar 1.0
+set pair_gap 0.4
 set fixed_reach 1.45
 set fixed_pad 1.4
 
@@ -294,10 +294,14 @@ set comb_left [expr {$varactor_x + $varactor_plate / 2.0 - 0.8 - $leg_width}]
 set comb_bottom [expr {$tank_top - 0.8 - $leg_width}]
 
 # Colpitts pair
-# Each side is one npn13G2 PCell, its emitters centred on the comb, the n side its mirror image.
+# Each side is one npn13G2 PCell, the outer end of its emitter strip under the comb's outer edge, the
+# n side its mirror image. The strip reaches 0.925 um past the outer emitter, the ring 3.35 um past the inner one.
 puts "vco_core: placing the pair"
-set npn_x [expr {($comb_left + $comb_right) / 2.0 - ($npn_columns - 1) * $npn_pitch / 2.0}]
+set npn_x [expr {$comb_left + 0.925}]
 set npn_last [expr {$npn_x + ($npn_columns - 1) * $npn_pitch}]
+if {$npn_last + 3.35 > -$pair_gap / 2.0 || $npn_last + 0.925 < $comb_right} {
+    error "vco_core: the pair does not fit between the comb and the axis"
+}
 place npn13G2_pair $npn_x 0
 place npn13G2_pair [expr {-$npn_x}] 0 h
 
@@ -317,9 +321,9 @@ draw metal1 [expr {$npn_last + 0.925}] [expr {$rail_top - $rail_bar}] [expr {-($
 both metal2 [expr {$npn_x - 0.925}] -0.785 [expr {-$fixed_reach}] 0.77
 
 # Emitter comb and bank leg on TopMetal1
-# The via stack covers only the middle of the strip: each um of it adds about 0.09 fF to ground.
-set comb_middle [expr {($comb_left + $comb_right) / 2.0}]
-both_stack 2 6 [expr {$comb_middle - $stack_length / 2.0}] -0.785 [expr {$comb_middle + $stack_length / 2.0}] 0.77
+# The via stack runs under the whole comb: each um of it adds about 0.09 fF to ground, but
+# its cuts carry the current of every tank capacitor.
+both_stack 2 6 $comb_left -0.785 $comb_right 0.77
 both metal6 $comb_left $comb_bottom $comb_right 0.77
 both metal6 [expr {$comb_right - $leg_width}] $bank_centre(0) $comb_right $comb_bottom
 
@@ -333,13 +337,13 @@ draw metal6 [expr {-($fixed_reach + $fixed_pad)}] -0.85 [expr {$fixed_mim / 2.0 
 draw metal5 [expr {$fixed_mim / 2.0 + 0.6}] -0.785 $fixed_reach 0.77
 
 # Port labels
-set npn_middle [expr {($npn_x + $npn_last) / 2.0}]
 set base_middle [expr {-($base_depth + 1.02) / 2.0}]
 tag rail metal1 0 [expr {$rail_top - $rail_bar / 2.0}]
 tag basep metal1 [expr {$npn_x - 3.6}] $base_middle
 tag basen metal1 [expr {-($npn_x - 3.6)}] $base_middle
-tag emitp metal2 $npn_middle 0
-tag emitn metal2 [expr {-$npn_middle}] 0
+set comb_middle [expr {($comb_left + $comb_right) / 2.0}]
+tag emitp metal2 $comb_middle 0
+tag emitn metal2 [expr {-$comb_middle}] 0
 
 # Write the GDS
 select top cell

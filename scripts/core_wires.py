@@ -24,9 +24,9 @@ CUTS = {"via1": (0.005, 0.19, 0.22, 0.29), "via2": (0.005, 0.19, 0.22, 0.29), "v
 LARGE = 1.42
 MU0_4PI = 1e-7
 
-NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "leg_width", "stack_length", "base_depth", "bank_mim",
-         "switch_width", "switch_length", "switch_fingers", "bank_strap_height", "switch_gap", "via_pad", "varactor_mim",
-         "plate_gap", "plate_space")
+NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "leg_width", "base_depth", "bank_mim", "switch_width",
+         "switch_length", "switch_fingers", "bank_strap_height", "switch_gap", "via_pad", "varactor_mim", "plate_gap",
+         "plate_space")
 
 # Fixed offsets of the kit's cells and of the script's rows (um)
 BLOCK_TOP = -3.33 - 1.0
@@ -34,6 +34,7 @@ PLATE_INSET = 0.8
 EMITTER_STRIP = (-0.785, 0.77)
 BASE_TOP = -1.02
 BASE_LABEL = 3.6
+STRIP_REACH = 0.925
 
 
 @dataclass
@@ -136,8 +137,7 @@ def pair_places(v):
     tank_top = -(v["base_depth"] + 0.3)
     varactor_x = -(axis + max(v["bank_mim"]) + 1.2 + v["plate_gap"] + plate / 2)
     comb = (varactor_x + plate / 2 - PLATE_INSET - v["leg_width"], -(axis + PLATE_INSET))
-    middle_x = sum(comb) / 2
-    first = middle_x - (v["npn_columns"] - 1) * v["npn_pitch"] / 2
+    first = comb[0] + STRIP_REACH
     emitters = [first + column * v["npn_pitch"] for column in range(round(v["npn_columns"]))]
 
     # Bank capacitors from bit 2 down, each as high as its switch straps allow, then the varactor capacitor
@@ -167,9 +167,9 @@ def base_wire(v):
 
 
 def emitter_wire(v):
-    """From the emitters along the Metal2 strip to the label at its middle."""
-    emitters, _, _ = pair_places(v)
-    label = (emitters[0] + emitters[-1]) / 2
+    """From the emitters along the Metal2 strip to the label over the middle of the comb's via stack."""
+    emitters, comb, _ = pair_places(v)
+    label = sum(comb) / 2
     width = EMITTER_STRIP[1] - EMITTER_STRIP[0]
     segments = fed_line("x", (0.0, middle("metal2")), label, [(x, 1 / len(emitters)) for x in emitters],
                         width, "metal2")
@@ -200,31 +200,32 @@ def bank_wire(v, bit):
 
 
 def tank_wires(v):
-    """From the emitter label to each tank capacitor's centre: up the via stack, down the TopMetal1 comb,
+    """From the emitter label to each tank capacitor's centre: up the via stack under the whole comb, down the comb,
     along the bank leg for a bank capacitor, then across the capacitor's top plate.
 
     This part lies between the pair and the tank inside the core, so no port wire holds it.
     """
-    emitters, (left, right), capacitors = pair_places(v)
-    label = (emitters[0] + emitters[-1]) / 2
+    _, (left, right), capacitors = pair_places(v)
     strip = EMITTER_STRIP[1] - EMITTER_STRIP[0]
-    length = v["stack_length"]
+    length = right - left
     bottom, top = sum(LAYERS["metal2"]), LAYERS["topmetal1"][0]
     stack = sum(VIA_OHMS[via] / cut_count(via, length - 0.1, strip - 0.1) for via in ("via2", "via3", "via4"))
     stack += VIA_OHMS["topvia1"] / cut_count("topvia1", length - 0.64, strip - 0.64)
     leg = right - v["leg_width"] / 2
+    comb_middle = (left + right) / 2
     comb_foot = -(v["base_depth"] + 0.3) - PLATE_INSET - v["leg_width"] / 2
 
     found = []
     for name, (x, y), side in capacitors:
-        segments = [Segment("z", bottom, top, (label, 0.0), length, strip, 1.0, 0.0)]
-        segments += fed_line("y", (label, middle("topmetal1")), 0.0, [(comb_foot, 1.0)], right - left, "topmetal1")
+        segments = [Segment("z", bottom, top, (comb_middle, 0.0), length, strip, 1.0, 0.0)]
+        segments += fed_line("y", (comb_middle, middle("topmetal1")), 0.0, [(comb_foot, 1.0)], right - left, "topmetal1")
         if name.startswith("bank"):
-            segments += fed_line("x", (comb_foot, middle("topmetal1")), label, [(leg, 1.0)], v["leg_width"], "topmetal1")
+            segments += fed_line("x", (comb_foot, middle("topmetal1")), comb_middle, [(leg, 1.0)], v["leg_width"],
+                                 "topmetal1")
             segments += fed_line("y", (leg, middle("topmetal1")), comb_foot, [(y, 1.0)], v["leg_width"], "topmetal1")
             segments += fed_line("x", (y, middle("topmetal1")), leg, [(x, 1.0)], side, "topmetal1")
         else:
-            segments += fed_line("x", (comb_foot, middle("topmetal1")), label, [(x, 1.0)], side, "topmetal1")
+            segments += fed_line("x", (comb_foot, middle("topmetal1")), comb_middle, [(x, 1.0)], side, "topmetal1")
             segments += fed_line("y", (x, middle("topmetal1")), comb_foot, [(y, 1.0)], side, "topmetal1")
         found.append((name, *lumped(segments, stack)))
     return found
