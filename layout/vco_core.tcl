@@ -29,7 +29,7 @@ set bank_strap_height 1.2
 set switch_gap 0.6
 set via_pad 1.5
 set plate_gap 1.0
-set plate_space 0.3
+set plate_space 0.8
 set well_strap_height 1.0
 
 # Paths
