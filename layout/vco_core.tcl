@@ -286,7 +286,7 @@ draw metal2 [expr {$drop - $well_strap_height}] [expr {$well_y - $well_strap_hei
 tag well metal2 0 $well_y
 
 # Emitter comb
-# One TopMetal1 plate over the middle of the emitter strip reaches down onto the inner edge of the
+# One TopMetal1 plate over the outer part of the emitter strip reaches down onto the inner edge of the
 # varactor capacitor's top plate and onto the bank leg, which runs down the inner edges of the bank
 # capacitors' top plates. Each top plate lies 0.8 um inside its cell.
 set comb_right [expr {-($axis + 0.8)}]
@@ -321,7 +321,7 @@ draw metal1 [expr {$npn_last + 0.925}] [expr {$rail_top - $rail_bar}] [expr {-($
 both metal2 [expr {$npn_x - 0.925}] -0.785 [expr {-$fixed_reach}] 0.77
 
 # Emitter comb and bank leg on TopMetal1
-# The via stack runs under the whole comb: each um of it adds about 0.09 fF to ground, but
+# The via stack runs under the whole comb. Each um of it adds about 0.09 fF to ground, but
 # its cuts carry the current of every tank capacitor.
 both_stack 2 6 $comb_left -0.785 $comb_right 0.77
 both metal6 $comb_left $comb_bottom $comb_right 0.77
