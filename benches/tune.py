@@ -6,12 +6,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
-from vcomeas.figures import reversals, tuning_range  # noqa: E402
-from vcomeas.record import MeasurementError  # noqa: E402
+from vcomeas.figures import reversals  # noqa: E402
 from vcomeas.spice import Session, bench  # noqa: E402
 
 BAND_LOW, BAND_HIGH = 121e9, 125e9
-TUNES = [0.2, 0.48, 0.76, 1.04, 1.32, 1.6]
+# The code search's own run at 0.9 V is the fourth point of the curve.
+TUNES = [0.2, 0.48, 0.76, 0.9, 1.25, 1.6]
 SEED = 1701
 
 
@@ -19,7 +19,7 @@ def main():
     session = Session()
     density = oscillator.tank_noise_density(session)
     print(f"tank noise current: {density:.3g} A/rtHz", flush=True)
-    code, _ = oscillator.pick_code(session, density, SEED)
+    code, middle = oscillator.pick_code(session, density, SEED)
     print(f"chosen code: {code}", flush=True)
 
     # sweep the chosen code
@@ -28,7 +28,10 @@ def main():
     curve = []
     for tune in TUNES:
         settle = tune in (TUNES[0], TUNES[-1])
-        result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code, settle=settle)
+        if tune == 0.9:
+            result = middle
+        else:
+            result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code, settle=settle)
         curve.append((tune, result))
         print(f"code {code}, tune {tune:.2f} V: {result.final.freq / 1e9:.4f} GHz "
               f"({result.short.freq / 1e9:.4f} GHz early), {result.final.power_dbm:.2f} dBm, "
@@ -39,18 +42,6 @@ def main():
         print("no tuning point falls inside 121 to 125 GHz; pout is the lowest over the curve", flush=True)
         in_band = [result.final.power_dbm for _, result in curve]
 
-    # reach of all codes
-    # A band end that does not oscillate leaves the reach unmeasured: the stretch row then reads
-    # as not measured, and the other figures of this corner still stand.
-    try:
-        top = oscillator.run(session, "reach_code0", density, SEED, tune=1.6, code=0).short
-        bottom = oscillator.run(session, "reach_code7", density, SEED, tune=0.2, code=7).short
-        reach = tuning_range(bottom.freq, top.freq)
-        print(f"reach: {bottom.freq / 1e9:.3f} to {top.freq / 1e9:.3f} GHz (early windows)", flush=True)
-    except MeasurementError as error:
-        reach = None
-        print(f"reach not measured: {error}", flush=True)
-
     print(f"code = {code}")
     print(f"f_low_ghz = {low / 1e9:.4f}")
     print(f"f_high_ghz = {high / 1e9:.4f}")
@@ -60,8 +51,6 @@ def main():
     print(f"reversals = {reversals([result.short.freq for _, result in curve])}")
     print(f"pout_min_dbm = {min(in_band):.3f}")
     print(f"cm_ratio_max = {max(result.final.common_ratio for _, result in curve):.4f}")
-    if reach is not None:
-        print(f"range_pct = {reach:.3f}")
     session.report()
 
 

@@ -49,8 +49,8 @@ Findings of the first review
      - Integrator error reads the frequency low and differs between supplies.
      - blocking
      - One maximum step (0.05 ps, trapezoidal) in every frequency run.
-     - ``make solver-checks`` halves the step at tt; the frequency moves 78 MHz (schematic), so the
-       check is open on the pending list.
+     - ``make solver-checks`` halves the step at tt on a settled run (extracted core); the cause of
+       the first cut's 78 MHz move is in DR19.
    * - DR6
      - Colpitts pair at 0.65 V clips its current peaks.
      - serious
@@ -96,8 +96,9 @@ Findings of the first review
      - Start-up seeded below the solver's noise.
      - serious
      - Seeded tank noise sized from ``.noise`` at the enabled operating point, beside mismatch.
-     - ``make solver-checks`` tightens reltol and halves the step of the start-up run; t90
-       moves 23% (schematic), so the check is open on the pending list.
+     - ``make solver-checks`` tightens reltol and halves the step of the start-up run (extracted
+       core). The first cut's 23% move came from noise that stopped after 50 ps; the noise now
+       lasts the whole run (``doc/failures.rst``).
    * - DR15
      - Common mode not damped, halves lock in phase.
      - serious

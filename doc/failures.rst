@@ -118,9 +118,14 @@ Start-up time moving with the solver
 ------------------------------------
 ``make solver-checks`` at ss_cold gave t90 = 1.74 ns at the start-up bench's 0.2 ps step and
 2.15 ns with reltol 1e-4 and a 0.1 ps step, a 23% move against the 5% that the start-up figure
-needs to be trusted. The tighter run is over the 2 ns limit. The seeded tank noise is the same in
-both runs, so the growth rate itself depends on the integration. The check stays open on the
-pending list, and the startup row's margin is not relied on.
+needs to be trusted. The seeded tank noise lasted only the first 50 ps after the EN edge, while
+the tail was still off, so it had died away before the pair had gain, and the oscillation then
+grew from the solver's own error.
+
+The tank noise now runs from the EN edge to the end of the run, as 101 seeded sines across 98 to
+148 GHz that carry the ``.noise`` density of the tank. Sines set no breakpoints, so the noise does
+not reset the integration order at every sample as a PWL would. At ss_cold (schematic core) t90
+is 0.691 ns at 0.2 ps and 0.690 ns at 0.1 ps with reltol 1e-4, 0.2% apart.
 
 Core cascode over 1.6 V with IREF absent and cold
 -------------------------------------------------

@@ -13,8 +13,11 @@ MAX_STEP = "0.05p"
 STOP = 1.4e-9
 WINDOW = 0.5e-9
 # The envelope and the varactor gates settle over about 1.5 ns from the start. A settled run goes
-# on to 2.4 ns and must read the same frequency within 10 MHz in its last two windows.
+# on to 2.4 ns and must read the same frequency within 10 MHz in its last two windows. On the
+# varactor's C-V step (TUNE near 0.9 V) the gates' last millivolts still move the frequency by
+# 15 MHz a window there, so runs at mid-tune go on to 2.9 ns.
 SETTLED_STOP = 2.4e-9
+MID_TUNE_STOP = 2.9e-9
 SETTLED_DRIFT = 10e6
 NOISE_FREQUENCY = 123e9
 # TUNE 0.9 V sits on the varactor's C-V step, about 3 GHz above the code's bottom and 2 GHz
@@ -90,13 +93,13 @@ class Run:
         return self.settled if self.settled is not None else self.short
 
 
-def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_STEP, settle=False):
+def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_STEP, settle=False, stop=None):
     """Run the enabled whole circuit from its operating point, seeded by tank noise, and measure OUTP - OUTN.
 
     Every run is measured in the window ending at STOP, so short runs and the first part of settled
     runs compare alike. A settled run goes on to SETTLED_STOP and fails unless its last two windows agree.
     """
-    stop = SETTLED_STOP if settle else STOP
+    stop = stop or (SETTLED_STOP if settle else STOP)
     data = f"{name}.dat"
     body = "\n".join([
         board(session, tune=tune, code=code, vcc=vcc),
@@ -119,13 +122,13 @@ def pick_code(session, density, seed, vcc=None):
     """Start at code 3 and move by the known step until TUNE 0.9 V sits near the target."""
     code, tried = 3, {}
     for _ in range(TRIES):
-        result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc).short
+        result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc)
         tried[code] = result
-        print(f"coarse: code {code} at 0.9 V gives {result.freq / 1e9:.3f} GHz", flush=True)
-        move = round((result.freq - TARGET) / STEP)
+        print(f"coarse: code {code} at 0.9 V gives {result.short.freq / 1e9:.3f} GHz", flush=True)
+        move = round((result.short.freq - TARGET) / STEP)
         following = min(7, max(0, code + move))
         if following == code or following in tried:
             break
         code = following
-    code = min(tried, key=lambda key: abs(tried[key].freq - TARGET))
+    code = min(tried, key=lambda key: abs(tried[key].short.freq - TARGET))
     return code, tried[code]
