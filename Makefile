@@ -89,3 +89,8 @@ build/extracted/vco_core_merged.spice: build/layout/vco_core.gds scripts/merge_f
 # every band code at both tune ends and three corners, schematic
 code-map: setup extracted
 	$(PYTHON) scripts/code_map.py
+
+# bias, oscillation, loop margins and detector at the crossed corners
+.PHONY: crossed-corners
+crossed-corners: setup extracted
+	$(PYTHON) scripts/crossed_corners.py
