@@ -12,7 +12,7 @@ from vcomeas.record import MeasurementError, read_operating_point, read_wrdata  
 from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 
 TAPS = ["vbc", "vcolref", "vbb", "vvar", "vsw", "rail", "brail"]
-TAILS = {"core tail": ("emitp", "emitn"), "buffer tail": ("tailb",)}
+TAILS = {"core tail": ("emitp_core", "emitn_core"), "buffer tail": ("tailb",)}
 RAMP = 10e-9
 IREF_EARLY = 2e-9
 IREF_LATE = 150e-9

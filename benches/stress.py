@@ -30,10 +30,11 @@ def lv_pairs(found):
                     yield name, f"{first}{second}", terminals[first], terminals[second]
 
 
-def lv_peak(session, name, body, nodes, pairs, stop, max_step=MAX_STEP):
+def lv_peak(session, name, body, nodes, pairs, stop, max_step=MAX_STEP, from_zero=False):
     """Run a transient and return the largest terminal voltage of any sg13_lv device."""
     data = f"{name}.dat"
-    session.run(name, body + "\n" + transient_control(data, stop, [f"v({node})" for node in nodes], max_step=max_step, method="gear"))
+    session.run(name, body + "\n" + transient_control(data, stop, [f"v({node})" for node in nodes], max_step=max_step,
+                                                      method="gear", from_zero=from_zero))
     record = read_wrdata(session.folder / data, stop)
     worst = (0.0, "")
     for device, pair, first, second in pairs:
@@ -82,7 +83,8 @@ def main():
     # supply ramp from zero with TUNE already high and IREF late
     waves = {"vcc": [(0, 0), (RAMP, session.vdd)], "iref": [(0, 0), (IREF_LATE, 0), (IREF_LATE + 1e-9, 100e-6)]}
     ramp = board(session, tune=1.6, code=7, enable_at=None, waves=waves)
-    ramped = lv_peak(session, "ramp_tune_high_iref_late", ramp, lv_nodes, pairs, RAMP_STOP, max_step="1p")
+    # start from every node at zero, because the operating point at zero supply does not converge
+    ramped = lv_peak(session, "ramp_tune_high_iref_late", ramp, lv_nodes, pairs, RAMP_STOP, max_step="1p", from_zero=True)
     peaks.append(ramped)
 
     peak, where = max(peaks)

@@ -11,7 +11,9 @@ Xnin1 diode sense common gnd sg13_hv_nmos w=10u l=1u ; rail input
 Xnin2 gate vref common gnd sg13_hv_nmos w=10u l=1u ; reference input
 Xpload1 diode diode vcc vcc sg13_hv_pmos w=10u l=1u ; mirror load, diode side
 Xpload2 gate diode vcc vcc sg13_hv_pmos w=10u l=1u ; mirror load, output side
-Xrtail common gnd gnd rhigh w=0.5u l=11u ; 40 uA, the inputs' common source sits one Vgs under the rail
+* A 200 uA tail slews the pass gate through its 1.4 V range in about 40 ns, so the rail
+* recovers when IREF arrives late and the 28 mA tail appears on it at once.
+Xrtail common gnd gnd rhigh w=0.5u l=2.2u ; 200 uA, the inputs' common source sits one Vgs under the rail
 
 * Compensation
 * The Miller capacitor makes the gate pole dominant and pushes the rail pole out to about
