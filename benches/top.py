@@ -10,14 +10,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.board import board, tank_noise  # noqa: E402
 from vcomeas.curve import read_curve, read_power  # noqa: E402
-from vcomeas.record import read_wrdata  # noqa: E402
+from vcomeas.record import MeasurementError, read_wrdata  # noqa: E402
 from vcomeas.spice import Session, bench  # noqa: E402
 from vcomeas.waveform import oscillation, window  # noqa: E402
 
 SEED = 5501
-ENABLE_AT = 3e-9
-STOP = 8e-9
+# A tester reads each level long after setting EN. After an EN edge the shared reference in
+# ibias settles over tens of nanoseconds and moves idet by up to 3% meanwhile, so each level
+# comes from its own run that starts from the operating point in that state.
+# Each stop sits 0.05 ps off the 0.2 ps grid. Where fixed steps land on the stop time, rounding
+# can leave a last step of about 1e-22 s, on which the reference HBT of ibias fails with
+# 'timestep too small' at ss_cold (ngspice 45).
+LOW_STOP = 1.00005e-9
+HIGH_STOP = 8.00005e-9
 READ = 0.5e-9
+# Largest change of the reading over its last window, as a fraction of the reading
+SETTLE_FRACTION = 0.02
 # Amplitude-only run, so a 0.2 ps maximum step is enough.
 MAX_STEP = "0.2p"
 
@@ -25,6 +33,24 @@ MAX_STEP = "0.2p"
 def mean(time, values, start, stop):
     inside_time, inside = window(time, values, start, stop)
     return float(np.trapezoid(inside, inside_time) / (inside_time[-1] - inside_time[0]))
+
+
+def readout(session, name, code, density, stop):
+    """Mean TEST over the last window and the one before it, from the operating point with EN
+    low (density None) or enabled and seeded by tank noise, with the output power when enabled."""
+    enabled = density is not None
+    lines = [board(session, tune=0.9, code=code, enable_at=0.0 if enabled else None, select="det")]
+    if enabled:
+        lines.append(tank_noise(density, SEED))
+    vectors = ["v(outp)", "v(outn)", "v(test)"] if enabled else ["v(test)"]
+    lines.append(oscillator.transient_control(f"{name}.dat", stop, vectors, max_step=MAX_STEP))
+    session.run(name, "\n".join(lines))
+    record = read_wrdata(session.folder / f"{name}.dat", stop)
+    result = {"test": mean(record.time, record["v(test)"], stop - READ, stop),
+              "earlier": mean(record.time, record["v(test)"], stop - 2 * READ, stop - READ)}
+    if enabled:
+        result["true"] = oscillation(record, "v(outp)", "v(outn)", stop - READ, stop)
+    return result
 
 
 def main():
@@ -39,19 +65,18 @@ def main():
     print(f"chosen code: {code}, {middle.freq / 1e9:.4f} GHz, {middle.power_dbm:.2f} dBm", flush=True)
 
     # tester: TSEL_DET high, read TEST with EN low, then with EN high
-    body = "\n".join([
-        board(session, tune=0.9, code=code, enable_at=ENABLE_AT, select="det"),
-        tank_noise(density, SEED, start=ENABLE_AT),
-        oscillator.transient_control("readout.dat", STOP, ["v(outp)", "v(outn)", "v(test)"], max_step=MAX_STEP),
-    ])
-    session.run("readout", body)
-    record = read_wrdata(session.folder / "readout.dat", STOP)
-    test_low = mean(record.time, record["v(test)"], ENABLE_AT - READ, ENABLE_AT)
-    test_high = mean(record.time, record["v(test)"], STOP - READ, STOP)
-    true = oscillation(record, "v(outp)", "v(outn)", STOP - READ, STOP)
-    read = read_power(test_high - test_low, curve)
-    print(f"TEST {test_low:.5f} V with EN low, {test_high:.5f} V with EN high", flush=True)
-    print(f"read {read:.3f} dBm, true {true.power_dbm:.3f} dBm", flush=True)
+    low = readout(session, "readout_low", code, None, LOW_STOP)
+    high = readout(session, "readout_high", code, density, HIGH_STOP)
+    delta = high["test"] - low["test"]
+    drift = delta - (high["earlier"] - low["earlier"])
+    print(f"TEST {low['test']:.5f} V with EN low, {high['test']:.5f} V with EN high, "
+          f"{drift * 1e3:+.3f} mV over the last window", flush=True)
+    if abs(drift) > SETTLE_FRACTION * abs(delta):
+        raise MeasurementError(f"the reading moved by {drift * 1e3:.3f} mV over its last window, more than "
+                               f"{100 * SETTLE_FRACTION:g}% of {delta * 1e3:.3f} mV: TEST has not settled")
+    true = high["true"]
+    read = read_power(delta, curve)
+    print(f"read {read:.3f} dBm, true {true.power_dbm:.3f} dBm at {true.freq / 1e9:.3f} GHz", flush=True)
 
     print(f"code = {code}")
     print(f"f_mid_ghz = {middle.freq / 1e9:.4f}")

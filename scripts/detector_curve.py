@@ -65,10 +65,11 @@ def main(argv=None):
         # Measure each point
         try:
             points, test_off = detector_post.collect(folder)
+            detector_post.check_settled(points)
         except detector_post.DetectorError as error:
             raise SystemExit(f"detector_curve: {error}")
 
-    rows = sorted((delta, power) for _, power, delta in points)
+    rows = sorted((delta, power) for _, power, delta, _ in points)
     deltas = [delta for delta, _ in rows]
     powers = [power for _, power in rows]
     if any(b <= a for a, b in zip(deltas, deltas[1:])) or any(b <= a for a, b in zip(powers, powers[1:])):

@@ -45,6 +45,8 @@ def test_factor_of_two_shows():
     ("aborted", "failed simulation"),
     ("outside", "outside the curve"),
     ("absent", "is missing"),
+    ("unsettled", "has not settled"),
+    ("late", "after its settling window opens"),
 ])
 def test_bad_input_fails(case, message):
     result, values = run_post(case)

@@ -16,18 +16,20 @@ def amplitude(dbm):
     return np.sqrt(2 * 100 * 1e-3 * 10 ** (dbm / 10))
 
 
-def write_record(path, dbm, test, scale=1.0, end=STOP, nan=False):
-    time = np.linspace(STOP - WINDOW, end, 81)
+def write_record(path, dbm, test, scale=1.0, end=STOP, nan=False, ramp=0.0, begin=STOP - 2 * WINDOW):
+    """A record over the window and the one before it; ramp is the rise of TEST from one window to the next."""
+    time = np.linspace(begin, end, 161)
     peak = 0.0 if dbm is None else amplitude(dbm) * scale
     vdiff = 0.01 + peak * np.cos(2 * np.pi * FREQUENCY * time + 0.3) + 0.1 * peak * np.cos(4 * np.pi * FREQUENCY * time)
-    vtest = test + 1e-4 * np.sin(2 * np.pi * FREQUENCY * time)
+    vtest = test + 1e-4 * np.sin(2 * np.pi * FREQUENCY * time) + ramp * (time - (STOP - WINDOW)) / WINDOW
     if nan:
         vdiff[40] = np.nan
     rows = "".join(f" {t:.10e} {v:.10e} {w:.10e} \n" for t, v, w in zip(time, vdiff, vtest))
     path.write_text(" time              vdiff             v(test)          \n" + rows)
 
 
-def write_case(name, errors=None, scaled=None, log="", skip=None, truncate=None, nan=None, outside=None):
+def write_case(name, errors=None, scaled=None, log="", skip=None, truncate=None, nan=None, outside=None,
+               unsettled=None, late=None):
     folder = HERE / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -49,7 +51,9 @@ def write_case(name, errors=None, scaled=None, log="", skip=None, truncate=None,
             continue
         write_record(folder / f"detector_p{index}", dbm, 1.0 + delta,
                      scale=np.sqrt(2) if scaled == index else 1.0,
-                     end=STOP - 0.01 * WINDOW if truncate == index else STOP, nan=nan == index)
+                     end=STOP - 0.01 * WINDOW if truncate == index else STOP, nan=nan == index,
+                     ramp=0.05 * delta if unsettled == index else 0.0,
+                     begin=STOP - WINDOW if late == index else STOP - 2 * WINDOW)
     (folder / "detector_runs.txt").write_text("\n".join(manifest) + "\n")
 
 
@@ -69,6 +73,8 @@ def main():
     write_case("aborted", log="doAnalyses: TRAN:  Timestep too small; time = 2.1e-09, timestep = 1.25e-22: "
                               "trouble with node xdet.base1\ntran simulation(s) aborted\n")
     write_case("outside", outside=2)
+    write_case("unsettled", unsettled=1)
+    write_case("late", late=0)
 
 
 if __name__ == "__main__":
