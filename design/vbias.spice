@@ -16,7 +16,7 @@ Xpsense alive ilad vcc vcc sg13_hv_pmos w=96u l=2u ng=6 ; 40 uA, pulls alive to 
 Xralive alive gnd gnd rhigh w=0.5u l=67.6u ; 200 kohm, alive low without IREF
 Xpalive keep alive vcc vcc sg13_hv_pmos w=4u l=0.45u ; switch
 Xrkeep1 keep nbb gnd rhigh w=0.5u l=5.02u ; 15 kohm
-Xrkeep2 keep casref gnd rhigh w=0.5u l=1.0u ; 3 kohm, holds vcolref near its level without IREF
+Xrkeep2 keep casref gnd rhigh w=0.5u l=10u ; 30 kohm, holds vcolref about 0.3 V under its level without IREF, so the unloaded rail keeps the pair under 1 V of Vce
 
 * Ladder
 * The rsil drops give vvar a small drift and vbc a slight positive one, so the core tail
