@@ -191,3 +191,87 @@ No band code covers 121 to 125 GHz at ss_cold, because code 0, the highest band,
 
 The tank needs more tuning range relative to its fixed capacitance before the bank can cover
 the corner spread; the rows stay on the pending list with these figures.
+
+Tail node collapsing in the detector bench at ss and 85 C
+---------------------------------------------------------
+The stop in the detector bench at ss_cold and 85 C (entry above) came from the bench's load on the
+core tail. With EN low at ss and 85 C the core tail still sinks about 1 mA, the 0.28 mA trickle and
+about 0.7 mA that the output cascode passes because the step between the two steering rails shrinks
+to 0.155 V, and 3.3 kohm to VCC cannot carry it. The tail node fell to 0.19 V, the base-collector
+junctions of both tail cascodes were forward biased, the mirror sat at 0.09 V of Vce, and the first
+time point failed in ``xqcore1``. In the whole circuit the core emitters hold the tail at 1.16 V
+(operating point with EN low). With 1 kohm to VCC, or with a copy of the core pair's emitters as
+the load, the deck runs. The bench now loads the tail with two npn13G2 (Nx = 8) whose bases sit on
+1.7 V through 40 ohm, as the pair sits on its ``vbc`` tap. At ss, 3.0 V and 85 C this gives a tail of
+0.98 V and a mirror node of 0.176 V, against 0.1756 V in the whole circuit. The bench's IREF source
+also went from 1 Mohm to VCC to 1 Mohm to ground, as on the test board. The old source made idet
+3% higher in the bench than in the whole circuit (414.1 against 401.3 uA at ss_cold).
+
+Test-mode reading low by 1.87 dB at ss_cold
+-------------------------------------------
+The readout row read 1.87 dB low at ss_cold, while the detector bench alone read 0.68 dB there.
+Scratch runs of the whole circuit at ss_cold (code 0, the circuit before the collector regulators,
+with the same ibias and detector) found two causes.
+
+- The reading was taken 5 ns after the EN edge, while the bias was still moving. After the edge the
+  shared reference of ibias settles over tens of nanoseconds, because the helper loop slews the
+  2 pF on IREF. With no RF at all, the reference current went from 101.2 uA to 88.8 uA at the edge
+  and then to 104.5 uA (+3.2%) 3 ns later, and idet followed it within 0.3%. In the whole circuit
+  idet was 401.3 uA with EN low and 410.3 uA (+2.3%) in the read window, while the operating points
+  with EN low and high differ by 0.005%. With no RF the detector output sits at VCC minus the load
+  times half of idet, so the 9 uA took about 11 mV off a reading of 40 mV. With the detector biased
+  from a separate copy of ibias held at EN low, the same run read +0.04 dB.
+- TEST had not settled in either bench. It followed the 2.5 kohm load and the 0.2 pF tester with a
+  time constant of 1.3 ns (tt) to 1.5 ns (ss, 0 C). The detector bench and the typical curve read
+  2.0 to 2.5 ns after the source starts, at 82% (tt) and 77% (ss, 0 C) of the settled step, so a
+  settled reading mapped about 1 dB high. Started from its enabled operating point, the whole
+  circuit settled at 47.9 mV, which that curve put 0.93 dB above the true -3.38 dBm.
+
+The second harmonic (3 mV of common mode against 148 mV a side), the third harmonic (2.5 mV
+differential) and the 0.2 ps step (a 0.1 ps step moves the bench's reading by 0.2%, 0.01 dB) are
+small. The supply reference of the detector plays no part here, because the bench supply is ideal.
+
+The detector now drives TEST through an npn13G2 follower, which takes the tester off the load and
+halves the time constant (0.65 ns at tt). The detector bench reads 4.0 to 4.5 ns after the source
+starts and fails a reading that still moves by more than 2% over its last 0.5 ns, and the typical
+curve was made again with that timing. The top bench reads TEST with EN low and with EN high in two
+runs that each start from their own operating point, as a tester reads long after setting EN, and
+fails a reading that still moves by more than 2%. Scratch runs of ``benches/top.py`` on the
+current circuit, with the mid-tune figures taken from the code search, read 0.16 dB at ss_cold,
+0.01 dB at tt and 0.17 dB at ff_hot. The detector bench reads 0.32, 0.27 and 0.49 dB at ss_cold
+and 0, 27 and 85 C (``signoff sim signoff/vco122.toml detector --corner ss_cold``).
+
+Runs ending with 'timestep too small' at their stop time
+--------------------------------------------------------
+Whole-circuit and bias runs at ss_cold and 0 C can fail at their last time point with 'timestep
+too small' in the IREF reference transistor (``xqref``), after the whole record has been written.
+A scratch deck of ibias and the detector with EN high failed this way with stop times of 8.0 and
+8.5 ns, and ran with 2, 3.3, 5, 6, 7 and 7.5 ns, with 8.0001, 8.5001 and 7.50007 ns, and with a
+0.19 ps maximum step. The failing runs are those whose fixed 0.2 ps steps land on the stop time,
+where rounding can leave a last step far below the step size, on which the reference transistor
+(about 0.3 V of Vce at ss_cold) does not converge. The ``delmin`` and ``minbreak`` options did not
+change it. The top bench's two readout runs therefore stop 0.05 ps off the step grid. The shift has
+to suit the grid that a run really has, because breakpoints move it: a run with the EN edge at
+3 ns still failed at 8.0001 ns.
+
+Rails late after a late IREF
+----------------------------
+The power-up bench with IREF arriving 150 ns after VCC left the core rail at 1.04 V against
+2.30 V at 300 ns at ss_cold (55%), 5% at tt and 14% at ff_hot. Before IREF the rail carries no
+load and its pass device is off; when IREF arrives, the 28 mA core tail, steered into the rail at
+EN low, appears at once, and the error amplifier's 40 uA tail slewed the 2 mm pass device's gate
+too slowly. The tail is now 200 uA.
+
+Supply ramp of the stress bench without an operating point
+----------------------------------------------------------
+With the regulators in, the stress bench's supply ramp (TUNE at 1.6 V, IREF late) stopped in its
+operating point at ss_cold and 3.6 V, with VCC at zero. It now starts from every node at zero, as
+the power-up bench does.
+
+Crossed corners
+---------------
+``make crossed-corners`` runs the bias, stack, oscillator and loop checks at eight crossings of
+process, passives, supply and temperature. At ss process and 85 C with everything wcs, code 3
+does not start at 3.0 or 3.6 V and code 0 gives only -6.8 dBm at 116.5 GHz, and at 3.0 V the
+buffer regulator is in dropout (79 mV under its target, 0.11 V across its pass device), so its
+loop has no unity crossing. No fix has gone in; the cases are listed in ``signoff/pending``.
