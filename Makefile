@@ -86,7 +86,7 @@ build/extracted/vco_core_merged.spice: build/layout/vco_core.gds scripts/merge_f
 	signoff extract signoff/vco_core.toml vco_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice $@
 
-# every band code at both tune ends and three corners, schematic
+# every band code at both tune ends and three corners, extracted core
 code-map: setup extracted
 	$(PYTHON) scripts/code_map.py
 
