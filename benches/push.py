@@ -25,7 +25,7 @@ def main():
     freqs = {}
     for supply in SUPPLIES:
         result = oscillator.run(session, f"push_{supply:.1f}", density, SEED + code, tune=0.9, code=code, vcc=supply,
-                                settle=True, stop=oscillator.MID_TUNE_STOP)
+                                settle=True)
         freqs[supply] = result.settled.freq
         print(f"VCC {supply:.1f} V: {result.settled.freq / 1e9:.4f} GHz", flush=True)
 

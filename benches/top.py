@@ -60,8 +60,7 @@ def main():
 
     # find the code, then the settled frequency at mid-tune
     code, _ = oscillator.pick_code(session, density, SEED)
-    middle = oscillator.run(session, "middle", density, SEED, tune=0.9, code=code, settle=True,
-                            stop=oscillator.MID_TUNE_STOP).settled
+    middle = oscillator.run(session, "middle", density, SEED, tune=0.9, code=code, settle=True).settled
     print(f"chosen code: {code}, {middle.freq / 1e9:.4f} GHz, {middle.power_dbm:.2f} dBm", flush=True)
 
     # tester: TSEL_DET high, read TEST with EN low, then with EN high

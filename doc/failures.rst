@@ -94,8 +94,10 @@ moved the pair's thermal node by only 0.15 K over 2 ns.
 The divider's output now carries a 30 pF reservoir, with 1 kohm to each gate. The swing rectified
 on the varactors is then taken by the reservoir, and the frequency settles with the envelope:
 -75, -22, -7 and -3 MHz between windows 0.5 ns apart from 0.9 ns on (tt, code 3, 0.1 ps, schematic).
-Frequency figures now come from settled runs, which go on to 2.4 ns and fail unless their last two
-windows agree within 10 MHz.
+Frequency figures now come from settled runs, which go on to 2.9 ns and fail unless their last two
+windows agree within 10 MHz. Runs that stopped at 2.4 ns still moved by 14 to 16 MHz between
+those windows at mid-tune (push bench, tt and ss_cold) and by 10.7 MHz at TUNE 0.2 V on code 0
+at ss_cold (tune bench), all on the extracted core.
 
 Power-up runs that would not start
 ----------------------------------

@@ -12,12 +12,10 @@ from .waveform import Oscillation, oscillation, settled_oscillation
 MAX_STEP = "0.05p"
 STOP = 1.4e-9
 WINDOW = 0.5e-9
-# The envelope and the varactor gates settle over about 1.5 ns from the start. A settled run goes
-# on to 2.4 ns and must read the same frequency within 10 MHz in its last two windows. On the
-# varactor's C-V step (TUNE near 0.9 V) the gates' last millivolts still move the frequency by
-# 15 MHz a window there, so runs at mid-tune go on to 2.9 ns.
-SETTLED_STOP = 2.4e-9
-MID_TUNE_STOP = 2.9e-9
+# The envelope and the varactor gates settle over about 1.5 ns from the start, and on the varactor's
+# C-V step the gates' last millivolts still move the frequency by 15 MHz a window at 2.4 ns. A
+# settled run goes on to 2.9 ns and must read the same frequency within 10 MHz in its last two windows.
+SETTLED_STOP = 2.9e-9
 SETTLED_DRIFT = 10e6
 NOISE_FREQUENCY = 123e9
 # TUNE 0.9 V sits on the varactor's C-V step, about 3 GHz above the code's bottom and 2 GHz
