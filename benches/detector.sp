@@ -53,9 +53,9 @@ set wr_singlescale
 set wr_vecnames
 
 * Set the run length and the 61-period window
-* TEST settles with a time constant of about 0.75 ns at ss and 85 C, and moves by under 1% of
-* the reading over the last window. The record starts one window early, so that the post
-* script can check the settling.
+* TEST settles with a time constant of 0.65 ns at tt and 0.85 ns at ss and 85 C, where it still
+* moves by 1.1% of the reading over the last window. The record starts one window early, so that
+* the post script can check the settling.
 set stop = 4.5e-9
 set start = 3.5e-9
 set window = 0.5e-9
