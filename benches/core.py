@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Symmetry of the drawn core."""
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vcomeas.record import MeasurementError, check_log  # noqa: E402
+from vcomeas.record import MeasurementError  # noqa: E402
 from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 from vcomeas.symmetry import FREQUENCY, capacitance_control, imbalance_pct, read_capacitances, worst_imbalance  # noqa: E402
 
@@ -53,23 +52,10 @@ def deck(code, tune, vband):
     return "\n".join(lines + ["", capacitance_control(first=operating_point)])
 
 
-def run(session, name, body):
-    """Write and run one deck on the extracted core; return its log text."""
-    path = session.folder / f"{name}.sp"
-    log = session.folder / f"{name}.log"
-    path.write_text("\n".join([f"* {name} at {session.corner}", f".include {session.header}",
-                               f".include {session.netlist}", body, ".end", ""]))
-    session.runs += 1
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=session.folder, stdout=output,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode} on {path}; see {log}")
-    return check_log(log)
-
-
 def main():
     session = Session()
+    # the core alone, without the whole circuit's top level
+    session.top = None
     print(f"core symmetry at {session.corner}, {FREQUENCY / 1e9:g} GHz, band pins at {session.vband} V", flush=True)
 
     # Measure each condition
@@ -77,7 +63,7 @@ def main():
     for code in CODES:
         for tune in TUNES:
             name = f"core_code{code}_tune{tune:g}"
-            log = run(session, name, deck(code, tune, session.vband))
+            log = session.run(name, deck(code, tune, session.vband))
             capacitances = read_capacitances(log)
             current = re.search(r"^emitter_current = (\S+)$", log, re.M)
             gate = re.search(r"^gate_voltage = (\S+)$", log, re.M)

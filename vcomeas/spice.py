@@ -38,7 +38,7 @@ class Session:
             f"* {name} at {self.corner}",
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {self.top}",
+            *([f".include {self.top}"] if self.top else []),
             body,
             ".end",
             "",
