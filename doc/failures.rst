@@ -262,7 +262,10 @@ The power-up bench with IREF arriving 150 ns after VCC left the core rail at 1.0
 2.30 V at 300 ns at ss_cold (55%), 5% at tt and 14% at ff_hot. Before IREF the rail carries no
 load and its pass device is off; when IREF arrives, the 28 mA core tail, steered into the rail at
 EN low, appears at once, and the error amplifier's 40 uA tail slewed the 2 mm pass device's gate
-too slowly. The tail is now 200 uA.
+too slowly. The tail is now 200 uA, and a weaker keep-alive into ``vcolref`` (for the IREF-absent
+case) leaves the rails lower before IREF. With both, the bench gives 0.84% at tt and 1.16% at
+ff_hot, but 12.9% at ss_cold, where the whole ladder (vbc 6.5% high, vsw 10.2% high) and the core
+tail's trickle (12.9% low) are still settling 150 ns after IREF arrives. No further fix has gone in.
 
 Supply ramp of the stress bench without an operating point
 ----------------------------------------------------------
