@@ -37,8 +37,8 @@ by `make results`; the Status column's wording is signoff's own.
 <!-- results begin -->
 No whole `signoff run signoff/vco122.toml` of the current circuit has finished yet, so `make
 results` has not been run on it. The figures below come from the clean-clone CI run of commit
-1541611, stopped during its stress bench (tune, push, startup, detector), and from `signoff sim`
-runs of single benches (stability, powerup, pnoise); all
+1541611 (every bench but top, pnoise and bits had finished when it was stopped), and from
+`signoff sim` runs of single benches on commit 18ac0dd (top, powerup) and 81f80c8 (pnoise); all
 simulate the extracted core. The tune figures of that run used settled windows ending at 2.4 ns;
 the benches now run to 2.9 ns.
 
@@ -51,9 +51,17 @@ the benches now run to 2.9 ns.
 | pushing | at most 500 MHz/V | 32.8 | 39.1 | 35.5 | CI run |
 | startup (5 samples) | at most 2 ns | | 0.66 to 1.28 | | CI run |
 | detector (0, 27, 85 C) | at most 1.5 dB | 0.30 | 0.49 | 0.27 | CI run |
-| stability | at least 45 deg | 65.5 | 70.6 | 62.2 | `signoff sim` (a2d1f8b with the regulator of 88d2e56) |
-| powerup | at most 2% | 10.2 (missed) | 3.0 (missed) | 4.7 (missed) | `signoff sim` (a2d1f8b with the regulator and bench of 88d2e56) |
-| hbt_vce at 3.6 V | at most 1.6 V | 1.43 | 1.50 | 1.34 | CI run (DC states) |
+| main (TUNE 0.9 V, settled) | 121 to 125 GHz | 123.28 | 121.36 | 124.14 | `signoff sim` (18ac0dd) |
+| readout | at most 1.5 dB | 0.01 | 0.19 | 0.14 | `signoff sim` (18ac0dd) |
+| stability | at least 45 deg | 65.5 | 70.6 | 62.2 | CI run |
+| powerup | at most 2% | 0.84 | 12.9 (missed) | 1.16 | `signoff sim` (18ac0dd) |
+| lv_stress at 3.6 V | at most 1.3 V | 1.218 | 1.158 | 1.277 | CI run |
+| hbt_vce at 3.6 V | at most 1.6 V | 1.425 | 1.502 | 1.339 | CI run |
+| lv_ramp at 3.6 V | at most 1.3 V | 1.202 | 1.141 | 1.265 | CI run |
+| dc_power | at most 180 mW | 153.5 | | | CI run |
+| pair_vcb at 3.0 V (project) | at least 0.5 V | 0.523 | 0.560 | 0.502 | CI run |
+| pair_vcb_peak at 3.0 V (project) | at least 0 V | 0.218 | 0.330 | 0.150 | CI run |
+| cascode_vce at 3.0 V (project) | at least 0.6 V | 0.852 | 0.898 | 0.782 | CI run |
 | phase_noise (stretch) | at most -85 dBc/Hz | -77.4 | | | `signoff sim` (81f80c8), estimate |
 <!-- results end -->
 
