@@ -80,6 +80,9 @@ Findings of the first review
      - Detector mismatch of one rectifier against one replica, 1/T slope.
      - serious
      - Four instances each, one degenerated bias mirror, reading taken as EN high minus EN low.
+       VDET drives TEST through an npn13G2 follower, and each level is read from a run started in
+       its own EN state, because the shared IREF reference moves idet by up to 3% for tens of ns
+       after an EN edge.
      - detector bench, rows detector and detector_mismatch; top bench, row readout.
    * - DR12
      - A silent core reads about 122 GHz from filtered noise.

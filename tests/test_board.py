@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from vcomeas.board import code_bits, tank_tones
+from vcomeas.board import code_bits, tank_noise, tank_tones
 from vcomeas.record import MeasurementError
 
 
@@ -41,3 +41,11 @@ def test_tank_tones_start_late_and_repeat_with_their_seed():
 def test_tank_tones_refuse_a_density_that_is_no_noise(density):
     with pytest.raises(MeasurementError):
         tank_tones(density, seed=1)
+
+
+def test_tank_noise_times_rise_after_a_late_start():
+    # 3 ns plus 0.5 ps steps needs more than four digits
+    text = tank_noise(2e-11, seed=5, start=3e-9)
+    numbers = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+    times = numbers[0::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))

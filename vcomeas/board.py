@@ -79,7 +79,7 @@ def tank_noise(density, seed, start=0.0, duration=50e-12, sample=0.5e-12):
     times = start + np.arange(count + 1) * sample
     if start > 0:
         times, values = np.append(0.0, times), np.append(0.0, values)
-    points = " ".join(f"{time:.4g} {value:.4g}" for time, value in zip(times, values))
+    points = " ".join(f"{time:.6g} {value:.4g}" for time, value in zip(times, values))
     return f"Inoise xdut.basep xdut.basen pwl({points})"
 
 
