@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.board import board  # noqa: E402
-from vcomeas.kit import configuration, kit_root, prepare  # noqa: E402
+from vcomeas.kit import corner_header, prepare  # noqa: E402
 from vcomeas.loopgain import margin  # noqa: E402
 from vcomeas.netlist import BENCH_NODES, INSTANCE, TOP, devices, subcircuits  # noqa: E402
 from vcomeas.record import MeasurementError, read_operating_point, read_wrdata  # noqa: E402
@@ -107,25 +107,10 @@ STACK = bench_module("stack")
 
 
 def header(crossing):
-    """Model sections, temperature and parameters of a crossing, as the kit's header makes them for a locked corner."""
-    models = kit_root() / "models"
-    diode = crossing.process if crossing.process in ("ss", "ff") else "tt"
-    lines = [
-        f"* crossing {crossing.name}",
-        f".lib {models}/cornerMOSlv.lib mos_{crossing.process}",
-        f".lib {models}/cornerMOShv.lib mos_{crossing.process}",
-        f".lib {models}/cornerRES.lib res_{crossing.res}",
-        f".lib {models}/cornerCAP.lib cap_{crossing.cap}",
-        f".lib {models}/cornerHBT.lib hbt_{crossing.hbt}",
-        f".lib {models}/cornerDIO.lib dio_{diode}",
-        f".temp {crossing.temp:g}",
-        f".param vdd={crossing.vdd:g}",
-    ]
-    options = configuration().get("spice", {}).get("options")
-    if options:
-        lines.append(f".option {options}")
-    lines.append(f".param vband={crossing.vband:g}")
-    return "\n".join(lines) + "\n"
+    """Model sections, temperature and parameters of a crossing, as for a locked corner."""
+    corner = {"process": crossing.process, "res": crossing.res, "cap": crossing.cap, "hbt": crossing.hbt,
+              "temp": crossing.temp, "vdd": crossing.vdd, "params": {"vband": f"{crossing.vband:g}"}}
+    return f"* crossing {crossing.name}\n" + corner_header(corner)
 
 
 def prepare_crossing(folder, crossing):

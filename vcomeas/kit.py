@@ -33,7 +33,14 @@ def header(corner_name, vdd=None, temp=None):
     table = corners()
     if corner_name not in table:
         raise MeasurementError(f"no corner {corner_name} in {LIMITS}")
-    corner = table[corner_name]
+    corner = dict(table[corner_name])
+    corner["vdd"] = corner["vdd"] if vdd is None else vdd
+    corner["temp"] = corner["temp"] if temp is None else temp
+    return corner_header(corner)
+
+
+def corner_header(corner):
+    """Model sections, temperature and parameters of any corner written as a [[corner]] table."""
     models = kit_root() / "models"
     process = corner["process"]
     passive = {"res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"), "hbt": corner.get("hbt", "typ")}
@@ -44,8 +51,8 @@ def header(corner_name, vdd=None, temp=None):
         f".lib {models}/cornerCAP.lib cap_{passive['cap']}",
         f".lib {models}/cornerHBT.lib hbt_{passive['hbt']}",
         f".lib {models}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
-        f".temp {corner['temp'] if temp is None else temp}",
-        f".param vdd={corner['vdd'] if vdd is None else vdd}",
+        f".temp {corner['temp']:g}",
+        f".param vdd={corner['vdd']:g}",
     ]
     options = configuration().get("spice", {}).get("options")
     if options:
