@@ -3,7 +3,8 @@ import numpy as np
 import pytest
 
 from vcomeas.record import MeasurementError, Record
-from vcomeas.waveform import envelope, frequency, fundamental, oscillation, power_dbm, settled_oscillation, settling_time
+from vcomeas.waveform import (envelope, frequency, fundamental, oscillation, power_dbm, settled_oscillation, settling_time,
+                              trapezoidal_frequency)
 
 FREQ = 122.7e9
 STOP = 1.2e-9
@@ -152,3 +153,26 @@ def test_settled_oscillation_needs_both_windows_inside_the_record():
     record = Record(time, differential(time, 0.4), 0.8e-9)
     with pytest.raises(MeasurementError, match="not inside the record"):
         settled_oscillation(record, "v(outp)", "v(outn)", 0.8e-9, 0.5e-9, 10e6)
+
+
+def trapezoidal_record(freq, step, stop=STOP):
+    """OUTP and OUTN as the trapezoidal rule advances an ideal tank of freq at a fixed step."""
+    time = np.arange(0, stop + step / 2, step)
+    advance = 2 * np.arctan(np.pi * freq * step) / step
+    signal = 0.25 * np.sin(advance * time)
+    return Record(time, {"v(outp)": 2.9 + signal, "v(outn)": 2.9 - signal}, time[-1])
+
+
+@pytest.mark.parametrize("step", [0.05e-12, 0.1e-12, 0.2e-12])
+def test_trapezoidal_correction_recovers_the_tank(step):
+    record = trapezoidal_record(FREQ, step)
+    read = oscillation(record, "v(outp)", "v(outn)", 0.6e-9, record.time[-1]).freq
+    assert read < FREQ * (1 - (2 * np.pi * FREQ * step) ** 2 / 13)
+    assert trapezoidal_frequency(record, 0.6e-9, record.time[-1], read, step) == pytest.approx(FREQ, rel=1e-6)
+
+
+def test_trapezoidal_correction_needs_fixed_steps():
+    time = uneven_time()
+    record = Record(time, differential(time, 0.5), STOP)
+    with pytest.raises(MeasurementError, match="trapezoidal"):
+        trapezoidal_frequency(record, 0.6e-9, STOP, FREQ, 0.05e-12)

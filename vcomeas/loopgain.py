@@ -2,11 +2,10 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from .record import MeasurementError
+from .record import MeasurementError, read_table
 
 # Terminal order of the kit's devices
 KIT_TERMINALS = {
@@ -119,24 +118,14 @@ def read_loop(path, names):
 
 def read_ac(path, names):
     """Complex vectors of an ngspice wrdata file of .ac results, by name, with their frequency."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"no .ac record at {path}")
-    lines = path.read_text(errors="replace").strip().split("\n")
-    if len(lines) < 3:
-        raise MeasurementError(f"the .ac record {path} is empty")
-    header = [word.lower() for word in lines[0].split()]
-    columns = header[1:]
-    if header[:1] != ["frequency"] or len(columns) % 2 or columns[0::2] != columns[1::2]:
-        raise MeasurementError(f"the .ac record {path} does not start with frequency and pairs of real "
-                               f"and imaginary columns")
-    try:
-        rows = [[float(word) for word in line.split()] for line in lines[1:]]
-    except ValueError as error:
-        raise MeasurementError(f"the .ac record {path} has a line that is not numbers: {error}") from None
-    if any(len(row) != len(header) for row in rows):
-        raise MeasurementError(f"the .ac record {path} has rows of unequal length or not {len(header)} values")
-    data = np.array(rows)
+    def check_pairs(header):
+        header = [word.lower() for word in header]
+        if header[:1] != ["frequency"] or len(header) % 2 == 0 or header[1::2] != header[2::2]:
+            raise MeasurementError(f"the .ac record {path} does not start with frequency and pairs of real "
+                                   f"and imaginary columns")
+
+    header, data = read_table(path, ".ac record", check_pairs)
+    columns = [word.lower() for word in header[1:]]
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"the .ac record {path} holds NaN or infinite values")
     vectors = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(columns[0::2])}

@@ -1,15 +1,15 @@
 """Oscillator runs of the whole circuit."""
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .board import board, tank_noise
-from .record import MeasurementError, read_wrdata
-from .waveform import Oscillation, oscillation, settled_oscillation
+from .record import MeasurementError, parse_time, read_wrdata
+from .waveform import Oscillation, oscillation, settled_oscillation, trapezoidal_frequency
 
-# Every frequency run uses this one maximum step, because the trapezoidal integrator reads a
-# 123 GHz tank low by (w h)^2/12 and ngspice would otherwise pick a different step at each supply.
-# Halving it moves a settled figure by under 2 MHz (make solver-checks).
-MAX_STEP = "0.05p"
+# Every frequency run takes this one fixed step. The trapezoidal integrator reads a 123 GHz tank
+# low by (w h)^2/12, 62 MHz at 0.1 ps, and the measurement takes that out exactly. Corrected, the
+# settled figure moves by under 1 MHz from 0.1 to 0.05 ps (make solver-checks).
+MAX_STEP = "0.1p"
 STOP = 1.4e-9
 WINDOW = 0.5e-9
 # The envelope and the varactor gates settle over about 1.5 ns from the start, and on the varactor's
@@ -91,6 +91,11 @@ class Run:
         return self.settled if self.settled is not None else self.short
 
 
+def corrected(record, measured, start, stop, max_step):
+    """The measurement with the trapezoidal rule's frequency error taken out."""
+    return replace(measured, freq=trapezoidal_frequency(record, start, stop, measured.freq, parse_time(max_step)))
+
+
 def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_STEP, settle=False, stop=None):
     """Run the enabled whole circuit from its operating point, seeded by tank noise, and measure OUTP - OUTN.
 
@@ -106,10 +111,13 @@ def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_S
     ])
     session.run(name, body)
     record = read_wrdata(session.folder / data, stop)
-    result = Run(oscillation(record, "v(outp)", "v(outn)", STOP - WINDOW, STOP))
+    result = Run(corrected(record, oscillation(record, "v(outp)", "v(outn)", STOP - WINDOW, STOP),
+                           STOP - WINDOW, STOP, max_step))
     if settle:
-        result.settled, result.drift = settled_oscillation(record, "v(outp)", "v(outn)", stop, WINDOW, SETTLED_DRIFT)
-        print(f"{name}: settled at {result.settled.freq / 1e9:.4f} GHz, {result.drift / 1e6:+.1f} MHz over the "
+        settled, result.drift = settled_oscillation(record, "v(outp)", "v(outn)", stop, WINDOW, SETTLED_DRIFT)
+        result.settled = corrected(record, settled, stop - WINDOW, stop, max_step)
+        print(f"{name}: settled at {result.settled.freq / 1e9:.4f} GHz after a "
+              f"{(result.settled.freq - settled.freq) / 1e6:+.1f} MHz trapezoidal correction, {result.drift / 1e6:+.1f} MHz over the "
               f"last two windows, {(result.settled.freq - result.short.freq) / 1e6:+.1f} MHz from the "
               f"window ending at {STOP * 1e9:.1f} ns", flush=True)
     (session.folder / data).unlink()

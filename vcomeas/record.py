@@ -69,21 +69,32 @@ class Record:
         return 0.5 * (self[positive] + self[negative])
 
 
-def read_wrdata(path, stop):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, what="record", check_names=None):
+    """Header names and rows of numbers of an ngspice wrdata file written with wr_vecnames.
+
+    check_names, where given, is called with the header's names before any row is read.
+    """
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"no record at {path}")
+        raise MeasurementError(f"no {what} at {path}")
     lines = path.read_text(errors="replace").strip().split("\n")
     if len(lines) < 3:
-        raise MeasurementError(f"the record {path} is empty")
+        raise MeasurementError(f"the {what} {path} is empty")
     names = lines[0].split()
+    if check_names:
+        check_names(names)
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+        rows = [[float(word) for word in line.split()] for line in lines[1:]]
     except ValueError as error:
-        raise MeasurementError(f"the record {path} has a line that is not numbers: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasurementError(f"the record {path} has {data.shape} values for {len(names)} names")
+        raise MeasurementError(f"the {what} {path} has a line that is not numbers: {error}") from None
+    if any(len(row) != len(names) for row in rows):
+        raise MeasurementError(f"the {what} {path} has rows of unequal length or not {len(names)} values")
+    return names, np.array(rows)
+
+
+def read_wrdata(path, stop):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    names, data = read_table(path)
     return Record(data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index}, stop)
 
 

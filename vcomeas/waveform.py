@@ -91,6 +91,23 @@ def oscillation(record, positive, negative, start, stop, load=LOAD_OHM):
     return Oscillation(freq, amplitude, power, change, common_amplitude / amplitude)
 
 
+def trapezoidal_frequency(record, start, stop, freq, step):
+    """The tank frequency behind freq, read from a trapezoidal run at a fixed step.
+
+    The trapezoidal rule turns a sinusoid of angular frequency w into one that advances by
+    2 atan(w h / 2) a step, so a run reads (2 / h) atan(w h / 2), low by about (w h)^2 / 12.
+    The inverse holds only where every step in the window is h.
+    """
+    time, _ = window(record.time, record.time, start, stop)
+    steps = np.diff(time)
+    regular = np.abs(steps / step - 1) < 1e-6
+    if regular.mean() < 0.99:
+        raise MeasurementError(f"only {100 * regular.mean():.1f}% of the steps between {start:.4g} and "
+                               f"{stop:.4g} s are {step:.3g} s, so the trapezoidal correction does not hold")
+    angle = np.pi * freq * step
+    return float(freq * np.tan(angle) / angle)
+
+
 def settled_oscillation(record, positive, negative, stop, span, limit):
     """Measure the last span before stop, failing unless the span before it gives the same frequency within limit.
 
