@@ -51,11 +51,11 @@ solver-checks: setup extracted
 
 # results table of the last signoff run into the README
 results:
-	$(PYTHON) scripts/results.py
+	$(PYTHON) scripts/results.py $(if $(RUN),--run $(RUN))
 
 # runs and CPU time of each bench in the last signoff run
 cost:
-	$(PYTHON) scripts/cost.py
+	$(PYTHON) scripts/cost.py $(if $(RUN),--run $(RUN))
 
 # drawn core, from the kit's cells and generators
 layout: build/layout/vco_core.gds

@@ -48,7 +48,8 @@ Findings of the first review
    * - DR5
      - Integrator error reads the frequency low and differs between supplies.
      - blocking
-     - One maximum step (0.05 ps, trapezoidal) in every frequency run.
+     - One fixed step (0.1 ps, trapezoidal) in every frequency run, with the trapezoidal rule's
+       frequency warping taken out of the reading.
      - ``make solver-checks`` halves the step at tt on a settled run (extracted core); the cause of
        the first cut's 78 MHz move is in DR19.
    * - DR6

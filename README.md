@@ -137,8 +137,8 @@ named in the file:
 | `make code-map` | frequency and power of every band code at TUNE 0.2 and 1.6 V at the three corners, and whether it starts (extracted core) |
 | `make crossed-corners` | bias, stack, oscillation, loop margins and detector at the crossed process, supply and temperature corners |
 | `make detector-curve` | the typical detector curve `data/detector_curve.csv` |
-| `make cost` | runs and CPU time of each bench from the last `signoff run` |
-| `make results` | the results table above, from the last `signoff run` |
+| `make cost` | runs and CPU time of each bench from the last `signoff run` (`RUN=folder` reads another checkout's run) |
+| `make results` | the results table above, from the last `signoff run` (`RUN=folder` as for `make cost`) |
 
 Layout targets write under `build/`, except the picture:
 
