@@ -84,6 +84,18 @@ capacitor, fixes it: the core alone gives 126.391, 126.365, 126.367 and 126.395 
 0.025 ps in its settled window (code 3, TUNE 0.9 V, tt, schematic); ``make solver-checks`` keeps
 the check.
 
+What is left is the trapezoidal rule's own error. It advances a sinusoid by 2 atan(w h / 2) a step,
+so a run at a fixed step h reads the tank low by about (w h)^2 / 12, 15 MHz at 0.05 ps and 62 MHz
+at 0.1 ps. On the extracted core the settled window (tt, code 3, TUNE 0.9 V, same seed, scratch
+runs of the tune deck to 2.9 ns) read 123.2373, 123.2840, 123.3112 and 123.3066 GHz at 0.1, 0.05,
+0.025 and 0.0125 ps, and with the warping taken out 123.2989, 123.2994, 123.3150 and 123.3076 GHz.
+The runs at the two smaller steps start higher and close in on the others over the run: against
+the 0.05 ps run they read +50 and +45 MHz in the window ending at 1.4 ns and +16 and +8 MHz at
+2.9 ns. So the step leaves a settling offset of up to 16 MHz in the figure, and no steady error
+that grows as the step shrinks. Frequency runs now take a fixed 0.1 ps step, which halves their
+cost, and the measurement takes the warping out; ``make solver-checks`` compares 0.1 and 0.05 ps
+(0.5 MHz). A 0.2 ps step, corrected, reads 11 MHz low and is not used.
+
 Frequency still moving at the end of the window
 -----------------------------------------------
 With the gates fed through 100 kohm from the rhigh divider, the typical tune deck fell by
