@@ -27,11 +27,13 @@ Xccasclow casclow gnd cap_cmim w=52u l=52u ; 4 pF
 
 * Generate hv cascode gate rail
 * The rail is fed from IREF, so with IREF absent every hv cascode is off and no HBT
-* collector behind one can float up towards VCC.
-Xpgate gate pgate vcc vcc sg13_hv_pmos w=10u l=1u ; 65 uA
-Xrgate gate gate2 gnd rppd w=1u l=58u ; 0.95 V above two Vbe, about 2.5 V
-Xdgate2 gate2 gate2 gate1 gnd npn13G2 Nx=1 ; diode
-Xdgate3 gate1 gate1 gnd gnd npn13G2 Nx=1 ; diode
+* collector behind one can float up towards VCC. Its 2 pF and the two 400 um dump cascode
+* gates must charge before the dump HBTs leave saturation when IREF arrives late, so the rail
+* runs at four times the copy current.
+Xpgate gate pgate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ; 0.26 mA, rail up about 20 ns after the copy
+Xrgate gate gate2 gnd rppd w=1u l=58u m=4 ; 0.95 V above two Vbe, about 2.5 V
+Xdgate2 gate2 gate2 gate1 gnd npn13G2 Nx=4 ; diode, four units hold the Vbe at four times the current
+Xdgate3 gate1 gate1 gnd gnd npn13G2 Nx=4 ; diode, as above
 Xcgate gate gnd cap_cmim w=36u l=36u ; 2 pF
 
 * Switch steering bases from EN

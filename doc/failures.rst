@@ -265,7 +265,27 @@ EN low, appears at once, and the error amplifier's 40 uA tail slewed the 2 mm pa
 too slowly. The tail is now 200 uA, and a weaker keep-alive into ``vcolref`` (for the IREF-absent
 case) leaves the rails lower before IREF. With both, the bench gives 0.84% at tt and 1.16% at
 ff_hot, but 12.9% at ss_cold, where the whole ladder (vbc 6.5% high, vsw 10.2% high) and the core
-tail's trickle (12.9% low) are still settling 150 ns after IREF arrives. No further fix has gone in.
+tail's trickle (12.9% low) are still settling 150 ns after IREF arrives.
+
+A run of that case out to 1.5 us shows no second operating state, as every tap is within 0.7% of
+the operating point by 325 ns. The late part is the hv cascode gate rail in ``ibias``. It charged
+its 2 pF and the gates of the two 400 um dump cascodes from a 65 uA copy and reached its 2.58 V
+about 90 ns after the copy mirror started, near 290 ns. Until then the dump HBTs sit in saturation
+and draw their base current from ``casc``, which holds the reference cascode low, so the reference
+HBT cannot sink IREF. ``iref`` runs up to the bench's 3 V clamp and comes back only by 290 ns,
+with every mirror about 50 mV overdriven meanwhile. The ladder mirror behind ``Xnlad`` starts late
+as well, so ``vcolref`` is still near 1.1 V when the dump current lands on the rail. The
+regulator's resistor tail then carries only about 40 uA, and the rail collapses to 0.05 V for 60
+ns.
+
+The gate rail now runs at four times the copy current (0.26 mA), with four-unit diodes and a
+quarter of the resistor so that its level stays at 2.58 V, and it is up about 20 ns after the copy
+mirror starts. The rail still dips when the dump current arrives, but recovers by 280 ns. Single
+runs of ``signoff sim signoff/vco122.toml powerup`` with this change give 0.79% at ss_cold, 0.97%
+at tt and 0.90% at ff_hot, with ``vsw`` the worst tap at each. At tt this is 0.14 points above the
+run without the change (0.84%), while the other taps there moved closer. At ss_cold the stability
+row gives 69.9 deg (helper loop) and the stack rows give pair_vcb 0.560 V and cascode_vce 0.898 V,
+as listed in the README.
 
 Supply ramp of the stress bench without an operating point
 ----------------------------------------------------------
