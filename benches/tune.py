@@ -6,7 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
-from vcomeas.figures import reversals  # noqa: E402
+from vcomeas.figures import reversals, tuning_range  # noqa: E402
+from vcomeas.record import MeasurementError  # noqa: E402
 from vcomeas.spice import Session, bench  # noqa: E402
 
 BAND_LOW, BAND_HIGH = 121e9, 125e9
@@ -42,6 +43,22 @@ def main():
         print("no tuning point falls inside 121 to 125 GHz; pout is the lowest over the curve", flush=True)
         in_band = [result.final.power_dbm for _, result in curve]
 
+    # reach of all codes
+    # A band end that does not oscillate leaves the reach unmeasured: the stretch row then reads
+    # as not measured, and the other figures of this corner still stand.
+    def band_end(end, tune):
+        if end == code:
+            return dict(curve)[tune].short
+        return oscillator.run(session, f"reach_code{end}", density, SEED, tune=tune, code=end).short
+
+    reach = None
+    try:
+        top, bottom = band_end(0, TUNES[-1]), band_end(7, TUNES[0])
+        reach = tuning_range(bottom.freq, top.freq)
+        print(f"reach: {bottom.freq / 1e9:.3f} to {top.freq / 1e9:.3f} GHz (early windows)", flush=True)
+    except MeasurementError as error:
+        print(f"reach not measured: {error}", flush=True)
+
     print(f"code = {code}")
     print(f"f_low_ghz = {low / 1e9:.4f}")
     print(f"f_high_ghz = {high / 1e9:.4f}")
@@ -51,6 +68,8 @@ def main():
     print(f"reversals = {reversals([result.short.freq for _, result in curve])}")
     print(f"pout_min_dbm = {min(in_band):.3f}")
     print(f"cm_ratio_max = {max(result.final.common_ratio for _, result in curve):.4f}")
+    if reach is not None:
+        print(f"range_pct = {reach:.3f}")
     session.report()
 
 

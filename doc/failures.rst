@@ -166,6 +166,11 @@ in, the bank's low Q (4 to 8) and the smaller feedback ratio leave too little lo
 corner. No fix has gone in. The tune bench reports those figures as not measured and keeps the
 rest of the corner's figures, and the pending list carries the miss.
 
+The code map of the regulated stack with the extracted core (``make code-map``, 1.4 ns runs at
+0.1 ps) shows the same at ss_cold: codes 4 to 7 do not oscillate at TUNE 0.2 V, codes 5 to 7 not
+at TUNE 1.6 V, and the power falls by about 1 dB a code, from -2.75 dBm on code 0 to -5.90 dBm on
+code 3 at TUNE 0.2 V. Every code starts at tt and ff_hot.
+
 Operating point of the whole circuit with the regulators
 --------------------------------------------------------
 With the two collector-rail regulators in, the operating point at ff_hot, and then at tt and
