@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.board import board, tank_noise  # noqa: E402
+from vcomeas.phasenoise import modulation, partial_sensitivities  # noqa: E402
 from vcomeas.record import MeasurementError, read_wrdata  # noqa: E402
 from vcomeas.spice import Session, bench  # noqa: E402
 from vcomeas.waveform import oscillation  # noqa: E402
@@ -18,46 +19,71 @@ SPAN = 1e9
 SEED = 7703
 
 TUNE_STEP = 0.05
+BIAS_SHIFT = 2e-3
+FEED_RATIO = 100
 
 # This is an estimate, not a periodic noise analysis, which ngspice lacks. The noise current
 # across the tank comes from .noise at the operating point, the tank capacitance from the slope
 # of its susceptance, and L = i^2 / (4 C^2 w^2 V^2) is Leeson's formula written with them.
-# The varactor gates add their baseband noise as frequency modulation, L = (K v)^2 / (2 f^2),
-# with K the tank's frequency change per volt on the gates.
+# The varactor gates and the bias nodes add their baseband noise as frequency modulation,
+# L = (K v)^2 / (2 f^2), with K the tank's frequency change per volt on the node.
+
+# bias readings, with the node each is probed at
+# The tail is read against the bases, because tailc follows bmid and only the difference
+# carries the tail current's noise.
+READINGS = {
+    "gate": ("varactor gates", "gatep", "v(xdut.gatep)"),
+    "rail": ("collector rail", "rail", "v(xdut.rail)"),
+    "tailc": ("core tail to bases", "tailc", "v(xdut.tailc, xdut.bmid)"),
+    "bmid": ("base midpoint", "bmid", "v(xdut.bmid)"),
+    "well": ("varactor well", "well", "v(xdut.well)"),
+    "vsw": ("switch bias", "vsw", "v(xdut.vsw)"),
+}
 
 
-def gate_noise(session):
-    """Noise density on a varactor gate at OFFSET, and the gate's DC level, at the enabled operating point."""
+def bias_noise(session, key):
+    """Noise density of a reading at OFFSET, its node's DC level and resistance, at the enabled operating point."""
+    _, node, reading = READINGS[key]
     body = "\n".join([
         board(session),
-        "Iprobe xdut.gatep 0 dc 0 ac 1",
+        f"Iprobe xdut.{node} 0 dc 0 ac 1",
         ".control",
         "op",
-        "let gate = v(xdut.gatep)",
-        "echo \"gate_level $&gate\"",
-        f"noise v(xdut.gatep) Iprobe lin 1 {OFFSET:g} {OFFSET:g}",
+        f"let level = v(xdut.{node})",
+        "echo \"bias_level $&level\"",
+        "ac lin 1 10 10",
+        f"let resistance = mag(v(xdut.{node}))",
+        "echo \"bias_resistance $&resistance\"",
+        f"noise {reading} Iprobe lin 1 {OFFSET:g} {OFFSET:g}",
         "setplot noise1",
         "let density = onoise_spectrum",
-        "echo \"gate_noise $&density\"",
+        "echo \"bias_noise $&density\"",
         ".endc",
     ])
-    log = session.run("gate_noise", body)
-    return oscillator.echoed(log, "gate_noise"), oscillator.echoed(log, "gate_level")
+    log = session.run(f"{key}_noise", body)
+    return tuple(oscillator.echoed(log, name) for name in ("bias_noise", "bias_level", "bias_resistance"))
 
 
-def gate_level(session, name, tune):
-    body = "\n".join([board(session, tune=tune), ".control", "op", "let gate = v(xdut.gatep)",
-                      "echo \"gate_level $&gate\"", ".endc"])
-    return oscillator.echoed(session.run(name, body), "gate_level")
+def feed(node, level, resistance, current):
+    """A DC current into node through FEED_RATIO times its resistance."""
+    # An ideal current source would leave the node unbounded while the operating point is
+    # searched from zero, and the search fails on the rail.
+    series = FEED_RATIO * resistance
+    return [f"Vfeed feed_src 0 dc {level + current * series:.9g}", f"Rfeed feed_src xdut.{node} {series:.6g}"]
 
 
-def admittance(session, name, freq, enable_at, tune=0.9):
-    """Differential admittance across the tank at freq - SPAN, freq and freq + SPAN."""
+def admittance(session, name, freq, enable_at, tune=0.9, lines=(), reference=None):
+    """Differential admittance across the tank at freq - SPAN, freq and freq + SPAN, and the bias readings."""
+    # Readings are echoed less a reference, because echo keeps six digits, 10 uV on a rail.
+    reference = reference or dict.fromkeys(READINGS, 0.0)
     body = "\n".join([
         board(session, enable_at=enable_at, tune=tune),
+        *lines,
         "Iprobe xdut.basen xdut.basep dc 0 ac 1",
         ".control",
         "op",
+        *[f"let reading_{key} = {reading} - ({reference[key]:.9g})" for key, (_, _, reading) in READINGS.items()],
+        "echo \"readings " + " ".join(f"$&reading_{key}" for key in READINGS) + "\"",
         f"ac lin 3 {freq - SPAN:.6g} {freq + SPAN:.6g}",
         "let admittance = 1 / (v(xdut.basep) - v(xdut.basen))",
         "let conductance = real(admittance)",
@@ -70,12 +96,15 @@ def admittance(session, name, freq, enable_at, tune=0.9):
     ])
     log = session.run(name, body)
     rows = {}
-    for key in ("tank_g", "tank_b"):
-        found = re.findall(rf"^{key} (\S+) (\S+) (\S+)", log, re.M)
+    for key, count in (("tank_g", 3), ("tank_b", 3), ("readings", len(READINGS))):
+        found = re.findall(rf"^{key}((?: \S+){{{count}}})\s*$", log, re.M)
         if len(found) != 1:
             raise MeasurementError(f"{name}: {key} was printed {len(found)} times")
-        rows[key] = [float(value) for value in found[0]]
-    return rows["tank_g"], rows["tank_b"]
+        try:
+            rows[key] = [float(value) for value in found[0].split()]
+        except ValueError:
+            raise MeasurementError(f"{name}: {key} is not a row of numbers: {found[0]}") from None
+    return rows["tank_g"], rows["tank_b"], {key: reference[key] + value for key, value in zip(READINGS, rows["readings"])}
 
 
 def main():
@@ -91,8 +120,8 @@ def main():
     tank = oscillation(record, "v(xdut.basep)", "v(xdut.basen)", stop - oscillator.WINDOW, stop)
 
     # susceptance slope enabled, loss with the tails at a trickle
-    _, enabled = admittance(session, "slope", tank.freq, 0.0)
-    loss, _ = admittance(session, "loss", tank.freq, None)
+    _, enabled, levels = admittance(session, "slope", tank.freq, 0.0)
+    loss, _, _ = admittance(session, "loss", tank.freq, None)
     capacitance = (enabled[2] - enabled[0]) / (2 * 2 * math.pi * 2 * SPAN)
     if capacitance <= 0:
         raise MeasurementError(f"the tank susceptance falls with frequency ({capacitance:.3g} F)")
@@ -101,25 +130,40 @@ def main():
     print(f"tank: {tank.freq / 1e9:.3f} GHz, {tank.amplitude:.3f} V, C {capacitance * 1e15:.2f} fF, "
           f"Q {quality:.2f}, noise {density:.3g} A/rtHz (estimate)", flush=True)
 
-    # gate sensitivity from the susceptance moved by a TUNE step, at the oscillation frequency
+    # step the gates by TUNE and each bias node by a fed current
+    # A current into a ladder tap moves the taps above it too, so the sensitivities are
+    # solved from all the steps together.
     slope = (enabled[2] - enabled[0]) / (2 * SPAN)
-    _, lower = admittance(session, "tune_low", tank.freq, 0.0, tune=0.9 - TUNE_STEP)
-    _, upper = admittance(session, "tune_high", tank.freq, 0.0, tune=0.9 + TUNE_STEP)
-    gate_step = gate_level(session, "gate_high", 0.9 + TUNE_STEP) - gate_level(session, "gate_low", 0.9 - TUNE_STEP)
-    sensitivity = -(upper[1] - lower[1]) / slope / gate_step
-    gate_density, _ = gate_noise(session)
-    modulation = (sensitivity * gate_density) ** 2 / (2 * OFFSET ** 2)
-    print(f"varactor gates: {gate_density * 1e9:.2f} nV/rtHz at {OFFSET / 1e6:g} MHz, "
-          f"{sensitivity / 1e9:.2f} GHz/V (estimate)", flush=True)
-    print("left out: baseband noise of the bias taps, the collector rails and the tail current, "
-          "whose frequency sensitivities are not computed", flush=True)
+    densities, moves, shifts = {}, [], []
+    for key in READINGS:
+        densities[key], level, resistance = bias_noise(session, key)
+        if key == "gate":
+            steps = [{"tune": 0.9 + sign * TUNE_STEP} for sign in (-1, 1)]
+        else:
+            current = BIAS_SHIFT / resistance
+            steps = [{"lines": feed(READINGS[key][1], level, resistance, sign * current)} for sign in (-1, 1)]
+        _, lower, low = admittance(session, f"{key}_low", tank.freq, 0.0, reference=levels, **steps[0])
+        _, upper, high = admittance(session, f"{key}_high", tank.freq, 0.0, reference=levels, **steps[1])
+        moves.append([high[name] - low[name] for name in READINGS])
+        shifts.append(-(upper[1] - lower[1]) / slope)
+    sensitivities = dict(zip(READINGS, partial_sensitivities(moves, shifts)))
+
+    # frequency modulation by each reading
+    terms = {}
+    for key, (label, _, reading) in READINGS.items():
+        terms[key] = modulation(sensitivities[key], densities[key], OFFSET)
+        print(f"{label}, {reading}: {densities[key] * 1e9:.2f} nV/rtHz at {OFFSET / 1e6:g} MHz, "
+              f"{sensitivities[key] / 1e9:.2f} GHz/V, {10 * math.log10(terms[key]):.2f} dBc/Hz (estimate)", flush=True)
+    print("left out: correlation between the terms, which are added as uncorrelated powers, and the large swing, "
+          "which the small-signal .ac misses (AM-to-PM conversion, the varactor C-V averaged over the swing)", flush=True)
 
     print(f"tank_q = {quality:.3f}")
-    print(f"gate_noise_nv = {gate_density * 1e9:.3f}")
-    print(f"gate_ghz_per_v = {sensitivity / 1e9:.3f}")
+    print(f"gate_noise_nv = {densities['gate'] * 1e9:.3f}")
+    print(f"gate_ghz_per_v = {sensitivities['gate'] / 1e9:.3f}")
     print(f"pn_tank_dbc = {10 * math.log10(noise):.2f}")
-    print(f"pn_gate_dbc = {10 * math.log10(modulation):.2f}")
-    print(f"pn_1mhz_dbc = {10 * math.log10(noise + modulation):.2f}")
+    for key in READINGS:
+        print(f"pn_{key}_dbc = {10 * math.log10(terms[key]):.2f}")
+    print(f"pn_1mhz_dbc = {10 * math.log10(noise + sum(terms.values())):.2f}")
     session.report()
 
 
