@@ -38,7 +38,7 @@ by `make results`; the Status column's wording is signoff's own.
 No whole `signoff run signoff/vco122.toml` of the current circuit has finished yet, so `make
 results` has not been run on it. The figures below come from the clean-clone CI run of commit
 1541611 (every bench but top, pnoise and bits had finished when it was stopped), and from
-`signoff sim` runs of single benches on commit 18ac0dd (top, powerup) and 81f80c8 (pnoise); all
+`signoff sim` runs of single benches on commit 18ac0dd (top, powerup) and dff72af (pnoise); all
 simulate the extracted core. The tune figures of that run used settled windows ending at 2.4 ns;
 the benches now run to 2.9 ns.
 
@@ -62,7 +62,7 @@ the benches now run to 2.9 ns.
 | pair_vcb at 3.0 V (project) | at least 0.5 V | 0.523 | 0.560 | 0.502 | CI run |
 | pair_vcb_peak at 3.0 V (project) | at least 0 V | 0.218 | 0.330 | 0.150 | CI run |
 | cascode_vce at 3.0 V (project) | at least 0.6 V | 0.852 | 0.898 | 0.782 | CI run |
-| phase_noise (stretch) | at most -85 dBc/Hz | -77.4 | | | `signoff sim` (81f80c8), estimate |
+| phase_noise (stretch) | at most -85 dBc/Hz | -61.58 | -61.85 | -63.78 | `signoff sim` (dff72af), estimate |
 <!-- results end -->
 
 Rows that are not met are listed, with their best figure and reason, in `signoff/pending`.
