@@ -317,3 +317,18 @@ process, passives, supply and temperature. At ss process and 85 C with everythin
 does not start at 3.0 or 3.6 V and code 0 gives only -6.8 dBm at 116.5 GHz, and at 3.0 V the
 buffer regulator is in dropout (79 mV under its target, 0.11 V across its pass device), so its
 loop has no unity crossing. No fix has gone in; the cases are listed in ``signoff/pending``.
+
+Phase noise from the varactor well
+----------------------------------
+With the bias nodes added to the phase-noise estimate (pnoise bench, ``signoff sim`` of dff72af),
+the estimate at 1 MHz went from -78.4 to -61.6 dBc/Hz at tt (-61.9 at ss_cold, -63.8 at ff_hot).
+The varactor well sets it: its 35.9 nV/rtHz at 1 MHz, through 31.8 GHz/V, gives -61.9 dBc/Hz on
+its own. The varactor responds to the gate-to-well voltage, and the gates sit behind the 30 pF
+reservoir, which filters above 13 kHz, while the well sees the ladder's vvar tap through a corner
+near 7.7 MHz. A noise summary at tt (scratch) puts most of the well's noise in the IREF reference
+resistor of ibias, the vbias mirror devices and the well resistor. The sensitivities come from
+.ac at the operating point. Scratch transient steps at tt (well fed +-10 mV, TUNE 0.85 and 0.95 V,
+0.1 ps, seed 7703) moved the frequency by 0.46 and 0.47 of what .ac gives, because the swing
+averages the C-V curve, so the varactor terms may read about 6.5 dB high. No fix has gone in. A
+reservoir behind the well, as the gates have, would filter the ladder's noise in the same way.
+
