@@ -195,8 +195,11 @@ Findings on the first cut
      - Phase noise estimate left out the tune network: 70 nV/rtHz at the varactor gate from the
        rhigh divider.
      - serious
-     - The gate reservoir filters the divider above 13 kHz; 1 kohm to each gate remains.
-     - pnoise bench.
+     - The gate reservoir filters the divider above 13 kHz; 1 kohm to each gate remains. The
+       estimate now adds the rail, base midpoint, tail, well and switch bias through their
+       sensitivities; the varactor well, fed from the ladder without a reservoir, sets it (-61.6
+       dBc/Hz at tt), and no fix has gone in.
+     - pnoise bench (``signoff sim`` of dff72af); phase_noise in ``signoff/pending``.
 
 Review of the regulated stack
 -----------------------------
