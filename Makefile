@@ -79,12 +79,14 @@ core-wires: design/core_wires.spice
 design/core_wires.spice: layout/vco_core.tcl scripts/core_wires.py | setup
 	$(PYTHON) scripts/core_wires.py layout/vco_core.tcl $@
 
-# extracted core with its parallel fingers merged, for the whole circuit
+# extracted core with its parallel fingers merged and its tank legs added, for the whole circuit
 extracted: build/extracted/vco_core_merged.spice
 
-build/extracted/vco_core_merged.spice: build/layout/vco_core.gds scripts/merge_fingers.py | setup
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds layout/vco_core.tcl scripts/merge_fingers.py \
+		scripts/tank_legs.py scripts/core_wires.py | setup
 	signoff extract signoff/vco_core.toml vco_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice $@
+	$(PYTHON) scripts/tank_legs.py layout/vco_core.tcl $@ $@ || { rm -f $@; exit 1; }
 
 # every band code at both tune ends and three corners, extracted core
 code-map: setup extracted

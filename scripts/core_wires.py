@@ -199,11 +199,13 @@ def bank_wire(v, bit):
     return lumped(segments, vias)
 
 
-def tank_wires(v):
-    """From the emitter label to each tank capacitor's centre: up the via stack under the whole comb, down the comb,
-    along the bank leg for a bank capacitor, then across the capacitor's top plate.
+def tank_paths(v):
+    """Segments from the emitter label to each tank capacitor's centre: up the via stack under the whole comb,
+    down the comb, along the bank leg for a bank capacitor, then across the capacitor's top plate.
 
-    This part lies between the pair and the tank inside the core, so no port wire holds it.
+    The pair's emitters, the label and the fixed capacitor all sit on the Metal2 strip ahead of the via stack.
+    Six emitters lie under the comb and two between it and the fixed capacitor's own stack at the strip's
+    inner end, so the stack and the comb carry the tank current only.
     """
     _, (left, right), capacitors = pair_places(v)
     strip = EMITTER_STRIP[1] - EMITTER_STRIP[0]
@@ -215,20 +217,37 @@ def tank_wires(v):
     comb_middle = (left + right) / 2
     comb_foot = -(v["base_depth"] + 0.3) - PLATE_INSET - v["leg_width"] / 2
 
-    found = []
+    # Shared by every capacitor of one side
+    shared = [Segment("z", bottom, top, (comb_middle, 0.0), length, strip, 1.0, 0.0)]
+    shared += fed_line("y", (comb_middle, middle("topmetal1")), 0.0, [(comb_foot, 1.0)], right - left, "topmetal1")
+
+    # Own part of each capacitor
+    branches = []
     for name, (x, y), side in capacitors:
-        segments = [Segment("z", bottom, top, (comb_middle, 0.0), length, strip, 1.0, 0.0)]
-        segments += fed_line("y", (comb_middle, middle("topmetal1")), 0.0, [(comb_foot, 1.0)], right - left, "topmetal1")
         if name.startswith("bank"):
-            segments += fed_line("x", (comb_foot, middle("topmetal1")), comb_middle, [(leg, 1.0)], v["leg_width"],
-                                 "topmetal1")
-            segments += fed_line("y", (leg, middle("topmetal1")), comb_foot, [(y, 1.0)], v["leg_width"], "topmetal1")
-            segments += fed_line("x", (y, middle("topmetal1")), leg, [(x, 1.0)], side, "topmetal1")
+            own = fed_line("x", (comb_foot, middle("topmetal1")), comb_middle, [(leg, 1.0)], v["leg_width"],
+                           "topmetal1")
+            own += fed_line("y", (leg, middle("topmetal1")), comb_foot, [(y, 1.0)], v["leg_width"], "topmetal1")
+            own += fed_line("x", (y, middle("topmetal1")), leg, [(x, 1.0)], side, "topmetal1")
         else:
-            segments += fed_line("x", (comb_foot, middle("topmetal1")), comb_middle, [(x, 1.0)], side, "topmetal1")
-            segments += fed_line("y", (x, middle("topmetal1")), comb_foot, [(y, 1.0)], side, "topmetal1")
-        found.append((name, *lumped(segments, stack)))
-    return found
+            own = fed_line("x", (comb_foot, middle("topmetal1")), comb_middle, [(x, 1.0)], side, "topmetal1")
+            own += fed_line("y", (x, middle("topmetal1")), comb_foot, [(y, 1.0)], side, "topmetal1")
+        branches.append((name, side, own))
+    return shared, stack, branches
+
+
+def tank_legs(v):
+    """The shared L and R of one side's tank path, then each capacitor's name, drawn side, L and R.
+
+    Each branch is its whole path less the shared part, so it also holds the mutual terms between the two.
+    """
+    shared, stack, branches = tank_paths(v)
+    common = lumped(shared, stack)
+    legs = []
+    for name, side, own in branches:
+        inductance, resistance = lumped(shared + own, stack)
+        legs.append((name, side, inductance - common[0], resistance - common[1]))
+    return common, legs
 
 
 def main():
@@ -251,9 +270,10 @@ def main():
     for port, what, inductance, resistance in wires:
         print(f"core_wires: {port:6s} {what:18s} {inductance * 1e12:7.3f} pH {resistance:7.3f} ohm")
 
-    tank = tank_wires(variables)
-    for name, inductance, resistance in tank:
-        print(f"core_wires: inside the core, emitter label to the {name} capacitor: {inductance * 1e12:.3f} pH {resistance:.3f} ohm")
+    (shared_inductance, shared_resistance), legs = tank_legs(variables)
+    print(f"core_wires: inside the core, via stack and comb: {shared_inductance * 1e12:.3f} pH {shared_resistance:.3f} ohm")
+    for name, _, inductance, resistance in legs:
+        print(f"core_wires: inside the core, comb to the {name} capacitor: {inductance * 1e12:.3f} pH {resistance:.3f} ohm")
 
     # Write the subcircuit
     pins = " ".join(f"{port} {port}_core" for port, *_ in wires)
@@ -269,8 +289,10 @@ def main():
         lines += [f"* {what}", f"L{port} {port} {port}_wire {inductance * 1e12:.4g}p",
                   f"R{port} {port}_wire {port}_core {resistance:.4g}"]
     lines.append(".ends core_wires")
-    lines.append("* Inside the core, in no port wire: from the emitter label to each tank capacitor")
-    lines += [f"* {name}: {inductance * 1e12:.4g} pH, {resistance:.4g} ohm" for name, inductance, resistance in tank]
+    lines += ["* Inside the core, from the emitter label to each tank capacitor: make extracted puts these",
+              "* into the extracted core with scripts/tank_legs.py, so they are not part of this subcircuit.",
+              f"* via stack and comb, shared: {shared_inductance * 1e12:.4g} pH, {shared_resistance:.4g} ohm"]
+    lines += [f"* comb to {name}: {inductance * 1e12:.4g} pH, {resistance:.4g} ohm" for name, _, inductance, resistance in legs]
     output.write_text("\n".join(lines) + "\n")
     print(f"core_wires: wrote {output}")
 
