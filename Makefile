@@ -6,7 +6,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 PYTHON := $(VENV)/bin/python
 
-.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost layout png core-wires extracted code-map
+.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost layout png core-wires extracted tank-legs code-map
 
 # whole circuit at the typical corner
 main: setup layout extracted
@@ -79,14 +79,20 @@ core-wires: design/core_wires.spice
 design/core_wires.spice: layout/vco_core.tcl scripts/core_wires.py | setup
 	$(PYTHON) scripts/core_wires.py layout/vco_core.tcl $@
 
-# extracted core with its parallel fingers merged and its tank legs added, for the whole circuit
+# extracted core with its parallel fingers merged, for the whole circuit
 extracted: build/extracted/vco_core_merged.spice
 
-build/extracted/vco_core_merged.spice: build/layout/vco_core.gds layout/vco_core.tcl scripts/merge_fingers.py \
-		scripts/tank_legs.py scripts/core_wires.py | setup
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds scripts/merge_fingers.py | setup
 	signoff extract signoff/vco_core.toml vco_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice $@
-	$(PYTHON) scripts/tank_legs.py layout/vco_core.tcl $@ $@ || { rm -f $@; exit 1; }
+
+# the same with the series L and R of the tank legs inside the core, for scratch runs
+# Signoff takes only kit devices, resistors and capacitors in a project extraction, so it cannot simulate this one.
+tank-legs: build/extracted/vco_core_legs.spice
+
+build/extracted/vco_core_legs.spice: build/extracted/vco_core_merged.spice layout/vco_core.tcl scripts/tank_legs.py \
+		scripts/core_wires.py | setup
+	$(PYTHON) scripts/tank_legs.py layout/vco_core.tcl $< $@
 
 # every band code at both tune ends and three corners, extracted core
 code-map: setup extracted

@@ -146,11 +146,12 @@ Cases of the second review
      - Wires inside the drawn core carry no inductance, so an extracted core can read in band
        while the chip is not.
      - serious
-     - Every extracted-core run adds series L and R from the drawn geometry: the port wires in
-       ``design/core_wires.spice``, and inside the core the via stack and comb shared by each
-       side's tank capacitors, then each capacitor's own leg (``scripts/tank_legs.py``, run by
-       ``make extracted``).
-     - whole-circuit benches on the extracted core; ``tests/test_tank_legs.py``.
+     - Every extracted-core run adds the series L and R of the drawn port wires
+       (``design/core_wires.spice``). *later*: the tank legs inside the core, the via stack and
+       comb shared by each side's capacitors and then each capacitor's own leg. ``make
+       tank-legs`` writes the core with them, but signoff takes no inductor in a project
+       extraction, so only scratch runs carry them.
+     - whole-circuit benches on the extracted core (port wires); ``tests/test_tank_legs.py``.
    * - R2-3
      - TUNE at 1.6 V during a supply ramp with IREF late puts up to 1.6 V across the varactor
        oxide while the tap is low. Worked by hand; the plan's direct gate feed was not

@@ -289,8 +289,9 @@ def main():
         lines += [f"* {what}", f"L{port} {port} {port}_wire {inductance * 1e12:.4g}p",
                   f"R{port} {port}_wire {port}_core {resistance:.4g}"]
     lines.append(".ends core_wires")
-    lines += ["* Inside the core, from the emitter label to each tank capacitor: make extracted puts these",
-              "* into the extracted core with scripts/tank_legs.py, so they are not part of this subcircuit.",
+    lines += ["* Inside the core, from the emitter label to each tank capacitor: make tank-legs adds these to a",
+              "* copy of the extracted core for scratch runs. Signoff takes no inductor in a project",
+              "* extraction, so no signoff run carries them.",
               f"* via stack and comb, shared: {shared_inductance * 1e12:.4g} pH, {shared_resistance:.4g} ohm"]
     lines += [f"* comb to {name}: {inductance * 1e12:.4g} pH, {resistance:.4g} ohm" for name, _, inductance, resistance in legs]
     output.write_text("\n".join(lines) + "\n")

@@ -29,8 +29,8 @@ lands on the pass devices and the tank's DC state does not follow VCC. The pair 
 ## Results
 
 The whole-circuit benches simulate the drawn core as extracted (capacitance only, with the
-series L and R of its port wires from `design/core_wires.spice` and of its tank legs inside the
-core) and every other cell as its schematic with estimated wire loads; the Verilog-A model does not exist yet. The table is the one that
+port wires of `design/core_wires.spice`) and every other cell as its schematic with estimated
+wire loads; the Verilog-A model does not exist yet. The table is the one that
 `signoff run signoff/vco122.toml` writes to `build/signoff/vco122/spec/table.md`, copied here
 by `make results`; the Status column's wording is signoff's own.
 
@@ -145,7 +145,8 @@ Layout targets write under `build/`, except the picture:
 | Target | Result |
 |---|---|
 | `make layout` | `build/layout/vco_core.gds`, the drawn core |
-| `make extracted` | `build/extracted/vco_core_merged.spice`, the core extracted by signoff with its parallel fingers merged and the series L and R of its tank legs added, which the whole-circuit benches simulate |
+| `make extracted` | `build/extracted/vco_core_merged.spice`, the core extracted by signoff with its parallel fingers merged, which the whole-circuit benches simulate |
+| `make tank-legs` | `build/extracted/vco_core_legs.spice`, the merged core with the series L and R of its tank legs (via stack and comb, then each capacitor's own leg) added, for scratch runs; signoff takes no inductor in a project extraction, so no signoff run uses it |
 | `make core-wires` | `design/core_wires.spice`, series L and R of the drawn port wires from the layout script's geometry |
 | `make png` | `doc/vco_core_layout.png` |
 
