@@ -6,7 +6,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 PYTHON := $(VENV)/bin/python
 
-.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost layout png core-wires extracted code-map
+.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost layout png core-wires extracted tank-legs code-map
 
 # whole circuit at the typical corner
 main: setup layout extracted
@@ -85,6 +85,14 @@ extracted: build/extracted/vco_core_merged.spice
 build/extracted/vco_core_merged.spice: build/layout/vco_core.gds scripts/merge_fingers.py | setup
 	signoff extract signoff/vco_core.toml vco_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice $@
+
+# the same with the series L and R of the tank legs inside the core, for scratch runs
+# Signoff takes only kit devices, resistors and capacitors in a project extraction, so it cannot simulate this one.
+tank-legs: build/extracted/vco_core_legs.spice
+
+build/extracted/vco_core_legs.spice: build/extracted/vco_core_merged.spice layout/vco_core.tcl scripts/tank_legs.py \
+		scripts/core_wires.py | setup
+	$(PYTHON) scripts/tank_legs.py layout/vco_core.tcl $< $@
 
 # every band code at both tune ends and three corners, extracted core
 code-map: setup extracted

@@ -146,6 +146,7 @@ Layout targets write under `build/`, except the picture:
 |---|---|
 | `make layout` | `build/layout/vco_core.gds`, the drawn core |
 | `make extracted` | `build/extracted/vco_core_merged.spice`, the core extracted by signoff with its parallel fingers merged, which the whole-circuit benches simulate |
+| `make tank-legs` | `build/extracted/vco_core_legs.spice`, the merged core with the series L and R of its tank legs (via stack and comb, then each capacitor's own leg) added, for scratch runs; signoff takes no inductor in a project extraction, so no signoff run uses it |
 | `make core-wires` | `design/core_wires.spice`, series L and R of the drawn port wires from the layout script's geometry |
 | `make png` | `doc/vco_core_layout.png` |
 
