@@ -332,3 +332,20 @@ resistor of ibias, the vbias mirror devices and the well resistor. The sensitivi
 averages the C-V curve, so the varactor terms may read about 6.5 dB high. No fix has gone in. A
 reservoir behind the well, as the gates have, would filter the ladder's noise in the same way.
 
+Output power lost in the drawn tank wiring
+------------------------------------------
+Inside the drawn core, the tank capacitors hang off the pair's emitters through a via stack from
+the Metal2 emitter strip up to a TopMetal1 comb (1.05 pH and 0.58 ohm a side, nearly all of the
+resistance in the via cuts) and then a leg to each capacitor (1.6, 7.4 and 13.0 pH to bank bits 2,
+1 and 0, 3.8 pH to the varactor MIM). The extraction gives capacitance only, and signoff refuses an
+inductor in a project's extracted netlist, so the whole-circuit benches run without these. ``make
+tank-legs`` writes a copy of the extracted core with them in. In scratch runs on that copy (1.4 ns
+windows, 0.1 ps) tt code 3 at TUNE 0.9 V fell from 123.37 to 120.78 GHz and from -1.24 to
+-3.30 dBm with the 26.5 pH base lines. Re-centred at 24.8 pH it gives 120.06 to 126.01 GHz over
+TUNE 0.2 to 1.6 V with -6.80 to -3.59 dBm, and at ss_cold code 3 no longer starts within 2.9 ns.
+The legs' inductance widens each code (5.95 against 4.95 GHz at tt), but the via stack's
+resistance in series with the whole tank capacitance takes the loop gain that the slow corner
+needs. No fix has gone in. More cuts under the comb, or moving the tank capacitors onto the
+emitter strip's metal, would cut the loss. Until then the locked rows judged on the extracted
+core read about 2.5 GHz high and 2 to 5 dB strong.
+

@@ -30,7 +30,11 @@ lands on the pass devices and the tank's DC state does not follow VCC. The pair 
 
 The whole-circuit benches simulate the drawn core as extracted (capacitance only, with the
 port wires of `design/core_wires.spice`) and every other cell as its schematic with estimated
-wire loads; the Verilog-A model does not exist yet. The table is the one that
+wire loads; the Verilog-A model does not exist yet. The wiring inside the core from the pair's
+emitters to the tank capacitors is not in these runs, because signoff takes no inductor in a
+project extraction. Scratch runs with it (`make tank-legs`) read about 2.5 GHz lower and 2 to
+5 dB weaker, so the output power row is met here only without it (`tank_leg_loss` in
+`signoff/pending`). The table is the one that
 `signoff run signoff/vco122.toml` writes to `build/signoff/vco122/spec/table.md`, copied here
 by `make results`; the Status column's wording is signoff's own.
 
