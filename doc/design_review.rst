@@ -203,6 +203,57 @@ Findings on the first cut
        sensitivities; the varactor well, fed from the ladder without a reservoir, sets it (-61.6
        dBc/Hz at tt), and no fix has gone in.
      - pnoise bench (``signoff sim`` of dff72af); phase_noise in ``signoff/pending``.
+   * - DR21
+     - Start-up seeded by 50 ps of tank noise at the EN edge, then grown from the solver's own
+       error: t90 at ss_cold moved 23% with reltol 1e-4 and half the step, to 2.15 ns.
+     - blocking
+     - The tank noise runs from the EN edge to the end of the run, as 101 seeded sines that
+       carry the ``.noise`` density of the tank, with the mismatch samples as the DC asymmetry.
+     - ``make solver-checks`` (t90 moves 0.20% at ss_cold, extracted core); startup row, 0.66
+       to 1.29 ns over five samples (whole ``signoff run`` finished 14:25 UTC).
+   * - DR22
+     - No code covers 121 to 125 GHz at ss_cold (code 0 tops out at 123.65 GHz), and codes 4
+       and 7 do not start there.
+     - blocking
+     - Four attempts, none enough (``doc/failures.rst``, "Coverage at the slow and fast
+       corners"); the tank needs more tuning range against its fixed capacitance. The code map
+       is a make target.
+     - tune bench, rows cover_low and cover_high (pending); ``make code-map``
+       (``doc/generated/code_map.csv``: codes 4 to 7 do not start at ss_cold).
+   * - DR23
+     - The detector deck stopped in its operating point at ss and 85 C.
+     - serious
+     - The bench loads the core tail as the whole circuit does, with two npn13G2 on the base
+       tap, and takes IREF from a source to ground as the test board does.
+     - detector row at all nine points, worst 0.49 dB at ss_cold and 85 C.
+   * - DR24
+     - Test-mode reading 1.87 dB low at ss_cold while the detector bench read 0.68 dB.
+     - serious
+     - The detector drives TEST through an npn13G2 follower, the readings are taken from
+       settled runs that start from the EN-low and EN-high operating points, and a reading
+       that still moves by more than 2% fails.
+     - top bench, row readout (0.01 to 0.19 dB).
+   * - DR25
+     - The bias loops had no stability figure.
+     - serious
+     - Stability bench: each loop broken in .ac at its operating point with its real load and
+       decoupling (IREF helper, core and buffer rail regulators), two return paths checked to
+       stay under unity.
+     - stability row, 62.2 to 69.9 deg.
+   * - DR26
+     - The tune bench ran past signoff's 30-minute time-out on a loaded machine, about 15
+       oscillator runs at each corner.
+     - serious
+     - Bit steps in a bench of their own and the full code map in ``make code-map``; frequency
+       runs at a fixed 0.1 ps step with the trapezoidal rule's warping taken out, which halves
+       them.
+     - ``make cost`` (``doc/generated/cost.csv``).
+   * - DR27
+     - Set-up failed on a fresh Debian machine, because pip into the system Python is refused.
+     - minor
+     - The Python packages go into ``build/venv``, set up once for each change of
+       ``requirements.txt``.
+     - ``.ci/run`` on a clean clone with an empty HOME and a plain PATH.
 
 Review of the regulated stack
 -----------------------------
