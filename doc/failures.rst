@@ -344,8 +344,13 @@ windows, 0.1 ps) tt code 3 at TUNE 0.9 V fell from 123.37 to 120.78 GHz and from
 -3.30 dBm with the 26.5 pH base lines. Re-centred at 24.8 pH it gives 120.06 to 126.01 GHz over
 TUNE 0.2 to 1.6 V with -6.80 to -3.59 dBm, and at ss_cold code 3 no longer starts within 2.9 ns.
 The legs' inductance widens each code (5.95 against 4.95 GHz at tt), but the via stack's
-resistance in series with the whole tank capacitance takes the loop gain that the slow corner
-needs. No fix has gone in. More cuts under the comb, or moving the tank capacitors onto the
-emitter strip's metal, would cut the loss. Until then the locked rows judged on the extracted
-core read about 2.5 GHz high and 2 to 5 dB strong.
+resistance does not explain the loss on its own. With the shared resistance cut from 0.58 to 0.29
+and 0.15 ohm (scratch, tt, code 3, 24.8 pH, 1.4 ns windows) the output rose only from -6.79 to
+-5.73 and -5.35 dBm at TUNE 0.2 V and from -4.51 to -4.02 and -3.82 dBm at TUNE 0.9 V, against
+-1.92 and -1.24 dBm without the legs. A leg's inductance in series with its capacitor scales that
+branch's series loss by 1 / (1 - w^2 L C)^2, about 2 for the varactor branch (3.8 pH with the
+varactor and its MIM in series), so the lossy varactor and bank switches load the tank harder.
+No fix has gone in. Shorter legs to the varactor and the low bank bits, rather than more via cuts
+alone, are the way to get the power back. Until then the locked rows judged on the extracted core
+read about 2.5 GHz high and 2 to 5 dB strong.
 
