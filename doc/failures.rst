@@ -350,7 +350,11 @@ and 0.15 ohm (scratch, tt, code 3, 24.8 pH, 1.4 ns windows) the output rose only
 -1.92 and -1.24 dBm without the legs. A leg's inductance in series with its capacitor scales that
 branch's series loss by 1 / (1 - w^2 L C)^2, about 2 for the varactor branch (3.8 pH with the
 varactor and its MIM in series), so the lossy varactor and bank switches load the tank harder.
-No fix has gone in. Shorter legs to the varactor and the low bank bits, rather than more via cuts
-alone, are the way to get the power back. Until then the locked rows judged on the extracted core
-read about 2.5 GHz high and 2 to 5 dB strong.
+Split up at TUNE 0.9 V (same scratch set-up, 24.8 pH), the 3.3 dB lost against the core without
+legs at 26.5 pH (-1.24 dBm) come in three parts of about the same size: the shorter base lines
+alone give -2.09 dBm at 126.31 GHz, the shared via stack and comb then -3.22 dBm, and the legs
+-4.51 dBm. Legs of 1 pH to the varactor and 3 pH to bank bits 0 and 1 give -3.62 dBm. No fix has
+gone in. The drawn tank needs a lower-loss path from the emitters to every capacitor, both fewer
+via levels or more cuts and shorter legs, and the base lines then re-centred. Until then the
+locked rows judged on the extracted core read about 2.5 GHz high and 2 to 5 dB strong.
 
