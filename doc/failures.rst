@@ -94,7 +94,9 @@ the 0.05 ps run they read +50 and +45 MHz in the window ending at 1.4 ns and +16
 2.9 ns. So the step leaves a settling offset of up to 16 MHz in the figure, and no steady error
 that grows as the step shrinks. Frequency runs now take a fixed 0.1 ps step, which halves their
 cost, and the measurement takes the warping out; ``make solver-checks`` compares 0.1 and 0.05 ps
-(0.5 MHz). A 0.2 ps step, corrected, reads 11 MHz low and is not used.
+(0.5 MHz). A 0.2 ps step, corrected, reads 11 MHz low and is not used. With reltol tightened
+from its default to 1e-4 the same 0.1 ps deck settled at 123.2975 against 123.2989 GHz, 1.4 MHz
+apart (scratch runs of the extracted core, tt, code 3, TUNE 0.9 V).
 
 Frequency still moving at the end of the window
 -----------------------------------------------
@@ -166,8 +168,8 @@ in, the bank's low Q (4 to 8) and the smaller feedback ratio leave too little lo
 corner. No fix has gone in. The tune bench reports those figures as not measured and keeps the
 rest of the corner's figures, and the pending list carries the miss.
 
-The code map of the regulated stack with the extracted core (``make code-map``, 1.4 ns runs at
-0.1 ps) shows the same at ss_cold: codes 4 to 7 do not oscillate at TUNE 0.2 V, codes 5 to 7 not
+The code map of the regulated stack with the extracted core (``make code-map`` of fc096a2, 1.4 ns
+runs at 0.1 ps) shows the same at ss_cold: codes 4 to 7 do not oscillate at TUNE 0.2 V, codes 5 to 7 not
 at TUNE 1.6 V, and the power falls by about 1 dB a code, from -2.75 dBm on code 0 to -5.90 dBm on
 code 3 at TUNE 0.2 V. Every code starts at tt and ff_hot.
 

@@ -8,13 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.kit import prepare  # noqa: E402
+from vcomeas.record import parse_time  # noqa: E402
 from vcomeas.spice import ROOT, Session  # noqa: E402
 from vcomeas.startup import enable_settling  # noqa: E402
 
 OUTPUT = ROOT / "doc" / "generated" / "solver_checks.txt"
 WORK = ROOT / "build" / "solver_checks"
 SEED = 9901
-HALVED_STEP = "0.05p"
+HALVED_STEP = f"{parse_time(oscillator.MAX_STEP) / 2 * 1e12:g}p"
 
 
 def frequency(step):

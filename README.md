@@ -9,8 +9,8 @@ at DC. Supply is 3.0 to 3.6 V and temperature 0 to 85 C.
 
 The Colpitts pair's collectors and the buffer's collectors sit on two rails that sg13_hv PMOS
 regulators (`vreg`) hold against ground-referred taps of the bias ladder, so the supply range
-lands on the pass devices and the tank's DC state does not follow VCC. The pair keeps about
-0.55 V of collector-base bias at every corner.
+lands on the pass devices and the tank's DC state does not follow VCC. The pair keeps 0.50 to
+0.56 V of collector-base bias at 3.0 V (stack bench, extracted core, in the results below).
 
 ```
  IREF ──► ibias ──┬─ core tail (EN; steered into rail at EN low, 1% trickle) ──┐
@@ -114,6 +114,10 @@ To read the output power on a tester:
 3. Set EN high, wait 5 ns, and read TEST again.
 4. Look up the difference of the two readings in `data/detector_curve.csv` (typical corner,
    27 C), which gives the differential output power in dBm.
+
+The detector output is referred to VCC, so hold VCC steady between the two readings: near
+-10 dBm a change of 1 mV in VCC moves the reading by about 0.4 dB. This figure is an estimate
+from the detector's slope and has not been simulated.
 
 TSEL_ISNS gives a voltage proportional to the core tail current, a 1/280 replica through
 10 kohm, about 35 mV per mA of core tail (0.98 V at tt, 1.07 V at ss_cold and 0.90 V at ff_hot,
