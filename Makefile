@@ -98,6 +98,11 @@ build/extracted/vco_core_legs.spice: build/extracted/vco_core_merged.spice layou
 code-map: setup extracted
 	$(PYTHON) scripts/code_map.py
 
+# TUNE input current, bandwidth and noise, and the TSEL_ISNS reading, at three corners
+.PHONY: tune-port
+tune-port: setup extracted
+	$(PYTHON) scripts/tune_port.py
+
 # bias, oscillation, loop margins and detector at the crossed corners
 .PHONY: crossed-corners
 crossed-corners: setup extracted

@@ -31,7 +31,7 @@ Xrtvar vvar gatemid gnd rhigh w=0.5u l=478u
 * Gate reservoir
 * The swing rectified on the varactors moves the gates' average, which behind the divider alone
 * relaxes over tens of ns. The reservoir takes that charge with under 1 mV of shift, and it
-* filters the divider's thermal noise above 13 kHz, which sets the TUNE bandwidth.
+* filters the divider's thermal noise above about 10 kHz, which sets the TUNE bandwidth.
 Xcgm1 gatemid gnd cap_cmim w=100u l=100u ; 15 pF
 Xcgm2 gatemid gnd cap_cmim w=100u l=100u ; 15 pF
 Xrgp gatemid gatep gnd rppd w=0.5u l=1.9u ; 1 kohm, about 80 times the varactor's reactance

@@ -326,7 +326,7 @@ With the bias nodes added to the phase-noise estimate (pnoise bench, ``signoff s
 the estimate at 1 MHz went from -78.4 to -61.6 dBc/Hz at tt (-61.9 at ss_cold, -63.8 at ff_hot).
 The varactor well sets it: its 35.9 nV/rtHz at 1 MHz, through 31.8 GHz/V, gives -61.9 dBc/Hz on
 its own. The varactor responds to the gate-to-well voltage, and the gates sit behind the 30 pF
-reservoir, which filters above 13 kHz, while the well sees the ladder's vvar tap through a corner
+reservoir, which filters above 6.6 to 16 kHz (make tune-port), while the well sees the ladder's vvar tap through a corner
 near 7.7 MHz. A noise summary at tt (scratch) puts most of the well's noise in the IREF reference
 resistor of ibias, the vbias mirror devices and the well resistor. The sensitivities come from
 .ac at the operating point. Scratch transient steps at tt (well fed +-10 mV, TUNE 0.85 and 0.95 V,

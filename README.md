@@ -99,7 +99,7 @@ PyPI into `build/venv`) once for each change of `requirements.txt`.
 | VCC, GND | supply | 3.0 to 3.6 V | one supply; GND is also the substrate |
 | IREF | in | 100 uA into the pin | reference current, from a source of 1 Mohm or more; the pin sits at 1.0 to 2.0 V |
 | EN | in | 0 / VCC | high: core and buffer on; low: 1% trickle, ladder and detector biased |
-| TUNE | in | 0.2 to 1.6 V | frequency rises with TUNE; at most 0.5 uA; 12 kHz bandwidth, set by a 30 pF reservoir behind the 0.45 Mohm divider that filters its noise |
+| TUNE | in | 0.2 to 1.6 V | frequency rises with TUNE; from -0.36 uA at 0.2 V to +0.62 uA at 1.6 V into the pin; 6.6 to 16 kHz bandwidth, set by a 30 pF reservoir behind the 0.45 Mohm divider, which filters the divider's noise to 4.6 to 5.0 nV/rtHz at the varactor gates at 1 MHz (`make tune-port`, extracted core, three corners) |
 | B2 B1 B0 | in | 0 / 1.14 to 1.26 V | band code, B2 the largest step; a higher code is a lower frequency |
 | OUTP, OUTN | out | RF | into 100 ohm differential |
 | TSEL_DET, TSEL_ISNS, TSEL_TUNE | in | 0 / VCC | one-hot test select; all low leaves TEST open |
@@ -121,7 +121,7 @@ from the detector's slope and has not been simulated.
 
 TSEL_ISNS gives a voltage proportional to the core tail current, a 1/280 replica through
 10 kohm, about 35 mV per mA of core tail (0.98 V at tt, 1.07 V at ss_cold and 0.90 V at ff_hot,
-from operating points of the whole schematic), and TSEL_TUNE passes the tune node.
+from operating points of the whole circuit with the extracted core, `make tune-port`), and TSEL_TUNE passes the tune node.
 With EN low the replica is steered off with the core tail, so TEST reads about 0 V.
 
 ## Layout of the repository
@@ -146,6 +146,7 @@ named in the file:
 | `make varactor-cv` | varactor C-V with its MIM and gate divider at ss_cold, tt and ff_hot, and `doc/varactor_cv.png` |
 | `make solver-checks` | settled frequency with the maximum step halved, start-up with reltol and step tightened (extracted core) |
 | `make code-map` | frequency and power of every band code at TUNE 0.2 and 1.6 V at the three corners, and whether it starts (extracted core) |
+| `make tune-port` | current into TUNE, its bandwidth and noise to the varactor gates, and the TSEL_ISNS reading, at the three corners (extracted core) |
 | `make crossed-corners` | bias, stack, oscillation, loop margins and detector at the crossed process, supply and temperature corners |
 | `make detector-curve` | the typical detector curve `data/detector_curve.csv` |
 | `make cost` | runs and CPU time of each bench from the last `signoff run` (`RUN=folder` reads another checkout's run) |
