@@ -43,6 +43,19 @@ def input_current(session, tune, enable):
     return (values["v(tune_src)"] - values["v(tune)"]) / 1e3
 
 
+def corner_frequency(freq, gain):
+    """Frequency where a low-pass gain first falls 3 dB under its first point, interpolated in log frequency."""
+    level = gain[0] / np.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if not below.size:
+        raise MeasurementError(f"the response does not fall 3 dB below {freq[-1]:g} Hz")
+    index = below[0]
+    if index == 0 or not gain[0] > 0:
+        raise MeasurementError("the response has no level to fall from")
+    share = (gain[index - 1] - level) / (gain[index - 1] - gain[index])
+    return 10 ** (np.log10(freq[index - 1]) + share * (np.log10(freq[index]) - np.log10(freq[index - 1])))
+
+
 def bandwidth_and_noise(session):
     """-3 dB frequency from TUNE to a varactor gate and the gate's noise density at OFFSET."""
     control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "ac dec 40 1 1e9",
@@ -52,14 +65,7 @@ def bandwidth_and_noise(session):
     log = session.run("tune_ac", with_ac(board(session, tune=0.9)) + "\n" + control)
     freq, (gate,) = read_ac(session.folder / "tune_ac.dat", ["v(xdut.gatep)"])
     gain = np.abs(gate)
-    below = np.nonzero(gain < gain[0] / np.sqrt(2))[0]
-    if not below.size:
-        raise MeasurementError(f"the TUNE response does not fall 3 dB below {freq[-1]:g} Hz")
-    index = below[0]
-    # interpolate the crossing in log frequency
-    level = gain[0] / np.sqrt(2)
-    share = (gain[index - 1] - level) / (gain[index - 1] - gain[index])
-    corner = 10 ** (np.log10(freq[index - 1]) + share * (np.log10(freq[index]) - np.log10(freq[index - 1])))
+    corner = corner_frequency(freq, gain)
     noise = [line.split()[-1] for line in log.splitlines() if line.startswith("gate_noise")]
     if len(noise) != 1:
         raise MeasurementError("the noise run printed no single gate_noise line")
