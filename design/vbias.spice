@@ -28,9 +28,9 @@ Xrbc1 vvar nbc1 gnd rsil w=0.5u l=251.54u ; 0.45 V
 Xrbc2 nbc1 refbc gnd rppd w=1u l=1.20u ; trims vbc
 Xqlevel nbc nbc refbc gnd npn13G2 Nx=1 ; cancels the vbc follower Vbe
 Xrbb nbb nbc gnd rppd w=1u l=1u ; vbb at the vbc level, under the buffer cascode emitters
-* vcolref sits 0.57 V over vbc, all of it on rppd: rsil's temperature coefficient would add
+* vcolref sits 0.6 V over vbc, all of it on rppd: rsil's temperature coefficient would add
 * a third to the drop at ss and 85 C and put the Colpitts pair over 1.6 V of Vce.
-Xrcasc casref refbc gnd rppd w=1u l=21.8u ; vcolref over vbc
+Xrcasc casref refbc gnd rppd w=1u l=23.2u ; vcolref over vbc, 0.5 V or more at ff, bcs and 0 C
 
 * Buffer vbc and vbb
 * Each follower hangs from VCC through a diode, which keeps its Vce below 1.5 V at 3.6 V.
