@@ -178,8 +178,8 @@ Findings on the first cut
        cascode at 0.33 V of Vce at ss, 3.0 V, 85 C; pushing 681 to 3913 MHz/V.
      - blocking
      - Core cascode removed. The pair's collectors sit on ``rail``, held by the regulator
-       ``vreg`` (sg13_hv PMOS pass device) at ``vcolref``, a ladder tap 0.57 V over ``vbc``, so
-       the pair keeps 0.54 to 0.59 V of DC Vcb at any supply. The buffer gets a second
+       ``vreg`` (sg13_hv PMOS pass device) at ``vcolref``, a ladder tap 0.6 V over ``vbc``, so
+       the pair keeps 0.53 to 0.59 V of DC Vcb at 3.0 V on the three corners (stack bench). The buffer gets a second
        ``vreg`` for its own rail.
      - push bench, row pushing; stack bench, project rows pair_vcb, pair_vcb_peak and
        cascode_vce at 3.0 V; stability bench (both regulator loops); powerup bench (``rail``
@@ -290,12 +290,13 @@ to one reviewer who had no part in it. Each finding was worked in numbers on the
      - With 46% of the ``vcolref`` drop on rsil, its +35% at ss, wcs, 85 C puts the pair at
        1.61 to 1.64 V of Vce at 3.6 V.
      - serious
-     - The whole drop is on rppd (0.57 V nominal).
+     - The whole drop is on rppd (0.57 V nominal, 0.6 V since the repeated crossed-corner runs).
      - stress bench, row hbt_vce; crossed-corner runs.
    * - R3-4
      - Pair Vcb 0.44 to 0.47 V at res bcs, 0 C.
      - minor
-     - As R3-3: all-rppd drop gives about 0.50 V there.
+     - As R3-3: all-rppd drop gives about 0.50 V there. After the ibias change it gave 0.483 V at
+       ff, bcs, 3.0 V, 0 C; the 0.6 V drop gives 0.507 V (make crossed-corners of 67c2b5e).
      - crossed-corner runs; stack bench, row pair_vcb.
    * - R3-5
      - Removing the cascode moves the tank up about 9 GHz.

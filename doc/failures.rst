@@ -318,7 +318,18 @@ Crossed corners
 process, passives, supply and temperature. At ss process and 85 C with everything wcs, code 3
 does not start at 3.0 or 3.6 V and code 0 gives only -6.8 dBm at 116.5 GHz, and at 3.0 V the
 buffer regulator is in dropout (79 mV under its target, 0.11 V across its pass device), so its
-loop has no unity crossing. No fix has gone in; the cases are listed in ``signoff/pending``.
+loop has no unity crossing (run of a749518).
+
+Repeated after the hv cascode gate rail of ``ibias`` was strengthened (run of 25b0356), the pair
+kept only 0.483 V of DC Vcb at ff, bcs, 3.0 V and 0 C, because ``vcolref`` now sat 45 mV lower
+there, and with IREF absent at 85 C the regulators held their rails 33 to 48 mV over their
+targets. ``vcolref`` now sits 0.6 V over ``vbc`` instead of 0.57 V (``Xrcasc`` 23.2 um), which
+gives 0.507 V there and 0.526 V at ff_hot in the stack bench; the largest HBT Vce of ``make
+vce-table`` rose to 1.532 V. The IREF-absent offset comes from the unloaded pass device, which
+runs in weak inversion with about 0.33 V of Vsg; the error amplifier's output side then leaves
+saturation and its gain falls. A 50 kohm bleed in place of 200 kohm cut it only from 48.8 to
+34.3 mV at ff, 3.0 V, 85 C (scratch operating point), so no change has gone in. The other misses
+remain (run of 67c2b5e); each case is listed in ``signoff/pending``.
 
 Phase noise from the varactor well
 ----------------------------------
