@@ -11,6 +11,8 @@ set bank_mim {3.4 4.8 6.8}
 set switch_width {16.0 32.0 64.0}
 set switch_length 0.13
 set switch_fingers {4 8 16}
+# Bank rows: 1 above the pair, -1 below
+set bank_side {1 1 -1}
 
 # Pair and its wires
 # The kit's PCell draws all emitters of one npn13G2 in one row at its own pitch.
@@ -26,6 +28,7 @@ set fixed_pad 1.4
 
 # Bank, varactor and axis wires
 set bank_strap_height 1.2
+set row_gap 0.6
 set switch_gap 0.6
 set via_pad 1.5
 set plate_gap 1.0
@@ -157,34 +160,42 @@ foreach bit {0 1 2} {
 # Band bank
 # Each switch is split into two halves, the second turned by 180 degrees across the
 # axis with its source and drain exchanged, so that both switch nodes see the same layout.
-set block_top [expr {-3.33 - 1.0}]
+# Rows below the pair start under its ring, rows above it over the collector rail.
 set bank_widest [tcl::mathfunc::max {*}$bank_mim]
-set row_top $block_top
 set tank_top [expr {-($base_depth + 0.3)}]
-set plate_top $tank_top
+set row_edge(-1) [expr {-3.33 - 1.0}]
+set row_edge(1) [expr {$rail_top + $row_gap}]
+set plate_edge(-1) $tank_top
+set plate_edge(1) $rail_top
 foreach bit {2 1 0} {
+    set side [lindex $bank_side $bit]
     set mim [lindex $bank_mim $bit]
     set fingers [lindex $half_fingers $bit]
     set finger_width [lindex $finger_widths $bit]
     set half_width [lindex $half_widths $bit]
     set height [expr {max($mim + 1.8, [lindex $switch_heights $bit] + 2.0)}]
-    set y [expr {$row_top - $height / 2.0}]
-    set row_top [expr {$row_top - $height}]
+    set y [expr {$row_edge($side) + $side * $height / 2.0}]
+    set row_edge($side) [expr {$row_edge($side) + $side * $height}]
 
     # Capacitors, top plate on the emitter
-    # Each rises towards the pair as far as its switch straps still land on its bottom plate,
-    # and that plate stretches up to the one above, so that the emitter leg runs over Metal5 only.
+    # Each moves towards the pair as far as its switch straps still land on its bottom plate,
+    # and that plate stretches to the one nearer the pair, so that the emitter sheet runs over Metal5 only.
     set cell [generate cap_cmim w $mim l $mim]
     set mim_x [expr {-($axis + 0.6 + $mim / 2.0)}]
     set cell_half [expr {$mim / 2.0 + 0.6}]
     set slack [expr {$cell_half - 0.6 - $bank_strap_height - 0.05}]
-    set mim_y [expr {min($y + $slack, $plate_top - $cell_half)}]
+    if {$side < 0} {
+        set mim_y [expr {min($y + $slack, $plate_edge($side) - $cell_half)}]
+    } else {
+        set mim_y [expr {max($y - $slack, $plate_edge($side) + $cell_half)}]
+    }
     place $cell $mim_x $mim_y
     place $cell [expr {-$mim_x}] $mim_y
-    if {$plate_top - ($mim_y + $cell_half) > 0.01} {
-        both metal5 [expr {$mim_x - $cell_half}] [expr {$mim_y + $cell_half}] [expr {$mim_x + $cell_half}] $plate_top
+    set near [expr {$mim_y - $side * $cell_half}]
+    if {abs($plate_edge($side) - $near) > 0.01} {
+        both metal5 [expr {$mim_x - $cell_half}] $near [expr {$mim_x + $cell_half}] $plate_edge($side)
     }
-    set plate_top [expr {$mim_y - $cell_half - $plate_space}]
+    set plate_edge($side) [expr {$mim_y + $side * ($cell_half + $plate_space)}]
 
     # Switch halves
     set cell [generate sg13_lv_nmos w $finger_width l $switch_length nf $fingers \
@@ -233,7 +244,7 @@ foreach bit {2 1 0} {
     }
     set bank_centre($bit) $mim_y
 }
-set bank_bottom $row_top
+set bank_bottom $row_edge(-1)
 tag gnd metal1 0 [lindex $ties 0]
 
 # Varactor capacitors, outboard of the bank
@@ -285,13 +296,18 @@ draw metal2 [expr {$drop - $well_strap_height}] [expr {$well_y - $well_strap_hei
     [expr {-$drop + $well_strap_height}] [expr {$well_y + $well_strap_height / 2.0}]
 tag well metal2 0 $well_y
 
-# Emitter comb
-# One TopMetal1 plate over the outer part of the emitter strip reaches down onto the inner edge of the
-# varactor capacitor's top plate and onto the bank leg, which runs down the inner edges of the bank
-# capacitors' top plates. Each top plate lies 0.8 um inside its cell.
+# Emitter sheet
+# One TopMetal1 plate over the emitter stack runs down over the inner edge of the varactor capacitor's
+# top plate and over the bank capacitors below the pair, and up over the pair onto those above it, in
+# each direction as far as the middle of the farthest. Each top plate lies 0.8 um inside its cell.
 set comb_right [expr {-($axis + 0.8)}]
 set comb_left [expr {$varactor_x + $varactor_plate / 2.0 - 0.8 - $leg_width}]
 set comb_bottom [expr {$tank_top - 0.8 - $leg_width}]
+set comb_top 0.77
+foreach bit {0 1 2} {
+    set comb_bottom [expr {min($comb_bottom, $bank_centre($bit))}]
+    set comb_top [expr {max($comb_top, $bank_centre($bit))}]
+}
 
 # Colpitts pair
 # Each side is one npn13G2 PCell, the outer end of its emitter strip under the comb's outer edge, the
@@ -320,12 +336,15 @@ draw metal1 [expr {$npn_last + 0.925}] [expr {$rail_top - $rail_bar}] [expr {-($
 # Emitter strip on Metal2, out past the ring to the fixed capacitor
 both metal2 [expr {$npn_x - 0.925}] -0.785 [expr {-$fixed_reach}] 0.77
 
-# Emitter comb and bank leg on TopMetal1
-# The via stack runs under the whole comb. Each um of it adds about 0.09 fF to ground, but
-# its cuts carry the current of every tank capacitor.
-both_stack 2 6 $comb_left -0.785 $comb_right 0.77
-both metal6 $comb_left $comb_bottom $comb_right 0.77
-both metal6 [expr {$comb_right - $leg_width}] $bank_centre(0) $comb_right $comb_bottom
+# Emitter stack and sheet on TopMetal1
+# The via stack runs under the whole strip, from 1.64 um short of the fixed capacitor's pad (the
+# TopMetal1 space) out past the ring as far again from the middle of the sheet, and down over the
+# base wire, because its cuts carry the current of every tank capacitor. Each um2 of it over the
+# base adds about 0.04 fF from emitter to base.
+set stack_right [expr {-($fixed_reach + $fixed_pad + 1.64)}]
+set stack_left [expr {$comb_left + $comb_right - $stack_right}]
+both_stack 2 6 $stack_left [expr {-$base_depth}] $stack_right 0.77
+both metal6 $stack_left $comb_bottom $comb_right $comb_top
 
 # Fixed capacitor across the axis
 # Its top plate joins emitp on TopMetal1, its bottom plate emitn on Metal5.

@@ -24,9 +24,9 @@ CUTS = {"via1": (0.005, 0.19, 0.22, 0.29), "via2": (0.005, 0.19, 0.22, 0.29), "v
 LARGE = 1.42
 MU0_4PI = 1e-7
 
-NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "leg_width", "base_depth", "bank_mim", "switch_width",
-         "switch_length", "switch_fingers", "bank_strap_height", "switch_gap", "via_pad", "varactor_mim", "plate_gap",
-         "plate_space")
+NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "leg_width", "base_depth", "rail_top", "fixed_reach", "fixed_pad",
+         "bank_mim", "bank_side", "switch_width", "switch_length", "switch_fingers", "bank_strap_height", "row_gap",
+         "switch_gap", "via_pad", "varactor_mim", "plate_gap", "plate_space")
 
 # Fixed offsets of the kit's cells and of the script's rows (um)
 BLOCK_TOP = -3.33 - 1.0
@@ -35,6 +35,7 @@ EMITTER_STRIP = (-0.785, 0.77)
 BASE_TOP = -1.02
 BASE_LABEL = 3.6
 STRIP_REACH = 0.925
+TOPMETAL_SPACE = 1.64
 
 
 @dataclass
@@ -130,8 +131,14 @@ def axis_reach(v):
     return max(v["switch_gap"] / 2 + 2 * width + 0.3 + v["via_pad"] + 0.3 for width in half_widths)
 
 
+def stack_span(v, comb):
+    """Left, right, bottom and top of the via stack from the emitter strip up to TopMetal1."""
+    right = -(v["fixed_reach"] + v["fixed_pad"] + TOPMETAL_SPACE)
+    return sum(comb) - right, right, -v["base_depth"], EMITTER_STRIP[1]
+
+
 def pair_places(v):
-    """Emitter places, comb and capacitor centres of the emitp half, as the layout script derives them."""
+    """Emitter places, sheet and capacitor centres of the emitp half, as the layout script derives them."""
     axis = axis_reach(v)
     plate = v["varactor_mim"] + 1.2
     tank_top = -(v["base_depth"] + 0.3)
@@ -140,18 +147,26 @@ def pair_places(v):
     first = comb[0] + STRIP_REACH
     emitters = [first + column * v["npn_pitch"] for column in range(round(v["npn_columns"]))]
 
-    # Bank capacitors from bit 2 down, each as high as its switch straps allow, then the varactor capacitor
-    capacitors, row_top, plate_top = [], BLOCK_TOP, tank_top
+    # Bank capacitors from bit 2, rows below the pair going down and rows above it going up, each
+    # moved towards the pair as far as its switch straps allow; then the varactor capacitor
+    capacitors = []
+    row_edge = {-1: BLOCK_TOP, 1: v["rail_top"] + v["row_gap"]}
+    plate_edge = {-1: tank_top, 1: v["rail_top"]}
     for bit in sorted(range(len(v["bank_mim"])), reverse=True):
+        row = round(v["bank_side"][bit])
         side = v["bank_mim"][bit]
         finger_width = v["switch_width"][bit] / v["switch_fingers"][bit]
         height = max(side + 1.8, finger_width + 0.74 + 2.0)
         half = side / 2 + 0.6
         slack = half - 0.6 - v["bank_strap_height"] - 0.05
-        y = min(row_top - height / 2 + slack, plate_top - half)
+        y = row_edge[row] + row * height / 2
+        if row < 0:
+            y = min(y + slack, plate_edge[row] - half)
+        else:
+            y = max(y - slack, plate_edge[row] + half)
         capacitors.append((f"bank bit {bit}", (-(axis + 0.6 + side / 2), y), side))
-        row_top -= height
-        plate_top = y - half - v["plate_space"]
+        row_edge[row] += row * height
+        plate_edge[row] = y + row * (half + v["plate_space"])
     capacitors.append(("varactor", (varactor_x, tank_top - plate / 2), v["varactor_mim"]))
     return emitters, comb, capacitors
 
@@ -167,7 +182,7 @@ def base_wire(v):
 
 
 def emitter_wire(v):
-    """From the emitters along the Metal2 strip to the label over the middle of the comb's via stack."""
+    """From the emitters along the Metal2 strip to the label over the middle of the via stack and the sheet."""
     emitters, comb, _ = pair_places(v)
     label = sum(comb) / 2
     width = EMITTER_STRIP[1] - EMITTER_STRIP[0]
@@ -200,38 +215,35 @@ def bank_wire(v, bit):
 
 
 def tank_paths(v):
-    """Segments from the emitter label to each tank capacitor's centre: up the via stack under the whole comb,
-    down the comb, along the bank leg for a bank capacitor, then across the capacitor's top plate.
+    """Segments from the emitter label to each tank capacitor's centre: up the via stack under the whole
+    strip, along it on TopMetal1 to the middle of the sheet, up or down the sheet, then across the
+    capacitor's top plate.
 
-    The pair's emitters, the label and the fixed capacitor all sit on the Metal2 strip ahead of the via stack.
-    Six emitters lie under the comb and two between it and the fixed capacitor's own stack at the strip's
-    inner end, so the stack and the comb carry the tank current only.
+    The pair's emitters, the label and the fixed capacitor all sit on the Metal2 strip, and every
+    emitter lies under the stack, so the stack carries the tank current only. The sheet reaches the
+    middle of every bank capacitor and the inner edge of the varactor capacitor's top plate.
     """
     _, (left, right), capacitors = pair_places(v)
-    strip = EMITTER_STRIP[1] - EMITTER_STRIP[0]
-    length = right - left
+    stack_left, stack_right, stack_bottom, stack_top = stack_span(v, (left, right))
+    length, height = stack_right - stack_left, stack_top - stack_bottom
     bottom, top = sum(LAYERS["metal2"]), LAYERS["topmetal1"][0]
-    stack = sum(VIA_OHMS[via] / cut_count(via, length - 0.1, strip - 0.1) for via in ("via2", "via3", "via4"))
-    stack += VIA_OHMS["topvia1"] / cut_count("topvia1", length - 0.64, strip - 0.64)
-    leg = right - v["leg_width"] / 2
-    comb_middle = (left + right) / 2
-    comb_foot = -(v["base_depth"] + 0.3) - PLATE_INSET - v["leg_width"] / 2
+    stack = sum(VIA_OHMS[via] / cut_count(via, length - 0.1, height - 0.1) for via in ("via2", "via3", "via4"))
+    stack += VIA_OHMS["topvia1"] / cut_count("topvia1", length - 0.64, height - 0.64)
+    feed = ((stack_left + stack_right) / 2, (stack_bottom + stack_top) / 2)
+    sheet = (stack_left + right) / 2
+    foot = -(v["base_depth"] + 0.3) - PLATE_INSET - v["leg_width"] / 2
 
     # Shared by every capacitor of one side
-    shared = [Segment("z", bottom, top, (comb_middle, 0.0), length, strip, 1.0, 0.0)]
-    shared += fed_line("y", (comb_middle, middle("topmetal1")), 0.0, [(comb_foot, 1.0)], right - left, "topmetal1")
+    shared = [Segment("z", bottom, top, feed, length, height, 1.0, 0.0)]
+    shared += fed_line("x", (feed[1], middle("topmetal1")), feed[0], [(sheet, 1.0)], height, "topmetal1")
 
     # Own part of each capacitor
     branches = []
     for name, (x, y), side in capacitors:
-        if name.startswith("bank"):
-            own = fed_line("x", (comb_foot, middle("topmetal1")), comb_middle, [(leg, 1.0)], v["leg_width"],
-                           "topmetal1")
-            own += fed_line("y", (leg, middle("topmetal1")), comb_foot, [(y, 1.0)], v["leg_width"], "topmetal1")
-            own += fed_line("x", (y, middle("topmetal1")), leg, [(x, 1.0)], side, "topmetal1")
-        else:
-            own = fed_line("x", (comb_foot, middle("topmetal1")), comb_middle, [(x, 1.0)], side, "topmetal1")
-            own += fed_line("y", (x, middle("topmetal1")), comb_foot, [(y, 1.0)], side, "topmetal1")
+        turn = y if name.startswith("bank") else foot
+        own = fed_line("y", (sheet, middle("topmetal1")), feed[1], [(turn, 1.0)], right - stack_left, "topmetal1")
+        own += fed_line("x", (turn, middle("topmetal1")), sheet, [(x, 1.0)], side, "topmetal1")
+        own += fed_line("y", (x, middle("topmetal1")), turn, [(y, 1.0)], side, "topmetal1")
         branches.append((name, side, own))
     return shared, stack, branches
 
@@ -271,9 +283,9 @@ def main():
         print(f"core_wires: {port:6s} {what:18s} {inductance * 1e12:7.3f} pH {resistance:7.3f} ohm")
 
     (shared_inductance, shared_resistance), legs = tank_legs(variables)
-    print(f"core_wires: inside the core, via stack and comb: {shared_inductance * 1e12:.3f} pH {shared_resistance:.3f} ohm")
+    print(f"core_wires: inside the core, via stack: {shared_inductance * 1e12:.3f} pH {shared_resistance:.3f} ohm")
     for name, _, inductance, resistance in legs:
-        print(f"core_wires: inside the core, comb to the {name} capacitor: {inductance * 1e12:.3f} pH {resistance:.3f} ohm")
+        print(f"core_wires: inside the core, stack to the {name} capacitor: {inductance * 1e12:.3f} pH {resistance:.3f} ohm")
 
     # Write the subcircuit
     pins = " ".join(f"{port} {port}_core" for port, *_ in wires)
@@ -292,8 +304,8 @@ def main():
     lines += ["* Inside the core, from the emitter label to each tank capacitor: make tank-legs adds these to a",
               "* copy of the extracted core for scratch runs. Signoff takes no inductor in a project",
               "* extraction, so no signoff run carries them.",
-              f"* via stack and comb, shared: {shared_inductance * 1e12:.4g} pH, {shared_resistance:.4g} ohm"]
-    lines += [f"* comb to {name}: {inductance * 1e12:.4g} pH, {resistance:.4g} ohm" for name, _, inductance, resistance in legs]
+              f"* via stack, shared: {shared_inductance * 1e12:.4g} pH, {shared_resistance:.4g} ohm"]
+    lines += [f"* stack to {name}: {inductance * 1e12:.4g} pH, {resistance:.4g} ohm" for name, _, inductance, resistance in legs]
     output.write_text("\n".join(lines) + "\n")
     print(f"core_wires: wrote {output}")
 
