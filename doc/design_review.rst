@@ -147,8 +147,8 @@ Cases of the second review
        while the chip is not.
      - serious
      - Every extracted-core run adds the series L and R of the drawn port wires
-       (``design/core_wires.spice``). *later*: the tank legs inside the core, the via stack and
-       comb shared by each side's capacitors and then each capacitor's own leg. ``make
+       (``design/core_wires.spice``). *later*: the tank legs inside the core, the via stack
+       shared by each side's capacitors and then each capacitor's own leg. ``make
        tank-legs`` writes the core with them, but signoff takes no inductor in a project
        extraction, so only scratch runs carry them.
      - whole-circuit benches on the extracted core (port wires); ``tests/test_tank_legs.py``.

@@ -337,26 +337,86 @@ reservoir behind the well, as the gates have, would filter the ladder's noise in
 Output power lost in the drawn tank wiring
 ------------------------------------------
 Inside the drawn core, the tank capacitors hang off the pair's emitters through a via stack from
-the Metal2 emitter strip up to a TopMetal1 comb (1.05 pH and 0.58 ohm a side, nearly all of the
-resistance in the via cuts) and then a leg to each capacitor (1.6, 7.4 and 13.0 pH to bank bits 2,
-1 and 0, 3.8 pH to the varactor MIM). The extraction gives capacitance only, and signoff refuses an
-inductor in a project's extracted netlist, so the whole-circuit benches run without these. ``make
-tank-legs`` writes a copy of the extracted core with them in. In scratch runs on that copy (1.4 ns
-windows, 0.1 ps) tt code 3 at TUNE 0.9 V fell from 123.37 to 120.78 GHz and from -1.24 to
--3.30 dBm with the 26.5 pH base lines. Re-centred at 24.8 pH it gives 120.06 to 126.01 GHz over
-TUNE 0.2 to 1.6 V with -6.80 to -3.59 dBm, and at ss_cold code 3 no longer starts within 2.9 ns.
-The legs' inductance widens each code (5.95 against 4.95 GHz at tt), but the via stack's
-resistance does not explain the loss on its own. With the shared resistance cut from 0.58 to 0.29
-and 0.15 ohm (scratch, tt, code 3, 24.8 pH, 1.4 ns windows) the output rose only from -6.79 to
--5.73 and -5.35 dBm at TUNE 0.2 V and from -4.51 to -4.02 and -3.82 dBm at TUNE 0.9 V, against
--1.92 and -1.24 dBm without the legs. A leg's inductance in series with its capacitor scales that
-branch's series loss by 1 / (1 - w^2 L C)^2, about 2 for the varactor branch (3.8 pH with the
-varactor and its MIM in series), so the lossy varactor and bank switches load the tank harder.
-Split up at TUNE 0.9 V (same scratch set-up, 24.8 pH), the 3.3 dB lost against the core without
-legs at 26.5 pH (-1.24 dBm) come in three parts of about the same size: the shorter base lines
-alone give -2.09 dBm at 126.31 GHz, the shared via stack and comb then -3.22 dBm, and the legs
--4.51 dBm. Legs of 1 pH to the varactor and 3 pH to bank bits 0 and 1 give -3.62 dBm. No fix has
-gone in. The drawn tank needs a lower-loss path from the emitters to every capacitor, both fewer
-via levels or more cuts and shorter legs, and the base lines then re-centred. Until then the
-locked rows judged on the extracted core read about 2.5 GHz high and 2 to 5 dB strong.
+the Metal2 emitter strip up to TopMetal1 and then a TopMetal1 path to each capacitor's top plate.
+The extraction gives capacitance only, and signoff refuses an inductor in a project's extracted
+netlist, so the whole-circuit benches run without this wiring. ``make tank-legs`` writes a copy of
+the extracted core with its series L and R in, as ``scripts/core_wires.py`` works them out from the
+layout script. The scratch runs below are whole-circuit runs on that copy or on the plain extracted
+core, tt and ff_hot in 1.4 ns windows and ss_cold settled over 2.9 ns, at 0.1 ps and seed 1701 +
+code. Those of the redrawn tank are on commit 1064a8c.
 
+The first drawing had the stack under six of the eight emitters only (1.05 pH and 0.58 ohm a side
+with its comb, nearly all of the resistance in the via cuts) and ran a 2 um leg down the inner
+edges of the bank capacitors, all three below the pair (1.6, 7.4 and 13.0 pH to bank bits 2, 1 and
+0, 3.8 pH to the varactor MIM). With these legs tt code 3 at TUNE 0.9 V fell from 123.37 to
+120.78 GHz and from -1.24 to -3.30 dBm with 26.5 pH base lines. Re-centred at 24.8 pH it gave
+120.06 to 126.01 GHz over TUNE 0.2 to 1.6 V with -6.80 to -3.59 dBm, and at ss_cold code 3 did not
+start within 2.9 ns. The loss came in three parts of about the same size: the shorter base lines,
+the shared via stack and comb, and the legs. A leg's inductance in series with its capacitor scales
+that branch's series loss by 1 / (1 - w^2 L C)^2, so the lossy varactor and bank switches load the
+tank harder. Cutting the shared resistance to 0.15 ohm alone gave back only 0.7 dB at TUNE 0.9 V.
+
+The tank is now drawn for a short path. The via stack runs under the whole strip and over the base
+wire (14.1 by 3.0 um a side, against 11.0 by 1.6 um), one TopMetal1 sheet over the stack runs down
+over bank bit 2 and the inner edge of the varactor MIM and up over the pair, and bank bits 1 and 0
+sit in rows above the collector rail with bit 1 nearest. The table gives the series L and R from
+the middle of the stack to each capacitor's centre, the shared part included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - First drawing
+     - Now
+   * - bank bit 2
+     - 2.65 pH, 0.65 ohm
+     - 1.75 pH, 0.19 ohm
+   * - bank bit 1
+     - 8.46 pH, 0.72 ohm
+     - 3.08 pH, 0.20 ohm
+   * - bank bit 0
+     - 14.01 pH, 0.79 ohm
+     - 6.41 pH, 0.22 ohm
+   * - varactor
+     - 4.88 pH, 0.60 ohm
+     - 4.62 pH, 0.20 ohm
+
+The shared part is now 0.52 pH and 0.17 ohm. Each emitter sees about 4 fF more wire capacitance, so
+the base lines went from 26.5 to 26.0 pH to hold tt code 3 at 123.4 GHz at TUNE 0.9 V on the core
+without legs. At 26.0 pH the core gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code, TUNE
+     - Without legs
+     - With legs
+   * - tt, 3, 0.2 V
+     - 120.52 GHz, -2.03 dBm
+     - 118.12 GHz, -3.31 dBm
+   * - tt, 3, 0.9 V
+     - 123.41 GHz, -1.34 dBm
+     - 121.58 GHz, -2.18 dBm
+   * - tt, 3, 1.6 V
+     - 125.36 GHz, -0.95 dBm
+     - 123.92 GHz, -1.57 dBm
+   * - ss_cold, 3, 0.9 V
+     - 119.55 GHz, -4.39 dBm
+     - 118.27 GHz, -6.45 dBm
+   * - ff_hot, 7, 0.2 V
+     - 122.33 GHz, -1.81 dBm
+     - 119.51 GHz, -3.25 dBm
+   * - ff_hot, 7, 1.6 V
+     - 126.64 GHz, -0.89 dBm
+     - 124.81 GHz, -1.72 dBm
+
+At tt the legs now cost 0.6 to 1.3 dB, against 2.1 dB at TUNE 0.9 V in the first drawing, and code
+3 starts at ss_cold with them. They still pull the band down by 1.3 to 2.8 GHz. Re-centred with the
+legs at 24.9 pH, tt code 3 gives 119.84, 123.39 and 125.81 GHz at TUNE 0.2, 0.9 and 1.6 V with
+-4.02, -2.80 and -2.16 dBm (-6.80, -4.51 and -3.59 dBm for the first drawing at 24.8 pH), and
+ss_cold code 3 at TUNE 0.9 V settles at 120.12 GHz with -7.75 dBm, so pout still misses its
+-2 dBm with the legs. Of the paths left, the varactor MIM's weighs most, because that branch
+carries the largest current and its MIM lies outboard of bank bit 2, 11 um from the middle of the
+stack. The locked rows judged on the extracted core therefore read 1.3 to 2.8 GHz high and 0.6 to
+2.1 dB strong. ``signoff sim signoff/vco122.toml tune --corner tt`` on 1064a8c, without the legs,
+gives code 3 from 120.51 to 125.36 GHz with at least -1.55 dBm in band and a reach of 8.74%.

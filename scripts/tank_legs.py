@@ -43,7 +43,7 @@ def slug(name):
 def split(text, shared, legs):
     """The netlist with every tank MIM's emitter side behind its own leg and the side's shared wire.
 
-    shared is (L, R) of the via stack and comb; legs holds (name, drawn side, L, R) for each capacitor.
+    shared is (L, R) of the via stack; legs holds (name, drawn side, L, R) for each capacitor.
     """
     lines = text.split("\n")
     ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
@@ -53,7 +53,7 @@ def split(text, shared, legs):
     found = [(index, capacitor(line)) for index, line in enumerate(lines)]
     found = [(index, device) for index, device in found if device is not None]
 
-    added = ["* tank legs from scripts/tank_legs.py: via stack and comb, then each capacitor's own leg"]
+    added = ["* tank legs from scripts/tank_legs.py: via stack, then each capacitor's own leg"]
     for side in SIDES:
         emitter, other = f"emit{side}", f"emit{'n' if side == 'p' else 'p'}"
         comb = f"{emitter}_comb"

@@ -32,8 +32,8 @@ The whole-circuit benches simulate the drawn core as extracted (capacitance only
 port wires of `design/core_wires.spice`) and every other cell as its schematic with estimated
 wire loads; the Verilog-A model does not exist yet. The wiring inside the core from the pair's
 emitters to the tank capacitors is not in these runs, because signoff takes no inductor in a
-project extraction. Scratch runs with it (`make tank-legs`) read about 2.5 GHz lower and 2 to
-5 dB weaker, so the output power row is met here only without it (`tank_leg_loss` in
+project extraction. Scratch runs with it (`make tank-legs`) read 1.3 to 2.8 GHz lower and 0.6 to
+2.1 dB weaker, so the output power row is met here only without it (`tank_leg_loss` in
 `signoff/pending`). The table is the one that
 `signoff run signoff/vco122.toml` writes to `build/signoff/vco122/spec/table.md`, copied here
 by `make results`; the Status column's wording is signoff's own. The table below comes from
@@ -157,7 +157,7 @@ Layout targets write under `build/`, except the picture:
 |---|---|
 | `make layout` | `build/layout/vco_core.gds`, the drawn core |
 | `make extracted` | `build/extracted/vco_core_merged.spice`, the core extracted by signoff with its parallel fingers merged, which the whole-circuit benches simulate |
-| `make tank-legs` | `build/extracted/vco_core_legs.spice`, the merged core with the series L and R of its tank legs (via stack and comb, then each capacitor's own leg) added, for scratch runs; signoff takes no inductor in a project extraction, so no signoff run uses it |
+| `make tank-legs` | `build/extracted/vco_core_legs.spice`, the merged core with the series L and R of its tank legs (shared via stack, then each capacitor's own leg) added, for scratch runs; signoff takes no inductor in a project extraction, so no signoff run uses it |
 | `make core-wires` | `design/core_wires.spice`, series L and R of the drawn port wires from the layout script's geometry |
 | `make png` | `doc/vco_core_layout.png` |
 
