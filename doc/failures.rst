@@ -415,8 +415,11 @@ At tt the legs now cost 0.6 to 1.3 dB, against 2.1 dB at TUNE 0.9 V in the first
 legs at 24.9 pH, tt code 3 gives 119.84, 123.39 and 125.81 GHz at TUNE 0.2, 0.9 and 1.6 V with
 -4.02, -2.80 and -2.16 dBm (-6.80, -4.51 and -3.59 dBm for the first drawing at 24.8 pH), and
 ss_cold code 3 at TUNE 0.9 V settles at 120.12 GHz with -7.75 dBm, so pout still misses its
--2 dBm with the legs. Of the paths left, the varactor MIM's weighs most, because that branch
-carries the largest current and its MIM lies outboard of bank bit 2, 11 um from the middle of the
-stack. The locked rows judged on the extracted core therefore read 1.3 to 2.8 GHz high and 0.6 to
+-2 dBm with the legs. At tt and TUNE 0.9 V (26.0 pH) the 0.84 dB that the legs still cost splits
+as follows in scratch runs with one part of the legs changed: the shared stack gives back 0.42 dB
+when left out (0.15 dB of it its resistance), the varactor path 0.23 dB when cut from 4.1 to 1 pH,
+and the bank paths 0.12 dB when all are cut to 1 pH. Of the own paths, the varactor MIM's weighs
+most, because that branch carries the largest current and its MIM lies outboard of bank bit 2,
+11 um from the middle of the stack. The locked rows judged on the extracted core therefore read 1.3 to 2.8 GHz high and 0.6 to
 2.1 dB strong. ``signoff sim signoff/vco122.toml tune --corner tt`` on 1064a8c, without the legs,
 gives code 3 from 120.51 to 125.36 GHz with at least -1.55 dBm in band and a reach of 8.74%.
