@@ -9,8 +9,8 @@ at DC. Supply is 3.0 to 3.6 V and temperature 0 to 85 C.
 
 The Colpitts pair's collectors and the buffer's collectors sit on two rails that sg13_hv PMOS
 regulators (`vreg`) hold against ground-referred taps of the bias ladder, so the supply range
-lands on the pass devices and the tank's DC state does not follow VCC. The pair keeps 0.50 to
-0.56 V of collector-base bias at 3.0 V (stack bench, extracted core, in the results below).
+lands on the pass devices and the tank's DC state does not follow VCC. The pair keeps 0.53 to
+0.59 V of collector-base bias at 3.0 V (stack bench, extracted core, in the results below).
 
 ```
  IREF ──► ibias ──┬─ core tail (EN; steered into rail at EN low, 1% trickle) ──┐
