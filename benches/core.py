@@ -12,8 +12,9 @@ from vcomeas.symmetry import FREQUENCY, capacitance_control, imbalance_pct, read
 
 # Operating point of the enabled core at the typical corner
 RAIL = 2.2
-BASE = 1.64
-EMITTER = 0.74
+BASE = 1.65
+EMITTER = 0.77
+EMITTER_CURRENT = 14e-3
 VVAR = 1.18
 SWITCH_NODES = 0.1
 CODES = (0, 7)
@@ -32,12 +33,20 @@ def deck(code, tune, vband):
         f"xcore rail basep basen emitp emitn {TANK_PORTS} 0 vco_core",
         f"xbias rail bmid bmid tail vvar vsw tune b2 b1 b0 {TANK_PORTS} 0 corebias",
         "",
-        "* bases, emitters and rail held at their operating point, each driven in turn",
+        "* bases and rail held at their operating point, each driven in turn",
         f"vrail rail 0 dc {RAIL} ac 0",
         f"vbasep basep 0 dc {BASE} ac 0",
         f"vbasen basen 0 dc {BASE} ac 0",
-        f"vemitp emitp 0 dc {EMITTER} ac 0",
-        f"vemitn emitn 0 dc {EMITTER} ac 0",
+        "",
+        "* sink the tail's share from each emitter, as the whole circuit does",
+        "* A fixed Vbe would drive several times that current at ff_hot. The 1 F capacitors hold",
+        "* the far end of each emitter source at AC ground.",
+        "vemitp emitp emitp_bias dc 0 ac 0",
+        "vemitn emitn emitn_bias dc 0 ac 0",
+        f"iemitp emitp_bias 0 dc {EMITTER_CURRENT}",
+        f"iemitn emitn_bias 0 dc {EMITTER_CURRENT}",
+        "cemitp emitp_bias 0 1",
+        "cemitn emitn_bias 0 1",
         f"vbmid bmid 0 dc {BASE}",
         f"vtail tail 0 dc {EMITTER}",
         "",

@@ -22,8 +22,8 @@ Rbleedb vcc bleedb 82
 * Core tail into a copy of the core pair's emitters
 * A resistor to VCC cannot take the 1 mA that the core tail still sinks at EN low at ss and
 * 85 C, and the tail node then saturates both tail cascodes.
-XQtailp vcc vbc tailc 0 npn13G2 Nx=8
-XQtailn vcc vbc tailc 0 npn13G2 Nx=8
+XQtailp vcc vbc tailc 0 npn13G2 Nx=12
+XQtailn vcc vbc tailc 0 npn13G2 Nx=12
 Vvbc vbc_src 0 1.7
 Rvbc vbc_src vbc 40
 

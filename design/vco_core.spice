@@ -2,9 +2,10 @@
 .subckt vco_core rail basep basen emitp emitn gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n gate0 gate1 gate2 gnd
 
 * Colpitts pair
-* Nx = 8 gives the gm to start at code 7 with the bank's low Q, at 14 mA each
-Xqp rail basep emitp gnd npn13G2 Nx=8
-Xqn rail basen emitn gnd npn13G2 Nx=8
+* Nx = 12 holds each emitter near the current density of peak fT at 14 mA a side, and gives
+* the gm to start code 7 at ss_cold with the bank's low Q; Nx = 8 and 10 did not start there.
+Xqp rail basep emitp gnd npn13G2 Nx=12
+Xqn rail basen emitn gnd npn13G2 Nx=12
 
 * Fixed capacitance
 * Kept small for the centring trim.

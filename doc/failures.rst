@@ -173,6 +173,9 @@ runs at 0.1 ps) shows the same at ss_cold: codes 4 to 7 do not oscillate at TUNE
 at TUNE 1.6 V, and the power falls by about 1 dB a code, from -2.75 dBm on code 0 to -5.90 dBm on
 code 3 at TUNE 0.2 V. Every code starts at tt and ff_hot.
 
+The pair has since gone to Nx = 12, and codes 3 to 7 then start at ss_cold at both tune ends in
+scratch runs (entry "Pair past the current density of peak fT").
+
 Operating point of the whole circuit with the regulators
 --------------------------------------------------------
 With the two collector-rail regulators in, the operating point at ff_hot, and then at tt and
@@ -222,8 +225,8 @@ to 0.155 V, and 3.3 kohm to VCC cannot carry it. The tail node fell to 0.19 V, t
 junctions of both tail cascodes were forward biased, the mirror sat at 0.09 V of Vce, and the first
 time point failed in ``xqcore1``. In the whole circuit the core emitters hold the tail at 1.16 V
 (operating point with EN low). With 1 kohm to VCC, or with a copy of the core pair's emitters as
-the load, the deck runs. The bench now loads the tail with two npn13G2 (Nx = 8) whose bases sit on
-1.7 V through 40 ohm, as the pair sits on its ``vbc`` tap. At ss, 3.0 V and 85 C this gives a tail of
+the load, the deck runs. The bench now loads the tail with two npn13G2 (Nx = 8 then, 12 now, as
+the pair) whose bases sit on 1.7 V through 40 ohm, as the pair sits on its ``vbc`` tap. At ss, 3.0 V and 85 C this gives a tail of
 0.98 V and a mirror node of 0.176 V, against 0.1756 V in the whole circuit. The bench's IREF source
 also went from 1 Mohm to VCC to 1 Mohm to ground, as on the test board. The old source made idet
 3% higher in the bench than in the whole circuit (414.1 against 401.3 uA at ss_cold).
@@ -434,3 +437,139 @@ most, because that branch carries the largest current and its MIM lies outboard 
 11 um from the middle of the stack. The locked rows judged on the extracted core therefore read 1.3 to 2.8 GHz high and 0.6 to
 2.1 dB strong. ``signoff sim signoff/vco122.toml tune --corner tt`` on 1064a8c, without the legs,
 gives code 3 from 120.51 to 125.36 GHz with at least -1.55 dBm in band and a reach of 8.74%.
+
+Pair past the current density of peak fT
+----------------------------------------
+With Nx = 8 each side of the Colpitts pair carries 14 mA, 1.75 mA an emitter, past the current
+density of peak fT, and code 7 at TUNE 0.2 V does not start at ss_cold. Scratch runs of the whole
+circuit with the schematic core and only the pair's Nx and the base lines changed (1.4 ns windows
+at 0.1 ps, code 3 unless named) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair, base lines
+     - tt, code 3, TUNE 0.2 / 0.9 / 1.6 V
+     - ss_cold, code 7, TUNE 0.2 V
+   * - Nx = 8, 26.5 pH
+     - 124.48 / 128.51 / 131.45 GHz, -2.64 / -1.87 / -1.45 dBm
+     - does not start
+   * - Nx = 10, 23.5 pH
+     - 128.84 GHz, -1.35 dBm at TUNE 0.9 V
+     - does not start
+   * - Nx = 12, 21 pH
+     - 125.08 / 129.02 / 131.58 GHz, -1.63 / -1.11 / -0.80 dBm
+     - 116.82 GHz, -8.69 dBm
+
+The pair is now Nx = 12 on each side. In the drawn core each side is still one PCell with all
+twelve emitters in one row, its inner ring edge 0.2 um from the axis (``pair_gap``), so the emitter
+strip reaches 24.8 um out from the axis against 18.6 um before. The pair then runs 6.2 um past the
+edge that the varactor capacitor sets, so the TopMetal1 sheet, and with it the via stack under the
+whole strip, now reach out to the pair's outer end. The sheet covers 8.2 um of the varactor MIM's
+top plate instead of 2 um. The varactor capacitors sit 0.3 um lower, 0.6 um under the stack,
+because the stack's Metal5 now runs more than 10 um along their bottom plates (rule M5.f). The
+core stays 65.96 um wide and grows 0.3 um in height. The innermost emitter lies 0.9 um inboard of
+the stack's inner edge, which the TopMetal1 space to the fixed capacitor's pad sets.
+
+``scripts/core_wires.py`` gives these wires a side, each capacitor's path counted from the middle
+of the stack with the shared part included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Nx = 8
+     - Nx = 12
+   * - base port wire
+     - 5.08 pH, 0.71 ohm
+     - 7.37 pH, 0.94 ohm
+   * - emitter port wire
+     - 0.52 pH, 0.23 ohm
+     - 0.87 pH, 0.215 ohm
+   * - shared via stack
+     - 0.52 pH, 0.17 ohm
+     - 0.45 pH, 0.13 ohm
+   * - to bank bit 2
+     - 1.75 pH, 0.19 ohm
+     - 2.43 pH, 0.15 ohm
+   * - to bank bit 1
+     - 3.08 pH, 0.20 ohm
+     - 3.90 pH, 0.17 ohm
+   * - to bank bit 0
+     - 6.41 pH, 0.22 ohm
+     - 7.02 pH, 0.19 ohm
+   * - to the varactor
+     - 4.62 pH, 0.20 ohm
+     - 3.66 pH, 0.15 ohm
+
+The symmetry bench held the core at the typical corner's base and emitter voltages at every
+corner. With Nx = 12 that drove 43 mA an emitter side at ff_hot, and the emitter read a negative
+capacitance at 123 GHz. The bench now sinks the tail's 14 mA from each emitter and holds the bases
+at 1.65 V, the typical operating point with Nx = 12. The worst imbalance is 0.073% at tt, 0.069% at
+ss_cold and 0.070% at ff_hot (``signoff run signoff/vco_core.toml``, which passes with its planted
+fault caught). The detector bench's copy of the pair's emitters on the core tail is Nx = 12 as
+well. The detector bench has not been run again.
+
+On the extracted core at 26.0 pH, tt code 3 at TUNE 0.9 V fell to 110.56 GHz (first fit, varactor
+capacitors 0.3 um higher), and 18.6 and 19.2 pH gave 123.58 and 122.32 GHz. The base lines are
+now 18.7 pH. Scratch runs of the whole circuit on the extracted core, with and without the tank
+legs of ``make tank-legs``, in 1.4 ns windows at 0.1 ps and seed 1701 + code, against the Nx = 8
+figures of the entry above (26.0 pH, 1064a8c, ss_cold settled over 2.9 ns there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code, TUNE
+     - Nx = 12, no legs
+     - Nx = 12, legs
+     - Nx = 8, no legs
+     - Nx = 8, legs
+   * - tt, 3, 0.2 V
+     - 120.58 GHz, -1.61 dBm
+     - 118.58 GHz, -2.45 dBm
+     - 120.52 GHz, -2.03 dBm
+     - 118.12 GHz, -3.31 dBm
+   * - tt, 3, 0.9 V
+     - 123.37 GHz, -1.07 dBm
+     - 121.85 GHz, -1.73 dBm
+     - 123.41 GHz, -1.34 dBm
+     - 121.58 GHz, -2.18 dBm
+   * - tt, 3, 1.6 V
+     - 125.00 GHz, -0.73 dBm
+     - 123.65 GHz, -1.23 dBm
+     - 125.36 GHz, -0.95 dBm
+     - 123.92 GHz, -1.57 dBm
+   * - ss_cold, 3, 0.9 V
+     - 119.35 GHz, -3.26 dBm
+     - 118.05 GHz, -4.06 dBm
+     - 119.55 GHz, -4.39 dBm
+     - 118.27 GHz, -6.45 dBm
+   * - ss_cold, 7, 0.2 V
+     - 113.63 GHz, -7.09 dBm
+     - not settled at 1.4 ns
+     - does not start
+     - not run
+   * - ff_hot, 7, 0.2 V
+     - 123.06 GHz, -1.57 dBm
+     - 120.66 GHz, -2.64 dBm
+     - 122.33 GHz, -1.81 dBm
+     - 119.51 GHz, -3.25 dBm
+
+At tt the larger pair gives 0.2 to 0.4 dB more without the legs and 0.3 to 0.9 dB more with them,
+and at ss_cold code 3 gives 1.1 and 2.4 dB more. The legs now cost 0.5 to 1.1 dB and pull the band
+down by 1.3 to 2.4 GHz, against 0.6 to 2.1 dB and 1.3 to 2.8 GHz with Nx = 8. Every code from 3 to
+7 starts at ss_cold without the legs. At TUNE 0.2 V codes 3 to 7 give 116.17, 115.36, 114.83,
+114.16 and 113.63 GHz with -3.96, -4.75, -5.41, -6.22 and -7.09 dBm, and at TUNE 1.6 V codes 5 to
+7 give 119.03, 118.18 and 117.51 GHz with -4.45, -5.23 and -6.04 dBm. With the legs, code 7 at
+ss_cold and TUNE 0.2 V still grows at 1.4 ns, and the window ending at 2.9 ns reads 112.00 GHz
+with -11.52 dBm. Codes 0 to 2 at ss_cold, codes 3 and 4 at ss_cold and TUNE 1.6 V, and ``make
+code-map`` were not run on this core.
+
+The larger pair also adds capacitance on the tank, so code 3 spans 4.42 GHz at tt against
+4.84 GHz, 9% less, and ff_hot code 7 at TUNE 0.2 V moves 0.72 GHz further above the 121 GHz limit.
+The base lines fall from 26.0 to 18.7 pH while the base port wire grows by 2.3 pH. ``signoff sim
+signoff/vco122.toml tune --corner tt`` on this tree gives code 3 from 120.56 to 124.99 GHz with at
+least -1.50 dBm and a reach of 7.86%, so cover_high misses by 9 MHz at tt, where the Nx = 8 core
+reached 125.36 GHz. The narrower code leaves the band off centre at 123.4 GHz. With 18.6 pH base
+lines (123.58 GHz at TUNE 0.9 V) the same bench gives 120.77 to 125.21 GHz with at least
+-1.56 dBm, which meets both coverage rows at tt with 0.21 to 0.23 GHz to spare.

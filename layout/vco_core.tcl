@@ -1,7 +1,7 @@
 # Colpitts core layout
 
 # Device sizes, as in design/vco_core.spice
-set npn_per_side 8
+set npn_per_side 12
 set varactor_width 30.0
 set varactor_length 0.25
 set varactor_fingers 15
@@ -16,7 +16,7 @@ set bank_side {1 1 -1}
 
 # Pair and its wires
 # The kit's PCell draws all emitters of one npn13G2 in one row at its own pitch.
-set npn_columns 8
+set npn_columns 12
 set npn_pitch 1.85
 set leg_width 2.0
 set base_depth 2.2
@@ -248,9 +248,12 @@ set bank_bottom $row_edge(-1)
 tag gnd metal1 0 [lindex $ties 0]
 
 # Varactor capacitors, outboard of the bank
+# Each sits 0.6 um under the emitter stack, because a long pair runs that stack's Metal5 more than
+# 10 um along its bottom plate.
 set varactor_plate [expr {$varactor_mim + 1.2}]
 set varactor_x [expr {-($axis + $bank_widest + 1.2 + $plate_gap + $varactor_plate / 2.0)}]
-set varactor_y [expr {$tank_top - $varactor_plate / 2.0}]
+set varactor_top [expr {-($base_depth + 0.6)}]
+set varactor_y [expr {$varactor_top - $varactor_plate / 2.0}]
 set cell [generate cap_cmim w $varactor_mim l $varactor_mim]
 place $cell $varactor_x $varactor_y
 place $cell [expr {-$varactor_x}] $varactor_y
@@ -300,9 +303,11 @@ tag well metal2 0 $well_y
 # One TopMetal1 plate over the emitter stack runs down over the inner edge of the varactor capacitor's
 # top plate and over the bank capacitors below the pair, and up over the pair onto those above it, in
 # each direction as far as the middle of the farthest. Each top plate lies 0.8 um inside its cell.
+# A pair too long to end there, its inner ring edge pair_gap / 2 from the axis, takes the sheet out to its outer end.
 set comb_right [expr {-($axis + 0.8)}]
-set comb_left [expr {$varactor_x + $varactor_plate / 2.0 - 0.8 - $leg_width}]
-set comb_bottom [expr {$tank_top - 0.8 - $leg_width}]
+set pair_length [expr {0.925 + ($npn_columns - 1) * $npn_pitch + 3.35}]
+set comb_left [expr {min($varactor_x + $varactor_plate / 2.0 - 0.8 - $leg_width, -($pair_gap / 2.0 + $pair_length))}]
+set comb_bottom [expr {$varactor_top - 0.8 - $leg_width}]
 set comb_top 0.77
 foreach bit {0 1 2} {
     set comb_bottom [expr {min($comb_bottom, $bank_centre($bit))}]

@@ -26,7 +26,7 @@ MU0_4PI = 1e-7
 
 NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "leg_width", "base_depth", "rail_top", "fixed_reach", "fixed_pad",
          "bank_mim", "bank_side", "switch_width", "switch_length", "switch_fingers", "bank_strap_height", "row_gap",
-         "switch_gap", "via_pad", "varactor_mim", "plate_gap", "plate_space")
+         "switch_gap", "via_pad", "varactor_mim", "plate_gap", "plate_space", "pair_gap")
 
 # Fixed offsets of the kit's cells and of the script's rows (um)
 BLOCK_TOP = -3.33 - 1.0
@@ -35,6 +35,8 @@ EMITTER_STRIP = (-0.785, 0.77)
 BASE_TOP = -1.02
 BASE_LABEL = 3.6
 STRIP_REACH = 0.925
+RING_REACH = 3.35
+VARACTOR_TOP = -0.6
 TOPMETAL_SPACE = 1.64
 
 
@@ -143,7 +145,9 @@ def pair_places(v):
     plate = v["varactor_mim"] + 1.2
     tank_top = -(v["base_depth"] + 0.3)
     varactor_x = -(axis + max(v["bank_mim"]) + 1.2 + v["plate_gap"] + plate / 2)
-    comb = (varactor_x + plate / 2 - PLATE_INSET - v["leg_width"], -(axis + PLATE_INSET))
+    pair_length = STRIP_REACH + (v["npn_columns"] - 1) * v["npn_pitch"] + RING_REACH
+    comb = (min(varactor_x + plate / 2 - PLATE_INSET - v["leg_width"], -(v["pair_gap"] / 2 + pair_length)),
+            -(axis + PLATE_INSET))
     first = comb[0] + STRIP_REACH
     emitters = [first + column * v["npn_pitch"] for column in range(round(v["npn_columns"]))]
 
@@ -167,7 +171,7 @@ def pair_places(v):
         capacitors.append((f"bank bit {bit}", (-(axis + 0.6 + side / 2), y), side))
         row_edge[row] += row * height
         plate_edge[row] = y + row * (half + v["plate_space"])
-    capacitors.append(("varactor", (varactor_x, tank_top - plate / 2), v["varactor_mim"]))
+    capacitors.append(("varactor", (varactor_x, VARACTOR_TOP - v["base_depth"] - plate / 2), v["varactor_mim"]))
     return emitters, comb, capacitors
 
 
@@ -231,7 +235,7 @@ def tank_paths(v):
     stack += VIA_OHMS["topvia1"] / cut_count("topvia1", length - 0.64, height - 0.64)
     feed = ((stack_left + stack_right) / 2, (stack_bottom + stack_top) / 2)
     sheet = (stack_left + right) / 2
-    foot = -(v["base_depth"] + 0.3) - PLATE_INSET - v["leg_width"] / 2
+    foot = VARACTOR_TOP - v["base_depth"] - PLATE_INSET - v["leg_width"] / 2
 
     # Shared by every capacitor of one side
     shared = [Segment("z", bottom, top, feed, length, height, 1.0, 0.0)]

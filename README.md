@@ -32,9 +32,9 @@ The whole-circuit benches simulate the drawn core as extracted (capacitance only
 port wires of `design/core_wires.spice`) and every other cell as its schematic with estimated
 wire loads; the Verilog-A model does not exist yet. The wiring inside the core from the pair's
 emitters to the tank capacitors is not in these runs, because signoff takes no inductor in a
-project extraction. Scratch runs with it (`make tank-legs`) read 1.3 to 2.8 GHz lower and 0.6 to
-2.1 dB weaker, so the output power row is met here only without it (`tank_leg_loss` in
-`signoff/pending`). The table is the one that
+project extraction. Scratch runs with it (`make tank-legs`, Nx = 12 pair) read 1.3 to 2.0 GHz
+lower and 0.5 to 0.8 dB weaker at tt and ss_cold, so the output power row is met here only
+without it (`tank_leg_loss` in `signoff/pending`). The table is the one that
 `signoff run signoff/vco122.toml` writes to `build/signoff/vco122/spec/table.md`, copied here
 by `make results`; the Status column's wording is signoff's own. The table below comes from
 the clean-clone `.ci/run` of commit fc781b0, which took 61 minutes on 8 cores
