@@ -23,9 +23,9 @@ Xdetector vcc gnd outp outn idet vdet detector
 Xtestmux vcc gnd vdet isns tune tsel_det tsel_isns tsel_tune test testmux
 
 * base and emitter lines
-* 18.7 pH puts code 3 near 123.4 GHz with TUNE at 0.9 V on the typical corner, extracted core
-Xlbp basep bmid lline l=18.7p
-Xlbn basen bmid lline l=18.7p
+* 18.6 pH centres code 3 on 123 GHz over TUNE 0.2 to 1.6 V on the typical corner, extracted core
+Xlbp basep bmid lline l=18.6p
+Xlbn basen bmid lline l=18.6p
 Xlep emitp tailc lline l=150p
 Xlen emitn tailc lline l=150p
 

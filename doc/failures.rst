@@ -511,10 +511,10 @@ fault caught). The detector bench's copy of the pair's emitters on the core tail
 well. The detector bench has not been run again.
 
 On the extracted core at 26.0 pH, tt code 3 at TUNE 0.9 V fell to 110.56 GHz (first fit, varactor
-capacitors 0.3 um higher), and 18.6 and 19.2 pH gave 123.58 and 122.32 GHz. The base lines are
-now 18.7 pH. Scratch runs of the whole circuit on the extracted core, with and without the tank
+capacitors 0.3 um higher), and 18.6 and 19.2 pH gave 123.58 and 122.32 GHz. Scratch runs of the whole circuit on the extracted core, with and without the tank
 legs of ``make tank-legs``, in 1.4 ns windows at 0.1 ps and seed 1701 + code, against the Nx = 8
-figures of the entry above (26.0 pH, 1064a8c, ss_cold settled over 2.9 ns there):
+figures of the entry above (26.0 pH, 1064a8c, ss_cold settled over 2.9 ns there), with 18.7 pH base
+lines:
 
 .. list-table::
    :header-rows: 1
@@ -572,4 +572,5 @@ signoff/vco122.toml tune --corner tt`` on this tree gives code 3 from 120.56 to 
 least -1.50 dBm and a reach of 7.86%, so cover_high misses by 9 MHz at tt, where the Nx = 8 core
 reached 125.36 GHz. The narrower code leaves the band off centre at 123.4 GHz. With 18.6 pH base
 lines (123.58 GHz at TUNE 0.9 V) the same bench gives 120.77 to 125.21 GHz with at least
--1.56 dBm, which meets both coverage rows at tt with 0.21 to 0.23 GHz to spare.
+-1.56 dBm, which meets both coverage rows at tt with 0.21 to 0.23 GHz to spare and centres
+code 3 on 123.0 GHz, so the base lines are now 18.6 pH.
