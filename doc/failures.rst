@@ -173,8 +173,11 @@ runs at 0.1 ps) shows the same at ss_cold: codes 4 to 7 do not oscillate at TUNE
 at TUNE 1.6 V, and the power falls by about 1 dB a code, from -2.75 dBm on code 0 to -5.90 dBm on
 code 3 at TUNE 0.2 V. Every code starts at tt and ff_hot.
 
-The pair has since gone to Nx = 12, and codes 3 to 7 then start at ss_cold at both tune ends in
-scratch runs (entry "Pair past the current density of peak fT").
+The pair has since gone to Nx = 12 (entry "Pair past the current density of peak fT"). With the
+base lines at 18.6 pH, ``make code-map`` of 85fd41f finds every code starting at all three
+corners at both tune ends. Code 7 at ss_cold and TUNE 0.2 V gives 113.82 GHz with -7.19 dBm, and
+the power at ss_cold still falls about 0.7 dB a code. Neighbouring codes overlap by 3.2 to 4.3 GHz,
+since each code now spans 3.8 to 4.9 GHz.
 
 Operating point of the whole circuit with the regulators
 --------------------------------------------------------
