@@ -218,9 +218,10 @@ Findings on the first cut
      - blocking
      - Four attempts, none enough (``doc/failures.rst``, "Coverage at the slow and fast
        corners"); the tank needs more tuning range against its fixed capacitance. The code map
-       is a make target.
-     - tune bench, rows cover_low and cover_high (pending); ``make code-map``
-       (``doc/generated/code_map.csv``: codes 4 to 7 do not start at ss_cold).
+       is a make target. The pair went from Nx = 8 to Nx = 12, near the current density of peak
+       fT, and every code now starts at every corner, at 9% less span a code.
+     - tune bench, rows cover_low and cover_high (pending); ``make code-map`` of 85fd41f
+       (``doc/generated/code_map.csv``: every code starts; codes span 3.8 to 4.9 GHz).
    * - DR23
      - The detector deck stopped in its operating point at ss and 85 C.
      - serious
