@@ -337,6 +337,11 @@ saturation and its gain falls. A 50 kohm bleed in place of 200 kohm cut it only 
 34.3 mV at ff, 3.0 V, 85 C (scratch operating point), so no change has gone in. The other misses
 remain (run of 67c2b5e); each case is listed in ``signoff/pending``.
 
+With the Nx = 12 pair (run of 85fd41f) code 3 starts at every crossing. At ss process and 85 C it
+gives only -8.00 dBm (wcs, 3.0 V), -7.74 dBm (wcs, 3.6 V) and -7.34 dBm (bcs, 3.6 V), and code 0
+-4.87 to -5.17 dBm there, so the output power misses at the slow and hot crossings. The bias and
+loop misses are unchanged.
+
 Phase noise from the varactor well
 ----------------------------------
 With the bias nodes added to the phase-noise estimate (pnoise bench, ``signoff sim`` of dff72af),
