@@ -199,7 +199,7 @@ Findings on the first cut
        rhigh divider.
      - serious
      - The gate reservoir filters the divider above 6.6 to 16 kHz over the corners (make tune-port),
-       to 4.6 to 5.0 nV/rtHz at the gates at 1 MHz; 1 kohm to each gate remains. The
+       to 4.6 to 5.1 nV/rtHz at the gates at 1 MHz; 1 kohm to each gate remains. The
        estimate now adds the rail, base midpoint, tail, well and switch bias through their
        sensitivities; the varactor well, fed from the ladder without a reservoir, sets it (-61.6
        dBc/Hz at tt), and no fix has gone in.
