@@ -64,7 +64,7 @@ echo "# file stop_s window_s frequency_hz setting_dbm" > detector_runs.txt
 * Read with the source off
 alterparam drive=0
 reset
-tran 0.2p $stop $start 0.2p
+tran 0.4p $stop $start 0.4p
 let vdiff = v(outp) - v(outn)
 wrdata detector_off vdiff v(test)
 echo "detector_off $stop $window 122e9 off" >> detector_runs.txt
@@ -75,7 +75,7 @@ set index = 0
 foreach setting -10 -8 -6 -4 -2 0 2 3
   alterparam pdbm=$setting
   reset
-  tran 0.2p $stop $start 0.2p
+  tran 0.4p $stop $start 0.4p
   let vdiff = v(outp) - v(outn)
   wrdata detector_p$index vdiff v(test)
   echo "detector_p$index $stop $window 122e9 $setting" >> detector_runs.txt

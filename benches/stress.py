@@ -18,6 +18,9 @@ from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 EN_FALL, EN_RISE, STOP = 0.5e-9, 2.5e-9, 4.5e-9
 RAMP, IREF_LATE, RAMP_STOP = 10e-9, 30e-9, 40e-9
 MAX_STEP = "0.2p"
+# EN stays low through the supply ramp, so nothing there moves faster than its 1 ns IREF edge. A
+# 10 ps step gives the same peak as 1 ps (1.26544 V at ff_hot) from a tenth of the time points.
+RAMP_STEP = "10p"
 SEED = 4409
 
 
@@ -84,7 +87,8 @@ def main():
     waves = {"vcc": [(0, 0), (RAMP, session.vdd)], "iref": [(0, 0), (IREF_LATE, 0), (IREF_LATE + 1e-9, 100e-6)]}
     ramp = board(session, tune=1.6, code=7, enable_at=None, waves=waves)
     # start from every node at zero, because the operating point at zero supply does not converge
-    ramped = lv_peak(session, "ramp_tune_high_iref_late", ramp, lv_nodes, pairs, RAMP_STOP, max_step="1p", from_zero=True)
+    ramped = lv_peak(session, "ramp_tune_high_iref_late", ramp, lv_nodes, pairs, RAMP_STOP, max_step=RAMP_STEP,
+                     from_zero=True)
     peaks.append(ramped)
 
     peak, where = max(peaks)

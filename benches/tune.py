@@ -14,6 +14,9 @@ BAND_LOW, BAND_HIGH = 121e9, 125e9
 # The code search's own run at 0.9 V is the fourth point of the curve.
 TUNES = [0.2, 0.48, 0.76, 0.9, 1.25, 1.6]
 SEED = 1701
+# The ends lie off the varactor's C-V step, where the last two windows of a 2.9 ns run agree
+# within 1.5 MHz at every corner, so their settled runs stop at 2.4 ns.
+END_STOP = 2.4e-9
 
 
 def main():
@@ -32,7 +35,8 @@ def main():
         if tune == 0.9:
             result = middle
         else:
-            result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code, settle=settle)
+            result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code, settle=settle,
+                                    stop=END_STOP if settle else None)
         curve.append((tune, result))
         print(f"code {code}, tune {tune:.2f} V: {result.final.freq / 1e9:.4f} GHz "
               f"({result.short.freq / 1e9:.4f} GHz early), {result.final.power_dbm:.2f} dBm, "

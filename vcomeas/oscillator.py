@@ -124,11 +124,16 @@ def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_S
     return result
 
 
-def pick_code(session, density, seed, vcc=None):
-    """Start at code 3 and move by the known step until TUNE 0.9 V sits near the target."""
+def pick_code(session, density, seed, vcc=None, settle=False):
+    """Start at code 3 and move by the known step until TUNE 0.9 V sits near the target.
+
+    With settle set, every run after the first goes on until settled. The search mostly ends on
+    the code it moved to, so the caller can take that run as its settled one at 0.9 V.
+    """
     code, tried = 3, {}
-    for _ in range(TRIES):
-        result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc)
+    for attempt in range(TRIES):
+        result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc,
+                     settle=settle and attempt > 0)
         tried[code] = result
         print(f"coarse: code {code} at 0.9 V gives {result.short.freq / 1e9:.3f} GHz", flush=True)
         move = round((result.short.freq - TARGET) / STEP)
