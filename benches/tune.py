@@ -14,8 +14,8 @@ BAND_LOW, BAND_HIGH = 121e9, 125e9
 # The code search's own run at 0.9 V is the fourth point of the curve.
 TUNES = [0.2, 0.48, 0.76, 0.9, 1.25, 1.6]
 SEED = 1701
-# The ends lie off the varactor's C-V step, where the last two windows of a 2.9 ns run agree
-# within 1.5 MHz at every corner, so their settled runs stop at 2.4 ns.
+# The ends lie off the varactor's C-V step and settle sooner than mid-tune, so their settled runs
+# stop at 2.4 ns. There the last two windows agree within 4.2 MHz (ss_cold, TUNE 1.6 V).
 END_STOP = 2.4e-9
 
 
