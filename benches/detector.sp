@@ -48,6 +48,11 @@ Ctester test 0 0.2p
 * Use KLU, which runs this deck about 20% faster than Sparse with the same readings to 7 digits
 .option method=gear reltol=1e-4 klu
 
+* Step at 0.4 ps, which takes half the time of 0.2 ps. The coarser step reads about 1% less on
+* TEST at every power, so the typical curve must be made at the same step (make detector-curve).
+* Each through its own curve, the 0.2 and 0.4 ps decks read 0.197 and 0.196 dB at tt and 0 C,
+* and 0.488 and 0.510 dB at ss_cold and 85 C.
+
 .control
 set wr_singlescale
 set wr_vecnames
