@@ -248,7 +248,10 @@ Findings on the first cut
      - serious
      - Bit steps in a bench of their own and the full code map in ``make code-map``; frequency
        runs at a fixed 0.1 ps step with the trapezoidal rule's warping taken out, which halves
-       them.
+       them. The detector deck runs at 0.4 ps with its curve made at that step, push reuses the
+       code search's settled run, the tune ends settle by 2.4 ns, and the stress bench's supply
+       ramp steps at 10 ps. Tune still needs about 11 CPU minutes a corner under load
+       (``bench_cost`` in ``signoff/pending``).
      - ``make cost`` (``doc/generated/cost.csv``).
    * - DR27
      - Set-up failed on a fresh Debian machine, because pip into the system Python is refused.
