@@ -23,9 +23,10 @@ Xdetector vcc gnd outp outn idet vdet detector
 Xtestmux vcc gnd vdet isns tune tsel_det tsel_isns tsel_tune test testmux
 
 * base and emitter lines
-* 18.6 pH centres code 3 on 123 GHz over TUNE 0.2 to 1.6 V on the typical corner, extracted core
-Xlbp basep bmid lline l=18.6p
-Xlbn basen bmid lline l=18.6p
+* 18.635 pH sets the mid-tune band, ss_cold code 0 to ff_hot code 7 (3.85 GHz wide), in the middle
+* of 121 to 125 GHz, extracted core
+Xlbp basep bmid lline l=18.635p
+Xlbn basen bmid lline l=18.635p
 Xlep emitp tailc lline l=150p
 Xlen emitn tailc lline l=150p
 
