@@ -582,3 +582,15 @@ reached 125.36 GHz. The narrower code leaves the band off centre at 123.4 GHz. W
 lines (123.58 GHz at TUNE 0.9 V) the same bench gives 120.77 to 125.21 GHz with at least
 -1.56 dBm, which meets both coverage rows at tt with 0.21 to 0.23 GHz to spare and centres
 code 3 on 123.0 GHz, so the base lines are now 18.6 pH.
+
+Mid-tune band missed at ff_hot with the Nx = 12 pair
+----------------------------------------------------
+The clean-clone ``.ci/run`` of a600421 (18.6 pH base lines) failed on the row main: at ff_hot the
+lowest band, code 7, gave 125.047 GHz at TUNE 0.9 V, over 125 GHz, while ss_cold code 0 gave
+121.200 GHz. The larger pair narrowed each code and the bank's reach, so the mid-tune figures of
+the two extreme codes at the two extreme corners now span 3.85 GHz of the 4 GHz window. The base
+lines now put that span in the middle of the window. ``signoff sim signoff/vco122.toml top`` gave
+121.126 and 124.973 GHz at 18.635 pH, and 121.074 and 124.919 GHz at 18.66 pH, which the lines
+now are: 74 and 81 MHz to spare. That margin is small against the corner spread. A wider bank reach would give more,
+and it has not been tried.
+
