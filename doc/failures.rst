@@ -219,6 +219,11 @@ No band code covers 121 to 125 GHz at ss_cold, because code 0, the highest band,
 The tank needs more tuning range relative to its fixed capacitance before the bank can cover
 the corner spread; the rows stay on the pending list with these figures.
 
+The pair has since gone to Nx = 12 for start-up and power (entry "Pair past the current density
+of peak fT"). Its capacitance narrows each code, and the clean-clone ``.ci/run`` of f85f638 gives
+122.62 GHz at ss_cold (code 0, TUNE 1.6 V) and 123.13 GHz at ff_hot (code 7, TUNE 0.2 V), each
+about 0.6 to 0.9 GHz further from its limit than with Nx = 8. This was not an attempt at coverage.
+
 Tail node collapsing in the detector bench at ss and 85 C
 ---------------------------------------------------------
 The stop in the detector bench at ss_cold and 85 C (entry above) came from the bench's load on the
