@@ -210,8 +210,9 @@ Findings on the first cut
      - blocking
      - The tank noise runs from the EN edge to the end of the run, as 101 seeded sines that
        carry the ``.noise`` density of the tank, with the mismatch samples as the DC asymmetry.
-     - ``make solver-checks`` (t90 moves 0.20% at ss_cold, extracted core); startup row, 0.66
-       to 1.29 ns over five samples (whole ``signoff run`` finished 14:25 UTC).
+     - ``make solver-checks`` (t90 moves 0.23% at ss_cold, extracted core, Nx = 12 pair, run
+       after the CI run of f85f638); startup row, 0.50 to 0.53 ns over five samples (clean-clone
+       ``.ci/run`` of f85f638).
    * - DR22
      - No code covers 121 to 125 GHz at ss_cold (code 0 tops out at 123.65 GHz), and codes 4
        and 7 do not start there.
