@@ -6,10 +6,10 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 export PDK_ROOT
 PYTHON := $(VENV)/bin/python
 
-.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost layout png core-wires extracted tank-legs code-map
+.PHONY: main test setup pytest signoff detector-curve vce-table varactor-cv solver-checks results cost layout png core-wires extracted wired code-map
 
 # whole circuit at the typical corner
-main: setup layout extracted
+main: setup layout extracted wired
 	signoff sim signoff/vco122.toml top --corner tt
 
 # unit tests, then every configuration in full
@@ -34,19 +34,19 @@ signoff:
 	done
 
 # typical curve of the detector
-detector-curve:
+detector-curve: setup wired
 	$(PYTHON) scripts/detector_curve.py
 
 # Vce of every HBT at the supply and temperature extremes
-vce-table:
+vce-table: setup wired
 	$(PYTHON) scripts/vce_table.py
 
 # varactor C-V with its MIM at the slow and fast corners
-varactor-cv:
+varactor-cv: setup wired
 	$(PYTHON) scripts/varactor_cv.py
 
 # frequency against the maximum step, start-up against step and reltol
-solver-checks: setup extracted
+solver-checks: setup extracted wired
 	$(PYTHON) scripts/solver_checks.py
 
 # results table of the last signoff run into the README
@@ -65,7 +65,7 @@ build/layout/vco_core.gds: layout/vco_core.tcl layout/kit_pcell.py
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco_core.tcl < /dev/null
 	test -s $@
 
-signoff: layout extracted
+signoff: layout extracted wired
 
 # picture of the drawn core for the documents
 png: doc/vco_core_layout.png
@@ -86,24 +86,27 @@ build/extracted/vco_core_merged.spice: build/layout/vco_core.gds scripts/merge_f
 	signoff extract signoff/vco_core.toml vco_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice $@
 
-# the same with the series L and R of the tank legs inside the core, for scratch runs
-# Signoff takes only kit devices, resistors and capacitors in a project extraction, so it cannot simulate this one.
-tank-legs: build/extracted/vco_core_legs.spice
+# drawn paths inside the core as inductor2 instances, in its extraction and in a copy of its schematic
+wired: build/wired/vco_core.extracted.spice build/wired/vco_core.schematic.spice
 
-build/extracted/vco_core_legs.spice: build/extracted/vco_core_merged.spice layout/vco_core.tcl scripts/tank_legs.py \
+build/wired/vco_core.extracted.spice: build/extracted/vco_core_merged.spice layout/vco_core.tcl scripts/inner_wires.py \
 		scripts/core_wires.py | setup
-	$(PYTHON) scripts/tank_legs.py layout/vco_core.tcl $< $@
+	$(PYTHON) scripts/inner_wires.py layout/vco_core.tcl $< $@
+
+build/wired/vco_core.schematic.spice: design/vco_core.spice layout/vco_core.tcl scripts/inner_wires.py \
+		scripts/core_wires.py | setup
+	$(PYTHON) scripts/inner_wires.py layout/vco_core.tcl $< $@
 
 # every band code at both tune ends and three corners, extracted core
-code-map: setup extracted
+code-map: setup extracted wired
 	$(PYTHON) scripts/code_map.py
 
 # TUNE input current, bandwidth and noise, and the TSEL_ISNS reading, at three corners
 .PHONY: tune-port
-tune-port: setup extracted
+tune-port: setup extracted wired
 	$(PYTHON) scripts/tune_port.py
 
 # bias, oscillation, loop margins and detector at the crossed corners
 .PHONY: crossed-corners
-crossed-corners: setup extracted
+crossed-corners: setup extracted wired
 	$(PYTHON) scripts/crossed_corners.py

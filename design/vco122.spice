@@ -11,10 +11,9 @@ Xvreg vcc gnd vcolref rail rail vreg
 Xvregb vcc gnd vcolref brail bsense vreg
 
 * oscillator, buffer taps the bases
-Xcore rail basep_core basen_core emitp_core emitn_core gatep gaten well sw0p_core sw0n_core sw1p_core sw1n_core
-+ sw2p_core sw2n_core gate0 gate1 gate2 gnd vco_core
-Xwires basep basep_core basen basen_core emitp emitp_core emitn emitn_core sw0p sw0p_core sw0n sw0n_core
-+ sw1p sw1p_core sw1n sw1n_core sw2p sw2p_core sw2n sw2n_core core_wires
+Xcore rail basep_core basen_core emitp_core emitn_core gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n
++ gate0 gate1 gate2 gnd vco_core
+Xwires basep basep_core basen basen_core emitp emitp_core emitn emitn_core core_wires
 Xcorebias rail bmid vbc tailc vvar vsw tune b2 b1 b0 gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n gate0 gate1 gate2 gnd corebias
 Xbuffer gnd basep basen vbb tailb outp outn brail bsense buffer
 

@@ -266,6 +266,50 @@ def tank_legs(v):
     return common, legs
 
 
+@dataclass
+class InnerWire:
+    """One drawn path inside the core, from a node of the netlist to one terminal of one device.
+
+    A path with no device is a trunk that only other paths hang from.
+    """
+
+    name: str
+    feed: str
+    node: str
+    inductance: float
+    resistance: float
+    device: tuple = None
+    net: str = ""
+
+
+def inner_wires(v):
+    """Every drawn path inside the core and the device terminal it feeds, both sides.
+
+    A redrawn core changes this table and the geometry functions above it. Each device is named by
+    model, drawn width and length (um) and the net its terminal sits on in the plain netlist.
+    """
+    (stack_inductance, stack_resistance), legs = tank_legs(v)
+    table = []
+    for side in ("p", "n"):
+        emitter = f"emit{side}"
+        stack = f"{emitter}_stack"
+
+        # Emitter via stack, then each tank capacitor's top plate
+        table.append(InnerWire(f"{emitter} via stack", emitter, stack, stack_inductance, stack_resistance))
+        for name, drawn, inductance, resistance in legs:
+            node = f"{emitter}_{name.replace('bank bit ', 'bank')}"
+            table.append(InnerWire(f"{emitter} stack to the {name} capacitor", stack, node, inductance, resistance,
+                                   ("cap_cmim", drawn, drawn), emitter))
+
+        # Bottom plate of each bank capacitor to its switch drain
+        for bit, drawn in enumerate(v["bank_mim"]):
+            inductance, resistance = bank_wire(v, bit)
+            switch = f"sw{bit}{side}"
+            table.append(InnerWire(f"{switch} switch to the bank bit {bit} bottom plate", switch, f"{switch}_plate",
+                                   inductance, resistance, ("cap_cmim", drawn, drawn), switch))
+    return table
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: core_wires.py LAYOUT.tcl OUTPUT.spice")
@@ -279,17 +323,12 @@ def main():
     wires += [("basep", "base wire", inductance, resistance), ("basen", "base wire", inductance, resistance)]
     inductance, resistance = emitter_wire(variables)
     wires += [("emitp", "emitter wire", inductance, resistance), ("emitn", "emitter wire", inductance, resistance)]
-    for bit in range(len(variables["bank_mim"])):
-        inductance, resistance = bank_wire(variables, bit)
-        wires += [(f"sw{bit}p", f"bank wire, bit {bit}", inductance, resistance),
-                  (f"sw{bit}n", f"bank wire, bit {bit}", inductance, resistance)]
     for port, what, inductance, resistance in wires:
         print(f"core_wires: {port:6s} {what:18s} {inductance * 1e12:7.3f} pH {resistance:7.3f} ohm")
 
-    (shared_inductance, shared_resistance), legs = tank_legs(variables)
-    print(f"core_wires: inside the core, via stack: {shared_inductance * 1e12:.3f} pH {shared_resistance:.3f} ohm")
-    for name, _, inductance, resistance in legs:
-        print(f"core_wires: inside the core, stack to the {name} capacitor: {inductance * 1e12:.3f} pH {resistance:.3f} ohm")
+    # List the wires inside the core
+    for wire in inner_wires(variables):
+        print(f"core_wires: inside the core, {wire.name}: {wire.inductance * 1e12:.3f} pH {wire.resistance:.3f} ohm")
 
     # Write the subcircuit
     pins = " ".join(f"{port} {port}_core" for port, *_ in wires)
@@ -299,17 +338,13 @@ def main():
         "* Magic extracts capacitance only, so each port wire of the drawn core is given here as one",
         "* series inductor and resistor: partial inductance of its straight strips and via stacks,",
         "* typical sheet and via resistance. Pin NAME is the outside end, NAME_core the core's port.",
+        "* The wires inside the core are in its netlists under build/wired (make wired).",
         f".subckt core_wires {pins}",
     ]
     for port, what, inductance, resistance in wires:
         lines += [f"* {what}", f"L{port} {port} {port}_wire {inductance * 1e12:.4g}p",
                   f"R{port} {port}_wire {port}_core {resistance:.4g}"]
     lines.append(".ends core_wires")
-    lines += ["* Inside the core, from the emitter label to each tank capacitor: make tank-legs adds these to a",
-              "* copy of the extracted core for scratch runs. Signoff takes no inductor in a project",
-              "* extraction, so no signoff run carries them.",
-              f"* via stack, shared: {shared_inductance * 1e12:.4g} pH, {shared_resistance:.4g} ohm"]
-    lines += [f"* stack to {name}: {inductance * 1e12:.4g} pH, {resistance:.4g} ohm" for name, _, inductance, resistance in legs]
     output.write_text("\n".join(lines) + "\n")
     print(f"core_wires: wrote {output}")
 

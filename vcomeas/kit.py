@@ -54,22 +54,30 @@ def corner_header(corner):
         f".temp {corner['temp']:g}",
         f".param vdd={corner['vdd']:g}",
     ]
-    options = configuration().get("spice", {}).get("options")
-    if options:
-        lines.append(f".option {options}")
+    spice = configuration().get("spice", {})
+    if spice.get("options"):
+        lines.append(f".option {spice['options']}")
+
+    # Include the project's models, as signoff does
+    for name in spice.get("include", []):
+        path = ROOT / name
+        if not path.is_file():
+            raise MeasurementError(f"no model file {path}, which {CONFIG.name} includes")
+        lines.append(f".include {path}")
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 
 
 def cell_netlist(cell, extracted):
-    """A cell's schematic, or its extracted netlist where signoff simulates one and extracted is set."""
-    if extracted:
-        for entry in configuration().get("cell", []):
-            if entry.get("name") == cell and entry.get("extracted"):
-                path = ROOT / entry["extracted"]
-                if not path.is_file():
-                    raise MeasurementError(f"no extracted netlist of {cell} at {path}; run make extracted")
-                return path.read_text()
+    """A cell's extracted netlist where signoff simulates one and extracted is set, else its schematic
+    as the configuration names it."""
+    entry = next((entry for entry in configuration().get("cell", []) if entry.get("name") == cell), {})
+    key = "extracted" if extracted and entry.get("extracted") else "schematic"
+    if entry.get(key):
+        path = ROOT / entry[key]
+        if not path.is_file():
+            raise MeasurementError(f"no {key} netlist of {cell} at {path}; run make extracted wired")
+        return path.read_text()
     return (ROOT / "design" / f"{cell}.spice").read_text()
 
 
