@@ -147,11 +147,11 @@ Cases of the second review
        while the chip is not.
      - serious
      - Every extracted-core run adds the series L and R of the drawn port wires
-       (``design/core_wires.spice``). *later*: the tank legs inside the core, the via stack
-       shared by each side's capacitors and then each capacitor's own leg. ``make
-       tank-legs`` writes the core with them, but signoff takes no inductor in a project
-       extraction, so only scratch runs carry them.
-     - whole-circuit benches on the extracted core (port wires); ``tests/test_tank_legs.py``.
+       (``design/core_wires.spice``) and, inside the core, of the emitter via stack, each tank
+       capacitor's path from it and each bank capacitor's wire to its switch, as ``inductor2``
+       instances in the extraction and in the schematic that vco122.toml compares it with
+       (``make wired``).
+     - whole-circuit benches on the extracted core with its wiring; ``tests/test_inner_wires.py``.
    * - R2-3
      - TUNE at 1.6 V during a supply ramp with IREF late puts up to 1.6 V across the varactor
        oxide while the tap is low. Worked by hand; the plan's direct gate feed was not

@@ -365,12 +365,13 @@ Output power lost in the drawn tank wiring
 ------------------------------------------
 Inside the drawn core, the tank capacitors hang off the pair's emitters through a via stack from
 the Metal2 emitter strip up to TopMetal1 and then a TopMetal1 path to each capacitor's top plate.
-The extraction gives capacitance only, and signoff refuses an inductor in a project's extracted
-netlist, so the whole-circuit benches run without this wiring. ``make tank-legs`` writes a copy of
-the extracted core with its series L and R in, as ``scripts/core_wires.py`` works them out from the
-layout script. The scratch runs below are whole-circuit runs on that copy or on the plain extracted
-core, tt and ff_hot in 1.4 ns windows and ss_cold settled over 2.9 ns, at 0.1 ps and seed 1701 +
-code. Those of the redrawn tank are on commit 1064a8c.
+The extraction gives capacitance only, so the whole-circuit benches first ran without this wiring,
+and scratch runs used a copy of the extracted core with its series L and R in (``make tank-legs``,
+since replaced by ``make wired``), as ``scripts/core_wires.py`` works them out from the layout
+script. The scratch runs below are whole-circuit runs on that copy or on the plain extracted core,
+tt and ff_hot in 1.4 ns windows and ss_cold settled over 2.9 ns, at 0.1 ps and seed 1701 + code.
+Those of the redrawn tank are on commit 1064a8c. The wiring now reaches every sign-off run, as
+the end of this entry describes.
 
 The first drawing had the stack under six of the eight emitters only (1.05 pH and 0.58 ohm a side
 with its comb, nearly all of the resistance in the via cuts) and ran a 2 um leg down the inner
@@ -450,6 +451,52 @@ most, because that branch carries the largest current and its MIM lies outboard 
 11 um from the middle of the stack. The locked rows judged on the extracted core therefore read 1.3 to 2.8 GHz high and 0.6 to
 2.1 dB strong. ``signoff sim signoff/vco122.toml tune --corner tt`` on 1064a8c, without the legs,
 gives code 3 from 120.51 to 125.36 GHz with at least -1.55 dBm in band and a reach of 8.74%.
+
+The wiring now reaches every sign-off run. ``make wired`` adds each drawn path inside the core to
+the core's extraction and to a copy of its schematic as an ``inductor2`` instance, a series L and R
+(``design/inductor2.spice``), and ``signoff/vco122.toml`` simulates that extraction and compares it
+with that schematic. LVS in ``signoff/vco_core.toml`` stays on the plain schematic. The paths are
+the emitter via stack (0.45 pH, 0.13 ohm a side), each tank capacitor's own path from it (2.0, 3.4
+and 6.6 pH to bank bits 2, 1 and 0, 3.2 pH to the varactor MIM) and, in series with each bank
+capacitor between its bottom plate and its switch drain, the wire of 3.36 to 3.47 ohm and 2.7 to
+3.7 pH that ``design/core_wires.spice`` used to put on the switch port outside the core, where it
+only added to the switch bias resistor. The base lines stay at 18.66 pH. ``signoff sim
+signoff/vco122.toml BENCH --corner CORNER`` on 810994f (extracted core with its wiring) gives,
+against the clean-clone run of f85f638 without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Without the wiring (f85f638)
+     - With the wiring (810994f)
+   * - tune, tt
+     - code 3, 120.58 to 125.00 GHz
+     - code 1, 119.92 to 125.32 GHz, at least -1.30 dBm in band
+   * - tune, ss_cold
+     - code 0, up to 122.62 GHz
+     - code 0, 116.05 to 121.44 GHz, -2.01 dBm in band
+   * - tune, ff_hot
+     - code 7, from 123.13 GHz
+     - code 6, 121.54 to 126.21 GHz, at least -3.10 dBm in band
+   * - top, tt
+     - 123.36 GHz at TUNE 0.9 V
+     - code 1, 123.26 GHz, -1.16 dBm
+   * - top, ss_cold
+     - code 0, 121.07 GHz
+     - code 0, 119.76 GHz, -2.46 dBm
+   * - top, ff_hot
+     - code 7, 124.92 GHz
+     - code 6, 123.67 GHz, -2.70 dBm
+
+Without the wiring the pout row read -1.52 to -1.61 dBm at the three corners. With it, the code
+search reads code 3 at TUNE 0.9 V at 121.91 GHz at tt and 118.43 GHz at ss_cold, against 123.37
+and 119.35 GHz in the scratch runs without the wiring above, and it moves to code 1 at tt and
+code 6 at ff_hot. The pout row now misses at ss_cold (-2.01 dBm) and at
+ff_hot (-3.10 dBm), and the main row misses at ss_cold (119.76 GHz), while tt meets both coverage
+rows and pout. At tt and TUNE 0.2 V code 1 gives -1.84 dBm at 119.92 GHz, outside 121 to 125 GHz,
+so it does not count against pout. The base lines were not re-centred, because the tank is
+re-planned next.
 
 Pair past the current density of peak fT
 ----------------------------------------
@@ -599,3 +646,15 @@ lines now put that span in the middle of the window. ``signoff sim signoff/vco12
 now are: 74 and 81 MHz to spare. That margin is small against the corner spread. A wider bank reach would give more,
 and it has not been tried.
 
+
+Buffer regulator pass device under its headroom at 3.0 V
+--------------------------------------------------------
+The architecture gives every PMOS current source and pass device at least 0.25 V of Vsd at 3.0 V.
+The buffer rail sits at 1.21 times the ground-referred collector reference, which rises at the slow
+and cold corner, so at ss_cold and 3.0 V the buffer regulator's pass device keeps only 0.206 V
+(0.204 V with EN low), against 0.338 V at tt and 0.446 V at ff_hot. The rail is still held there,
+4.6 mV over its target, and the feed of the collector reference keeps 0.69 V. These are scratch
+operating points of the whole circuit at 3.0 V and TUNE 0.9 V on 810994f (extracted core with its
+wiring). ``make crossed-corners`` of 85fd41f gives 0.222 V with ff process, res and cap wcs at 0 C,
+and 0.103 V at ss, wcs and 85 C, where the regulator drops out (``crossed_ss_hot`` in
+``signoff/pending``). No fix has gone in.
