@@ -211,7 +211,8 @@ Findings on the first cut
      - The tank noise runs from the EN edge to the end of the run, as 101 seeded sines that
        carry the ``.noise`` density of the tank, with the mismatch samples as the DC asymmetry.
      - ``make solver-checks`` (t90 moves 0.23% at ss_cold, extracted core, Nx = 12 pair, run
-       after the CI run of f85f638); startup row, 0.50 to 0.53 ns over five samples (clean-clone
+       after the CI run of f85f638, and 0.24% with the wiring inside the core, run of 0c191c6);
+       startup row, 0.50 to 0.53 ns over five samples (clean-clone
        ``.ci/run`` of f85f638).
    * - DR22
      - No code covers 121 to 125 GHz at ss_cold (code 0 tops out at 123.65 GHz), and codes 4

@@ -94,7 +94,8 @@ the 0.05 ps run they read +50 and +45 MHz in the window ending at 1.4 ns and +16
 2.9 ns. So the step leaves a settling offset of up to 16 MHz in the figure, and no steady error
 that grows as the step shrinks. Frequency runs now take a fixed 0.1 ps step, which halves their
 cost, and the measurement takes the warping out; ``make solver-checks`` compares 0.1 and 0.05 ps
-(0.5 MHz, and 2.8 MHz on the core with the Nx = 12 pair). A 0.2 ps step, corrected, reads 11 MHz low and is not used. With reltol tightened
+(0.5 MHz, 2.8 MHz on the core with the Nx = 12 pair, and 7.3 MHz with the wiring inside the core,
+``make solver-checks`` of 0c191c6). A 0.2 ps step, corrected, reads 11 MHz low and is not used. With reltol tightened
 from its default to 1e-4 the same 0.1 ps deck settled at 123.2975 against 123.2989 GHz, 1.4 MHz
 apart (scratch runs of the extracted core, tt, code 3, TUNE 0.9 V).
 

@@ -16,15 +16,18 @@ core. ``make solver-checks`` of b2d16b9 closed that row, and fc096a2 removed it.
    * - Row
      - When dropped (f5d3e8c, schematic core)
      - Closing run (b2d16b9, extracted core)
-     - Nx = 12 pair (ccc0407, extracted core)
+     - Nx = 12 pair (ccc0407)
+     - Wiring inside the core (0c191c6)
    * - step_check
      - 78.3 MHz between 0.05 and 0.025 ps (limit 10 MHz)
      - 0.5 MHz between 0.1 and 0.05 ps
      - 2.8 MHz
+     - 7.3 MHz
    * - startup_solver_check
      - t90 moved 23.36% (limit 5%)
      - 0.20%
      - 0.23%
+     - 0.24%
 
 Between the two runs the frequency check changed. The benches moved to a fixed 0.1 ps step, so
 the check now halves 0.1 ps instead of 0.05 ps, and the measurement takes out the trapezoidal

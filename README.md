@@ -52,7 +52,8 @@ that the bench picks.
 | top, ss_cold | 121.07 GHz at TUNE 0.9 V | code 0, 119.76 GHz, -2.46 dBm |
 | top, ff_hot | 124.92 GHz at TUNE 0.9 V | code 6, 123.67 GHz, -2.70 dBm |
 
-The other benches have not been run with the wiring in. The generated table below is the one that
+Of the other benches only stack has been run with the wiring in, at ff_hot: the same DC figures,
+and 0.184 V of pair Vcb at the current peak against 0.110 V. The generated table below is the one that
 `signoff run signoff/vco122.toml` writes to `build/signoff/vco122/spec/table.md`, copied here by
 `make results`, and the Status column's wording is signoff's own. It comes from the clean-clone
 `.ci/run` of commit f85f638, which took 40 minutes on 8 cores (`make results RUN=` that clone's
