@@ -493,9 +493,8 @@ against the clean-clone run of f85f638 without it:
 Without the wiring the pout row read -1.52 to -1.61 dBm at the three corners. With it, the code
 search reads code 3 at TUNE 0.9 V at 121.91 GHz at tt and 118.43 GHz at ss_cold, against 123.37
 and 119.35 GHz in the scratch runs without the wiring above, and it moves to code 1 at tt and
-code 6 at ff_hot. The pout row now misses at ss_cold (-2.01 dBm) and at
-ff_hot (-3.10 dBm), and the main row misses at ss_cold (119.76 GHz), while tt meets both coverage
-rows and pout. At tt and TUNE 0.2 V code 1 gives -1.84 dBm at 119.92 GHz, outside 121 to 125 GHz,
+code 6 at ff_hot. The pout row now misses at ss_cold (-2.01 dBm) and at ff_hot (-3.10 dBm), and
+the main row misses at ss_cold (119.76 GHz), while tt meets both coverage rows and pout. At tt and TUNE 0.2 V code 1 gives -1.84 dBm at 119.92 GHz, outside 121 to 125 GHz,
 so it does not count against pout. The base lines were not re-centred, because the tank is
 re-planned next.
 
@@ -646,7 +645,6 @@ lines now put that span in the middle of the window. ``signoff sim signoff/vco12
 121.126 and 124.973 GHz at 18.635 pH, and 121.074 and 124.919 GHz at 18.66 pH, which the lines
 now are: 74 and 81 MHz to spare. That margin is small against the corner spread. A wider bank reach would give more,
 and it has not been tried.
-
 
 Buffer regulator pass device under its headroom at 3.0 V
 --------------------------------------------------------

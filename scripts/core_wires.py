@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drawn core port wires"""
+"""Drawn core wires"""
 import math
 import re
 import sys
