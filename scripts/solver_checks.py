@@ -9,10 +9,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
+from vcomeas.board import board, tank_noise  # noqa: E402
 from vcomeas.kit import prepare  # noqa: E402
-from vcomeas.record import parse_time  # noqa: E402
+from vcomeas.record import parse_time, read_wrdata  # noqa: E402
 from vcomeas.spice import ROOT, Session  # noqa: E402
 from vcomeas.startup import enable_settling  # noqa: E402
+from vcomeas.waveform import oscillation  # noqa: E402
 
 OUTPUT = ROOT / "doc" / "generated" / "solver_checks.txt"
 # Hand-written record of the pending rows that these checks closed
@@ -20,6 +22,10 @@ NOTES = ROOT / "doc" / "solver_checks_closed.rst"
 WORK = ROOT / "build" / "solver_checks"
 SEED = 9901
 HALVED_STEP = f"{parse_time(oscillator.MAX_STEP) / 2 * 1e12:g}p"
+# The settle test compares windows 0.5 ns apart, so a slow drift passes it. One long run shows
+# how far the settled figure still moves after the window that the benches read.
+LONG_STOP = 18e-9
+LONG_ENDS = [oscillator.SETTLED_STOP, 5e-9, 10e-9, LONG_STOP]
 
 
 def frequency(step):
@@ -29,6 +35,24 @@ def frequency(step):
     result = oscillator.run(session, "step", density, SEED, max_step=step, settle=True).settled
     print(f"solver_checks: step {step}: {result.freq / 1e9:.4f} GHz", flush=True)
     return result.freq
+
+
+def drift():
+    """Frequency of one long run at tt, code 3, TUNE 0.9 V in the windows ending at each of LONG_ENDS."""
+    session = Session(prepare(WORK / "drift", "tt", extracted=True))
+    density = oscillator.tank_noise_density(session)
+    body = "\n".join([board(session, tune=0.9, code=3), tank_noise(density, SEED),
+                      oscillator.transient_control("drift.dat", LONG_STOP, ["v(outp)", "v(outn)"])])
+    session.run("drift", body)
+    record = read_wrdata(session.folder / "drift.dat", LONG_STOP)
+    readings = []
+    for end in LONG_ENDS:
+        start = end - oscillator.WINDOW
+        measured = oscillation(record, "v(outp)", "v(outn)", start, end)
+        readings.append(oscillator.corrected(record, measured, start, end, oscillator.MAX_STEP).freq)
+        print(f"solver_checks: long run, window ending at {end * 1e9:.1f} ns: {readings[-1] / 1e9:.4f} GHz", flush=True)
+    (session.folder / "drift.dat").unlink()
+    return readings
 
 
 def start_up(tight):
@@ -53,7 +77,7 @@ def revision():
 
 def main():
     parser = argparse.ArgumentParser(description="Frequency and start-up against the solver's step and tolerance.")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time (at most 4 are useful)")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time (at most 5 are useful)")
     arguments = parser.parse_args()
     if not NOTES.is_file():
         raise SystemExit(f"solver_checks: no {NOTES.relative_to(ROOT)}, which the output refers to")
@@ -62,8 +86,10 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         steps = [pool.submit(frequency, step) for step in (oscillator.MAX_STEP, HALVED_STEP)]
         starts = [pool.submit(start_up, tight) for tight in (False, True)]
+        long_run = pool.submit(drift)
         normal, halved = (job.result() for job in steps)
         first, second = (job.result() for job in starts)
+        readings = long_run.result()
 
     shift = abs(normal - halved) / 1e6
     move = 100 * abs(second / first - 1)
@@ -73,7 +99,12 @@ def main():
              f"tt, code 3, TUNE 0.9 V, settled, corrected for the trapezoidal rule: {normal / 1e9:.4f} GHz at "
              f"{oscillator.MAX_STEP}s, {halved / 1e9:.4f} GHz at {HALVED_STEP}s, shift {shift:.1f} MHz (limit 10 MHz)",
              f"ss_cold, code 3, TUNE 0.9 V: t90 {first * 1e9:.4f} ns at 0.2 ps, {second * 1e9:.4f} ns at 0.1 ps "
-             f"with reltol 1e-4, moved {move:.2f}% (limit 5%)"]
+             f"with reltol 1e-4, moved {move:.2f}% (limit 5%)",
+             "tt, code 3, TUNE 0.9 V, one run to {:.0f} ns, windows of {:.1f} ns ending at {}: {} GHz; "
+             "the settled figure moves by {:+.1f} MHz from {:.1f} to {:.0f} ns".format(
+                 LONG_STOP * 1e9, oscillator.WINDOW * 1e9, ", ".join(f"{end * 1e9:.1f}" for end in LONG_ENDS),
+                 ", ".join(f"{freq / 1e9:.4f}" for freq in readings), (readings[-1] - readings[0]) / 1e6,
+                 LONG_ENDS[0] * 1e9, LONG_STOP * 1e9)]
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     OUTPUT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines[2:]), flush=True)
