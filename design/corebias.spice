@@ -39,17 +39,19 @@ Xrgn gatemid gaten gnd rppd w=0.5u l=1.9u
 
 * Band switch bias
 * Each switch gate has 200 fF to ground behind 5 kohm, so that the drain swing does not
-* ride on top of vband and push the gate oxide past its limit.
+* ride on top of vband and push the gate oxide past its limit. The drains sit on the bank's
+* smallest nodes, so their resistors are short rhigh strips of about 20 kohm, which add
+* little capacitance to a bit's off state.
 Xrg0 b0 gate0 gnd rppd w=0.5u l=10u
 Xcg0 gate0 gnd cap_cmim w=11.5u l=11.5u
-Xr0p sw0p vsw gnd rppd w=0.5u l=20u
-Xr0n sw0n vsw gnd rppd w=0.5u l=20u
+Xr0p sw0p vsw gnd rhigh w=0.5u l=7u
+Xr0n sw0n vsw gnd rhigh w=0.5u l=7u
 Xrg1 b1 gate1 gnd rppd w=0.5u l=10u
 Xcg1 gate1 gnd cap_cmim w=11.5u l=11.5u
-Xr1p sw1p vsw gnd rppd w=0.5u l=20u
-Xr1n sw1n vsw gnd rppd w=0.5u l=20u
+Xr1p sw1p vsw gnd rhigh w=0.5u l=7u
+Xr1n sw1n vsw gnd rhigh w=0.5u l=7u
 Xrg2 b2 gate2 gnd rppd w=0.5u l=10u
 Xcg2 gate2 gnd cap_cmim w=11.5u l=11.5u
-Xr2p sw2p vsw gnd rppd w=0.5u l=20u
-Xr2n sw2n vsw gnd rppd w=0.5u l=20u
+Xr2p sw2p vsw gnd rhigh w=0.5u l=7u
+Xr2n sw2n vsw gnd rhigh w=0.5u l=7u
 .ends corebias

@@ -2,32 +2,28 @@
 
 # Device sizes, as in design/vco_core.spice
 set npn_per_side 12
-set varactor_width 30.0
+set varactor_width 52.0
 set varactor_length 0.25
-set varactor_fingers 15
-set varactor_mim 16.0
-set fixed_mim 1.2
-set bank_mim {3.4 4.8 6.8}
-set switch_width {16.0 32.0 64.0}
+set varactor_fingers 26
+set varactor_mim 17.0
+set bank_mim {1.94 2.75 3.78}
+set switch_width {12.0 24.0 48.0}
 set switch_length 0.13
 set switch_fingers {4 8 16}
-# Bank rows: 1 above the pair, -1 below
-set bank_side {1 1 -1}
+set fixed_mim 2.5
 
 # Pair and its wires
 # The kit's PCell draws all emitters of one npn13G2 in one row at its own pitch.
 set npn_columns 12
 set npn_pitch 1.85
-set leg_width 2.0
 set base_depth 2.2
 set rail_top 4.9
 set rail_bar 1.0
 set pair_gap 0.4
-set fixed_reach 1.45
-set fixed_pad 1.4
 
 # Bank, varactor and axis wires
 set bank_strap_height 1.2
+set strap_offset 0.15
 set row_gap 0.6
 set switch_gap 0.6
 set via_pad 1.5
@@ -122,15 +118,22 @@ proc generate {kind args} {
 }
 
 # Read the kit's PCells
-puts "vco_core: drawing the kit's npn13G2 and fixed MIM PCells"
+# Magic's MIM generator stops at 2 um, so the bank's and the fixed capacitors come from the kit's
+# own PCell, each with its MIM's lower left corner at the cell's origin.
+puts "vco_core: drawing the kit's npn13G2 and bank MIM PCells"
 file mkdir $build
 exec $python layout/kit_pcell.py $build/npn13G2_pair.gds npn13G2_pair npn13G2 Nx=$npn_per_side >@ stdout
-exec $python layout/kit_pcell.py $build/cap_cmim_fixed.gds cap_cmim_fixed cmim \
-    w=${fixed_mim}u l=${fixed_mim}u >@ stdout
+foreach bit {0 1 2} {
+    set mim [lindex $bank_mim $bit]
+    exec $python layout/kit_pcell.py $build/cap_cmim_bank$bit.gds cap_cmim_bank$bit cmim w=${mim}u l=${mim}u >@ stdout
+}
+exec $python layout/kit_pcell.py $build/cap_cmim_fixed.gds cap_cmim_fixed cmim w=${fixed_mim}u l=${fixed_mim}u >@ stdout
 gds readonly true
 gds flatten false
 gds read $build/npn13G2_pair.gds
-gds read $build/cap_cmim_fixed.gds
+foreach cell {cap_cmim_bank0 cap_cmim_bank1 cap_cmim_bank2 cap_cmim_fixed} {
+    gds read $build/$cell.gds
+}
 
 cellname create vco_core
 load vco_core
@@ -150,52 +153,73 @@ foreach bit {0 1 2} {
     lappend finger_widths $finger_width
     lappend half_widths [expr {$fingers * $switch_pitch / 2.0 + 0.15}]
     lappend switch_heights [expr {$finger_width + 0.74}]
-    if {0.6 + $bank_strap_height > $finger_width / 2.0 - 0.12} {
+    if {$strap_offset + 0.3 > $finger_width / 2.0 - 0.12} {
         error "vco_core: bit $bit's $finger_width um fingers are too short for its switch straps"
     }
     set reach [expr {$switch_gap / 2.0 + 2 * [lindex $half_widths end] + 0.3 + $via_pad + 0.3}]
     set axis [expr {max($axis, $reach)}]
 }
+set bank_widest [tcl::mathfunc::max {*}$bank_mim]
+set npn_last [expr {-($pair_gap / 2.0 + 3.35)}]
+set npn_x [expr {$npn_last - ($npn_columns - 1) * $npn_pitch}]
+
+# Colpitts pair
+# Each side is one npn13G2 PCell, its inner ring edge pair_gap / 2 from the axis, the n side its
+# mirror image. The emitter strip reaches 0.925 um past the outer emitters, the ring 3.35 um past the inner one.
+puts "vco_core: placing the pair"
+place npn13G2_pair $npn_x 0
+place npn13G2_pair [expr {-$npn_x}] 0 h
+
+# Tie the substrate ring along its bottom side
+both_tie psd psc [expr {$npn_x - 2.9}] -3.03 [expr {$npn_last + 2.9}] -2.73
+
+# Base
+# Metal1 widened under the PCell's base strip, out across the ring on the outer side.
+both metal1 [expr {$npn_x - 3.85}] [expr {-$base_depth}] [expr {$npn_last + 0.975}] -1.02
+
+# Collector
+# Metal1 widened over the PCell's collector strip, out across the ring and joined over the axis.
+both metal1 [expr {$npn_x - 0.925}] 1.02 [expr {$npn_last + 0.925}] $rail_top
+draw metal1 [expr {$npn_last + 0.925}] [expr {$rail_top - $rail_bar}] [expr {-($npn_last + 0.925)}] $rail_top
+
+# Emitter strip on Metal2, with its via stack up to TopMetal1
+# The stack stops 1.64 um short of the fixed capacitor's top plate, the TopMetal1 space, and
+# TopMetal1 rises past the strip to its own minimum width.
+set strip_left [expr {$npn_x - 0.925}]
+set strip_right [expr {$npn_last + 0.925}]
+set stack_right [expr {-($fixed_mim / 2.0 + 0.03 + 1.64)}]
+both metal2 $strip_left -0.785 $strip_right 0.77
+both_stack 2 6 $strip_left -0.785 $stack_right 0.77
+set emitter_top [expr {-0.785 + 1.64}]
+both metal6 $strip_left -0.785 $stack_right $emitter_top
+
+# Fixed capacitor across the axis
+# Its top plate joins emitp on TopMetal1, its bottom plate emitn on Metal5.
+place cap_cmim_fixed [expr {-$fixed_mim / 2.0}] [expr {-$fixed_mim / 2.0}]
+draw metal6 $stack_right -0.785 [expr {$fixed_mim / 2.0 + 0.03}] $emitter_top
+draw metal5 [expr {$fixed_mim / 2.0 + 0.5}] -0.785 [expr {-$stack_right}] 0.77
 
 # Band bank
-# Each switch is split into two halves, the second turned by 180 degrees across the
-# axis with its source and drain exchanged, so that both switch nodes see the same layout.
-# Rows below the pair start under its ring, rows above it over the collector rail.
-set bank_widest [tcl::mathfunc::max {*}$bank_mim]
-set tank_top [expr {-($base_depth + 0.3)}]
-set row_edge(-1) [expr {-3.33 - 1.0}]
-set row_edge(1) [expr {$rail_top + $row_gap}]
-set plate_edge(-1) $tank_top
-set plate_edge(1) $rail_top
+# The bits sit in rows under the pair, bit 2 nearest. Each switch is split into two halves,
+# the second turned by 180 degrees across the axis with its source and drain exchanged, so
+# that both switch nodes see the same layout. Each capacitor's bottom plate faces its switch.
+set row_edge [expr {-3.33 - 1.0}]
 foreach bit {2 1 0} {
-    set side [lindex $bank_side $bit]
     set mim [lindex $bank_mim $bit]
     set fingers [lindex $half_fingers $bit]
     set finger_width [lindex $finger_widths $bit]
     set half_width [lindex $half_widths $bit]
-    set height [expr {max($mim + 1.8, [lindex $switch_heights $bit] + 2.0)}]
-    set y [expr {$row_edge($side) + $side * $height / 2.0}]
-    set row_edge($side) [expr {$row_edge($side) + $side * $height}]
+    set height [expr {max($mim + 1.2 + $plate_space, [lindex $switch_heights $bit] + 2.0, \
+        2 * ($strap_offset + $bank_strap_height) + $plate_space)}]
+    set y [expr {$row_edge - $height / 2.0}]
+    set row_edge [expr {$row_edge - $height}]
 
-    # Capacitors, top plate on the emitter
-    # Each moves towards the pair as far as its switch straps still land on its bottom plate,
-    # and that plate stretches to the one nearer the pair, so that the emitter sheet runs over Metal5 only.
-    set cell [generate cap_cmim w $mim l $mim]
+    # Capacitors, top plate towards the base
     set mim_x [expr {-($axis + 0.6 + $mim / 2.0)}]
-    set cell_half [expr {$mim / 2.0 + 0.6}]
-    set slack [expr {$cell_half - 0.6 - $bank_strap_height - 0.05}]
-    if {$side < 0} {
-        set mim_y [expr {min($y + $slack, $plate_edge($side) - $cell_half)}]
-    } else {
-        set mim_y [expr {max($y - $slack, $plate_edge($side) + $cell_half)}]
-    }
-    place $cell $mim_x $mim_y
-    place $cell [expr {-$mim_x}] $mim_y
-    set near [expr {$mim_y - $side * $cell_half}]
-    if {abs($plate_edge($side) - $near) > 0.01} {
-        both metal5 [expr {$mim_x - $cell_half}] $near [expr {$mim_x + $cell_half}] $plate_edge($side)
-    }
-    set plate_edge($side) [expr {$mim_y + $side * ($cell_half + $plate_space)}]
+    place cap_cmim_bank$bit [expr {$mim_x - $mim / 2.0}] [expr {$y - $mim / 2.0}]
+    place cap_cmim_bank$bit [expr {-$mim_x - $mim / 2.0}] [expr {$y - $mim / 2.0}]
+    set bank_y($bit) $y
+    set plate_top [expr {$y + $mim / 2.0 + 0.6}]
 
     # Switch halves
     set cell [generate sg13_lv_nmos w $finger_width l $switch_length nf $fingers \
@@ -211,18 +235,19 @@ foreach bit {2 1 0} {
     }
     tag gate$bit metal1 0 [expr {$y + $finger_width / 2.0 + 0.22}]
 
-    # Switch straps: sw_p above the centre line, sw_n below, each reaching its own capacitor
-    set strap_low [expr {$y + 0.6}]
-    set strap_high [expr {$strap_low + $bank_strap_height}]
+    # Switch straps: sw_p above the centre line, sw_n below, each on a via stack to its bottom plate
+    set strap_low [expr {$y + $strap_offset}]
+    set strap_high [expr {$y + $finger_width / 2.0 - 0.12}]
+    set pad_high [expr {min($strap_low + $bank_strap_height, $plate_top - 0.05)}]
     set via_right [expr {$left - $half_width - 0.3}]
     set via_left [expr {$via_right - $via_pad}]
     set last_p [expr {-$left + ($fingers / 2.0 - 1) * $switch_pitch}]
     draw metal2 $via_left $strap_low [expr {$last_p + 0.13}] $strap_high
     draw metal2 [expr {-$via_left}] [expr {2 * $y - $strap_low}] [expr {-$last_p - 0.13}] [expr {2 * $y - $strap_high}]
-    stack 2 5 $via_left $strap_low $via_right $strap_high
-    stack 2 5 [expr {-$via_left}] [expr {2 * $y - $strap_low}] [expr {-$via_right}] [expr {2 * $y - $strap_high}]
-    draw metal5 [expr {-$axis}] $strap_low $via_left $strap_high
-    draw metal5 $axis [expr {2 * $y - $strap_low}] [expr {-$via_left}] [expr {2 * $y - $strap_high}]
+    stack 2 5 $via_left $strap_low $via_right $pad_high
+    stack 2 5 [expr {-$via_left}] [expr {2 * $y - $strap_low}] [expr {-$via_right}] [expr {2 * $y - $pad_high}]
+    draw metal5 [expr {-($axis + 0.3)}] $strap_low $via_left $pad_high
+    draw metal5 [expr {$axis + 0.3}] [expr {2 * $y - $strap_low}] [expr {-$via_left}] [expr {2 * $y - $pad_high}]
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set x [expr {$left + ($stripe - $fingers / 2.0) * $switch_pitch}]
         if {$stripe % 2 == 0} {
@@ -233,8 +258,8 @@ foreach bit {2 1 0} {
             draw via1 [expr {$x - 0.13}] [expr {2 * $y - $strap_low - 0.05}] [expr {$x + 0.13}] [expr {2 * $y - $strap_high + 0.05}]
         }
     }
-    tag sw${bit}p metal2 $left [expr {($strap_low + $strap_high) / 2.0}]
-    tag sw${bit}n metal2 [expr {-$left}] [expr {2 * $y - ($strap_low + $strap_high) / 2.0}]
+    tag sw${bit}p metal2 [expr {($via_left + $via_right) / 2.0}] [expr {($strap_low + $pad_high) / 2.0}]
+    tag sw${bit}n metal2 [expr {-($via_left + $via_right) / 2.0}] [expr {2 * $y - ($strap_low + $pad_high) / 2.0}]
 
     # Substrate ties above and below the switch
     foreach side {1 -1} {
@@ -242,17 +267,35 @@ foreach bit {2 1 0} {
         tie psd psc [expr {$left - $half_width}] [expr {$tie - 0.18}] [expr {-$left + $half_width}] [expr {$tie + 0.18}]
         lappend ties $tie
     }
-    set bank_centre($bit) $mim_y
 }
-set bank_bottom $row_edge(-1)
+set bank_bottom $row_edge
 tag gnd metal1 0 [lindex $ties 0]
 
+# Base jumper and sheet
+# From the inner end of the base wire a via stack runs down past the ring, and a TopMetal1
+# sheet over it joins the top plates of the bank capacitors. TopMetal1 keeps 1.64 um from the
+# emitter's, so the sheet starts that far under the emitter strip.
+set sheet_right [expr {-($axis + 0.57)}]
+set sheet_left [expr {-($axis + 0.6 + $bank_widest + 0.03)}]
+set jumper_bottom [expr {-3.33 - 0.6}]
+set sheet_top [expr {-0.785 - 1.64}]
+both metal1 $sheet_left [expr {-$base_depth}] $sheet_right -1.02
+both via1 [expr {$sheet_left + 0.05}] [expr {-$base_depth + 0.05}] [expr {$sheet_right - 0.05}] -1.07
+foreach level {2 3 4 5} {
+    both metal$level $sheet_left $jumper_bottom $sheet_right -1.02
+}
+foreach level {2 3 4} {
+    both via$level [expr {$sheet_left + 0.05}] [expr {$jumper_bottom + 0.05}] [expr {$sheet_right - 0.05}] -1.07
+}
+both via5 [expr {$sheet_left + 0.32}] [expr {$jumper_bottom + 0.32}] [expr {$sheet_right - 0.32}] [expr {$sheet_top - 0.32}]
+set sheet_bottom [expr {$bank_y(0) - [lindex $bank_mim 0] / 2.0 - 0.03}]
+both metal6 $sheet_left $sheet_bottom $sheet_right $sheet_top
+
 # Varactor capacitors, outboard of the bank
-# Each sits 0.6 um under the emitter stack, because a long pair runs that stack's Metal5 more than
-# 10 um along its bottom plate.
+# Each sits 0.6 um under the emitter stack, its bottom plate clear of the base jumper.
 set varactor_plate [expr {$varactor_mim + 1.2}]
 set varactor_x [expr {-($axis + $bank_widest + 1.2 + $plate_gap + $varactor_plate / 2.0)}]
-set varactor_top [expr {-($base_depth + 0.6)}]
+set varactor_top [expr {-0.785 - 0.6}]
 set varactor_y [expr {$varactor_top - $varactor_plate / 2.0}]
 set cell [generate cap_cmim w $varactor_mim l $varactor_mim]
 place $cell $varactor_x $varactor_y
@@ -300,74 +343,25 @@ draw metal2 [expr {$drop - $well_strap_height}] [expr {$well_y - $well_strap_hei
 tag well metal2 0 $well_y
 
 # Emitter sheet
-# One TopMetal1 plate over the emitter stack runs down over the inner edge of the varactor capacitor's
-# top plate and over the bank capacitors below the pair, and up over the pair onto those above it, in
-# each direction as far as the middle of the farthest. Each top plate lies 0.8 um inside its cell.
-# A pair too long to end there, its inner ring edge pair_gap / 2 from the axis, takes the sheet out to its outer end.
-set comb_right [expr {-($axis + 0.8)}]
-set pair_length [expr {0.925 + ($npn_columns - 1) * $npn_pitch + 3.35}]
-set comb_left [expr {min($varactor_x + $varactor_plate / 2.0 - 0.8 - $leg_width, -($pair_gap / 2.0 + $pair_length))}]
-set comb_bottom [expr {$varactor_top - 0.8 - $leg_width}]
-set comb_top 0.77
-foreach bit {0 1 2} {
-    set comb_bottom [expr {min($comb_bottom, $bank_centre($bit))}]
-    set comb_top [expr {max($comb_top, $bank_centre($bit))}]
+# TopMetal1 over the emitter stack, and from its outer part down over the whole top plate of the
+# varactor capacitor. The lower part keeps 1.64 um from the bank's sheet.
+set sheet_inset 0.8
+set emitter_right [expr {$varactor_x + $varactor_plate / 2.0 - $sheet_inset}]
+set emitter_left [expr {min($strip_left, $varactor_x - $varactor_plate / 2.0 + $sheet_inset)}]
+set emitter_bottom [expr {$plate_bottom + $sheet_inset}]
+if {$sheet_left - $emitter_right < 1.64} {
+    error "vco_core: the emitter sheet comes within 1.64 um of the bank's"
 }
-
-# Colpitts pair
-# Each side is one npn13G2 PCell, the outer end of its emitter strip under the comb's outer edge, the
-# n side its mirror image. The strip reaches 0.925 um past the outer emitter, the ring 3.35 um past the inner one.
-puts "vco_core: placing the pair"
-set npn_x [expr {$comb_left + 0.925}]
-set npn_last [expr {$npn_x + ($npn_columns - 1) * $npn_pitch}]
-if {$npn_last + 3.35 > -$pair_gap / 2.0 || $npn_last + 0.925 < $comb_right} {
-    error "vco_core: the pair does not fit between the comb and the axis"
-}
-place npn13G2_pair $npn_x 0
-place npn13G2_pair [expr {-$npn_x}] 0 h
-
-# Tie the substrate ring along its bottom side
-both_tie psd psc [expr {$npn_x - 2.9}] -3.03 [expr {$npn_last + 2.9}] -2.73
-
-# Base
-# Metal1 widened under the PCell's base strip, out across the ring on the outer side.
-both metal1 [expr {$npn_x - 3.85}] [expr {-$base_depth}] [expr {$npn_last + 0.975}] -1.02
-
-# Collector
-# Metal1 widened over the PCell's collector strip, out across the ring and joined over the axis.
-both metal1 [expr {$npn_x - 0.925}] 1.02 [expr {$npn_last + 0.925}] $rail_top
-draw metal1 [expr {$npn_last + 0.925}] [expr {$rail_top - $rail_bar}] [expr {-($npn_last + 0.925)}] $rail_top
-
-# Emitter strip on Metal2, out past the ring to the fixed capacitor
-both metal2 [expr {$npn_x - 0.925}] -0.785 [expr {-$fixed_reach}] 0.77
-
-# Emitter stack and sheet on TopMetal1
-# The via stack runs under the whole strip, from 1.64 um short of the fixed capacitor's pad (the
-# TopMetal1 space) out past the ring as far again from the middle of the sheet, and down over the
-# base wire, because its cuts carry the current of every tank capacitor. Each um2 of it over the
-# base adds about 0.04 fF from emitter to base.
-set stack_right [expr {-($fixed_reach + $fixed_pad + 1.64)}]
-set stack_left [expr {$comb_left + $comb_right - $stack_right}]
-both_stack 2 6 $stack_left [expr {-$base_depth}] $stack_right 0.77
-both metal6 $stack_left $comb_bottom $comb_right $comb_top
-
-# Fixed capacitor across the axis
-# Its top plate joins emitp on TopMetal1, its bottom plate emitn on Metal5.
-puts "vco_core: placing the fixed capacitor"
-place cap_cmim_fixed [expr {-$fixed_mim / 2.0}] [expr {-$fixed_mim / 2.0}]
-both_stack 2 5 [expr {-($fixed_reach + $fixed_pad)}] -0.785 [expr {-$fixed_reach}] 0.77
-stack 5 6 [expr {-($fixed_reach + $fixed_pad)}] -0.785 [expr {-$fixed_reach}] 0.77
-draw metal6 [expr {-($fixed_reach + $fixed_pad)}] -0.85 [expr {$fixed_mim / 2.0 + 0.03}] 0.85
-draw metal5 [expr {$fixed_mim / 2.0 + 0.6}] -0.785 $fixed_reach 0.77
+both metal6 $emitter_left $emitter_bottom $emitter_right $emitter_top
 
 # Port labels
 set base_middle [expr {-($base_depth + 1.02) / 2.0}]
 tag rail metal1 0 [expr {$rail_top - $rail_bar / 2.0}]
 tag basep metal1 [expr {$npn_x - 3.6}] $base_middle
 tag basen metal1 [expr {-($npn_x - 3.6)}] $base_middle
-set comb_middle [expr {($comb_left + $comb_right) / 2.0}]
-tag emitp metal2 $comb_middle 0
-tag emitn metal2 [expr {-$comb_middle}] 0
+set strip_middle [expr {($strip_left + $strip_right) / 2.0}]
+tag emitp metal2 $strip_middle 0
+tag emitn metal2 [expr {-$strip_middle}] 0
 
 # Write the GDS
 select top cell
