@@ -13,9 +13,9 @@ from vcomeas.symmetry import FREQUENCY, capacitance_control, imbalance_pct, read
 # Operating point of the enabled core at the typical corner
 RAIL = 2.2
 BASE = 1.65
-EMITTER = 0.77
-EMITTER_CURRENT = 14e-3
-VVAR = 1.18
+EMITTER = 0.76
+EMITTER_CURRENT = 17e-3
+VVAR = 1.19
 SWITCH_NODES = 0.1
 CODES = (0, 7)
 TUNES = (0.2, 1.6)

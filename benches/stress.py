@@ -16,6 +16,9 @@ from vcomeas.record import read_wrdata  # noqa: E402
 from vcomeas.spice import ROOT, Session, bench  # noqa: E402
 
 EN_FALL, EN_RISE, STOP = 0.5e-9, 2.5e-9, 4.5e-9
+# An on bank switch sees its gate against a drain that carries part of the base swing, which is
+# largest at the top of the tune range, so the codes that turn on one bit each run there.
+ON_CODES, ON_TUNE, ON_STOP = (1, 2, 4), 1.6, 1.4e-9
 RAMP, IREF_LATE, RAMP_STOP = 10e-9, 30e-9, 40e-9
 MAX_STEP = "0.2p"
 # EN stays low through the supply ramp, so nothing there moves faster than its 1 ns IREF edge. A
@@ -77,6 +80,11 @@ def main():
         edges = [(0, high), (EN_FALL, high), (EN_FALL + EDGE, 0), (EN_RISE, 0), (EN_RISE + EDGE, high)]
         body = board(session, tune=tune, code=code, waves={"en": edges}) + "\n" + tank_noise(density, SEED)
         peaks.append(lv_peak(session, f"edges_tune{tune}_code{code}", body, lv_nodes, pairs, STOP))
+
+    # one bank bit on, oscillating
+    for code in ON_CODES:
+        body = board(session, tune=ON_TUNE, code=code) + "\n" + tank_noise(density, SEED)
+        peaks.append(lv_peak(session, f"on_code{code}", body, lv_nodes, pairs, ON_STOP))
 
     # reference absent, tune ends
     for tune in (0.2, 1.6):

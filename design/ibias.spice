@@ -47,22 +47,22 @@ Xndumpc dumpbase enb casc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; as above
 Xndumpl dumpbase en casclow gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; as above
 
 * Mirror core tail
-* 28 units of 1 mA give 28 mA, which the core needs for its output swing with the bank's losses.
-* They are drawn as four instances of seven, so that the bank averages four mismatch draws
-* while the simulation carries four devices, not 28.
-Xqcore1 cores base coree1 gnd npn13G2 Nx=10 m=7 ; 7 mA, its own degeneration for matching
-Xrcore1 coree1 gnd gnd rppd w=20u l=3.6u m=7 ; 50 mV at 1 mA a unit
-Xqcore2 cores base coree2 gnd npn13G2 Nx=10 m=7
-Xrcore2 coree2 gnd gnd rppd w=20u l=3.6u m=7
-Xqcore3 cores base coree3 gnd npn13G2 Nx=10 m=7
-Xrcore3 coree3 gnd gnd rppd w=20u l=3.6u m=7
-Xqcore4 cores base coree4 gnd npn13G2 Nx=10 m=7
-Xrcore4 coree4 gnd gnd rppd w=20u l=3.6u m=7
+* 34 units of 1 mA give 34 mA, which the core needs for its output swing with the drawn wiring
+* and for the start of the highest band code. They are drawn as four instances of nine or eight,
+* so that the bank averages four mismatch draws while the simulation carries four devices, not 34.
+Xqcore1 cores base coree1 gnd npn13G2 Nx=10 m=9 ; 9 mA, its own degeneration for matching
+Xrcore1 coree1 gnd gnd rppd w=20u l=3.6u m=9 ; 50 mV at 1 mA a unit
+Xqcore2 cores base coree2 gnd npn13G2 Nx=10 m=9
+Xrcore2 coree2 gnd gnd rppd w=20u l=3.6u m=9
+Xqcore3 cores base coree3 gnd npn13G2 Nx=10 m=8
+Xrcore3 coree3 gnd gnd rppd w=20u l=3.6u m=8
+Xqcore4 cores base coree4 gnd npn13G2 Nx=10 m=8
+Xrcore4 coree4 gnd gnd rppd w=20u l=3.6u m=8
 
 * Steer core tail between output and dump
-Xqcorecasc tailc outbase cores gnd npn13G2 Nx=10 m=4 ; 0.7 mA per emitter, little collector capacitance on the tail
+Xqcorecasc tailc outbase cores gnd npn13G2 Nx=10 m=4 ; 0.85 mA per emitter, little collector capacitance on the tail
 Xqcoredump cored dumpbase cores gnd npn13G2 Nx=10 m=4 ; matches the output cascode
-Xncoredump bleed gate cored gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 28 mA
+Xncoredump bleed gate cored gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 34 mA
 Xrcoredump cored gnd gnd rhigh w=0.5u l=24u ; 20 uA, keeps the idle dump Vce below 1.4 V
 * The divider holds the steering node near half the tail voltage with IREF absent, so
 * neither the mirror nor the cascode takes the whole floating tail voltage.
@@ -70,7 +70,7 @@ Xrcorehold1 tailc cores gnd rhigh w=0.5u l=67.6u ; 200 kohm, 2 uA
 Xrcorehold2 cores gnd gnd rhigh w=0.5u l=67.6u ; 200 kohm
 
 * Trickle core tail
-Xqcoretrickle coret base corete gnd npn13G2 Nx=4 ; 0.28 mA, 1% of the tail
+Xqcoretrickle coret base corete gnd npn13G2 Nx=4 ; 0.28 mA, about 1% of the tail
 Xrcoretrickle corete gnd gnd rppd w=5u l=3.6u ; trims the 1%
 Xqcoretricklec tailc casc coret gnd npn13G2 Nx=1 ; always on, outside the steering
 
@@ -107,7 +107,7 @@ Xrlad lade gnd gnd rppd w=8u l=3.6u ; 50 mV
 Xnlad ilad gate ladc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; ilad sits near VCC minus 1.1 V
 
 * Sense core tail
-Xqsense senses base sensee gnd npn13G2 Nx=1 ; 1/280 replica of the core mirror
+Xqsense senses base sensee gnd npn13G2 Nx=1 ; 1/340 replica of the core mirror
 Xrsense sensee gnd gnd rppd w=2u l=3.6u ; 50 mV
 Xqsensec sensec outbase senses gnd npn13G2 Nx=1 ; steered with the core tail
 Xqsensed cored dumpbase senses gnd npn13G2 Nx=1 ; dumps into bleed at EN low

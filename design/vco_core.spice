@@ -18,23 +18,23 @@ Xcfix emitp emitn cap_cmim w=2.5u l=2.5u
 * times Cmax, because the gate's rectified charge settles through it and the gate feed.
 Xcvp emitp gatep cap_cmim w=17u l=17u
 Xcvn emitn gaten cap_cmim w=17u l=17u
-Xmvp well gatep well well sg13_lv_pmos w=52u l=0.25u ng=26
-Xmvn well gaten well well sg13_lv_pmos w=52u l=0.25u ng=26
+Xmvp well gatep well well sg13_lv_pmos w=60u l=0.25u ng=30
+Xmvn well gaten well well sg13_lv_pmos w=60u l=0.25u ng=30
 
 * Band bank, bit 0
 * The bank sits between the bases, where a step acts in full. Bit 0 delivers less of its
 * weight than bits 1 and 2, because its drain carries the bias resistor's capacitance.
-Xb0p basep sw0p cap_cmim w=1.94u l=1.94u
-Xb0n basen sw0n cap_cmim w=1.94u l=1.94u
-Xs0 sw0p gate0 sw0n gnd sg13_lv_nmos w=12u l=0.13u ng=4
+Xb0p basep sw0p cap_cmim w=1.88u l=1.88u
+Xb0n basen sw0n cap_cmim w=1.88u l=1.88u
+Xs0 sw0p gate0 sw0n gnd sg13_lv_nmos w=11.2u l=0.13u ng=4
 
 * Band bank, bit 1
-Xb1p basep sw1p cap_cmim w=2.75u l=2.75u
-Xb1n basen sw1n cap_cmim w=2.75u l=2.75u
-Xs1 sw1p gate1 sw1n gnd sg13_lv_nmos w=24u l=0.13u ng=8
+Xb1p basep sw1p cap_cmim w=2.66u l=2.66u
+Xb1n basen sw1n cap_cmim w=2.66u l=2.66u
+Xs1 sw1p gate1 sw1n gnd sg13_lv_nmos w=22.4u l=0.13u ng=8
 
 * Band bank, bit 2
-Xb2p basep sw2p cap_cmim w=3.78u l=3.78u
-Xb2n basen sw2n cap_cmim w=3.78u l=3.78u
-Xs2 sw2p gate2 sw2n gnd sg13_lv_nmos w=48u l=0.13u ng=16
+Xb2p basep sw2p cap_cmim w=3.66u l=3.66u
+Xb2n basen sw2n cap_cmim w=3.66u l=3.66u
+Xs2 sw2p gate2 sw2n gnd sg13_lv_nmos w=44.8u l=0.13u ng=16
 .ends vco_core

@@ -2,12 +2,12 @@
 
 # Device sizes, as in design/vco_core.spice
 set npn_per_side 12
-set varactor_width 52.0
+set varactor_width 60.0
 set varactor_length 0.25
-set varactor_fingers 26
+set varactor_fingers 30
 set varactor_mim 17.0
-set bank_mim {1.94 2.75 3.78}
-set switch_width {12.0 24.0 48.0}
+set bank_mim {1.88 2.66 3.66}
+set switch_width {11.2 22.4 44.8}
 set switch_length 0.13
 set switch_fingers {4 8 16}
 set fixed_mim 2.5
@@ -22,14 +22,15 @@ set rail_bar 1.0
 set pair_gap 0.4
 
 # Bank, varactor and axis wires
-set bank_strap_height 1.2
+set bank_strap_height 2.0
 set strap_offset 0.15
 set row_gap 0.6
 set switch_gap 0.6
-set via_pad 1.5
+set via_pad 3.5
 set plate_gap 1.0
 set plate_space 0.8
 set well_strap_height 1.0
+set jumper_depth 1.6
 
 # Paths
 set kit [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]/ihp-sg13g2
@@ -203,7 +204,7 @@ draw metal5 [expr {$fixed_mim / 2.0 + 0.5}] -0.785 [expr {-$stack_right}] 0.77
 # The bits sit in rows under the pair, bit 2 nearest. Each switch is split into two halves,
 # the second turned by 180 degrees across the axis with its source and drain exchanged, so
 # that both switch nodes see the same layout. Each capacitor's bottom plate faces its switch.
-set row_edge [expr {-3.33 - 1.0}]
+set row_edge [expr {-3.33 - $jumper_depth - 0.6}]
 foreach bit {2 1 0} {
     set mim [lindex $bank_mim $bit]
     set fingers [lindex $half_fingers $bit]
@@ -277,7 +278,7 @@ tag gnd metal1 0 [lindex $ties 0]
 # emitter's, so the sheet starts that far under the emitter strip.
 set sheet_right [expr {-($axis + 0.57)}]
 set sheet_left [expr {-($axis + 0.6 + $bank_widest + 0.03)}]
-set jumper_bottom [expr {-3.33 - 0.6}]
+set jumper_bottom [expr {-3.33 - $jumper_depth}]
 set sheet_top [expr {-0.785 - 1.64}]
 both metal1 $sheet_left [expr {-$base_depth}] $sheet_right -1.02
 both via1 [expr {$sheet_left + 0.05}] [expr {-$base_depth + 0.05}] [expr {$sheet_right - 0.05}] -1.07
@@ -357,8 +358,8 @@ both metal6 $emitter_left $emitter_bottom $emitter_right $emitter_top
 # Port labels
 set base_middle [expr {-($base_depth + 1.02) / 2.0}]
 tag rail metal1 0 [expr {$rail_top - $rail_bar / 2.0}]
-tag basep metal1 [expr {$npn_x - 3.6}] $base_middle
-tag basen metal1 [expr {-($npn_x - 3.6)}] $base_middle
+tag basep metal1 [expr {($sheet_left + $sheet_right) / 2.0}] $base_middle
+tag basen metal1 [expr {-($sheet_left + $sheet_right) / 2.0}] $base_middle
 set strip_middle [expr {($strip_left + $strip_right) / 2.0}]
 tag emitp metal2 $strip_middle 0
 tag emitn metal2 [expr {-$strip_middle}] 0

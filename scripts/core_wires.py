@@ -24,20 +24,19 @@ CUTS = {"via1": (0.005, 0.19, 0.22, 0.29), "via2": (0.005, 0.19, 0.22, 0.29), "v
 LARGE = 1.42
 MU0_4PI = 1e-7
 
-NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "leg_width", "base_depth", "rail_top", "fixed_reach", "fixed_pad",
-         "bank_mim", "bank_side", "switch_width", "switch_length", "switch_fingers", "bank_strap_height", "row_gap",
-         "switch_gap", "via_pad", "varactor_mim", "plate_gap", "plate_space", "pair_gap")
+NAMES = ("npn_per_side", "npn_columns", "npn_pitch", "base_depth", "pair_gap", "fixed_mim", "bank_mim",
+         "switch_width", "switch_length", "switch_fingers", "bank_strap_height", "strap_offset", "switch_gap",
+         "via_pad", "varactor_mim", "plate_gap", "plate_space", "jumper_depth")
 
 # Fixed offsets of the kit's cells and of the script's rows (um)
-BLOCK_TOP = -3.33 - 1.0
+RING_BOTTOM = -3.33
 PLATE_INSET = 0.8
 EMITTER_STRIP = (-0.785, 0.77)
 BASE_TOP = -1.02
-BASE_LABEL = 3.6
 STRIP_REACH = 0.925
 RING_REACH = 3.35
-VARACTOR_TOP = -0.6
 TOPMETAL_SPACE = 1.64
+TOPMETAL_WIDTH = 1.64
 
 
 @dataclass
@@ -133,52 +132,39 @@ def axis_reach(v):
     return max(v["switch_gap"] / 2 + 2 * width + 0.3 + v["via_pad"] + 0.3 for width in half_widths)
 
 
-def stack_span(v, comb):
-    """Left, right, bottom and top of the via stack from the emitter strip up to TopMetal1."""
-    right = -(v["fixed_reach"] + v["fixed_pad"] + TOPMETAL_SPACE)
-    return sum(comb) - right, right, -v["base_depth"], EMITTER_STRIP[1]
-
-
-def pair_places(v):
-    """Emitter places, sheet and capacitor centres of the emitp half, as the layout script derives them."""
+def places(v):
+    """Emitter places, the emitter stack, the base jumper, and the capacitor centres of the p half, as the
+    layout script derives them."""
     axis = axis_reach(v)
-    plate = v["varactor_mim"] + 1.2
-    tank_top = -(v["base_depth"] + 0.3)
-    varactor_x = -(axis + max(v["bank_mim"]) + 1.2 + v["plate_gap"] + plate / 2)
-    pair_length = STRIP_REACH + (v["npn_columns"] - 1) * v["npn_pitch"] + RING_REACH
-    comb = (min(varactor_x + plate / 2 - PLATE_INSET - v["leg_width"], -(v["pair_gap"] / 2 + pair_length)),
-            -(axis + PLATE_INSET))
-    first = comb[0] + STRIP_REACH
-    emitters = [first + column * v["npn_pitch"] for column in range(round(v["npn_columns"]))]
+    widest = max(v["bank_mim"])
+    last = -(v["pair_gap"] / 2 + RING_REACH)
+    emitters = [last - column * v["npn_pitch"] for column in range(round(v["npn_columns"]))][::-1]
+    stack = (emitters[0] - STRIP_REACH, -(v["fixed_mim"] / 2 + 0.03 + TOPMETAL_SPACE))
+    jumper = (-(axis + 0.6 + widest + 0.03), -(axis + 0.57), RING_BOTTOM - v["jumper_depth"],
+              EMITTER_STRIP[0] - TOPMETAL_SPACE)
 
-    # Bank capacitors from bit 2, rows below the pair going down and rows above it going up, each
-    # moved towards the pair as far as its switch straps allow; then the varactor capacitor
-    capacitors = []
-    row_edge = {-1: BLOCK_TOP, 1: v["rail_top"] + v["row_gap"]}
-    plate_edge = {-1: tank_top, 1: v["rail_top"]}
+    # Bank capacitors from bit 2 in rows under the pair, each centred on its row
+    bank = {}
+    edge = RING_BOTTOM - v["jumper_depth"] - 0.6
     for bit in sorted(range(len(v["bank_mim"])), reverse=True):
-        row = round(v["bank_side"][bit])
         side = v["bank_mim"][bit]
         finger_width = v["switch_width"][bit] / v["switch_fingers"][bit]
-        height = max(side + 1.8, finger_width + 0.74 + 2.0)
-        half = side / 2 + 0.6
-        slack = half - 0.6 - v["bank_strap_height"] - 0.05
-        y = row_edge[row] + row * height / 2
-        if row < 0:
-            y = min(y + slack, plate_edge[row] - half)
-        else:
-            y = max(y - slack, plate_edge[row] + half)
-        capacitors.append((f"bank bit {bit}", (-(axis + 0.6 + side / 2), y), side))
-        row_edge[row] += row * height
-        plate_edge[row] = y + row * (half + v["plate_space"])
-    capacitors.append(("varactor", (varactor_x, VARACTOR_TOP - v["base_depth"] - plate / 2), v["varactor_mim"]))
-    return emitters, comb, capacitors
+        height = max(side + 1.2 + v["plate_space"], finger_width + 0.74 + 2.0,
+                     2 * (v["strap_offset"] + v["bank_strap_height"]) + v["plate_space"])
+        bank[bit] = (-(axis + 0.6 + side / 2), edge - height / 2)
+        edge -= height
+
+    # Varactor capacitor outboard of the bank, and the emitter sheet over its top plate
+    plate = v["varactor_mim"] + 1.2
+    varactor = (-(axis + widest + 1.2 + v["plate_gap"] + plate / 2), EMITTER_STRIP[0] - 0.6 - plate / 2)
+    sheet = (min(stack[0], varactor[0] - plate / 2 + PLATE_INSET), varactor[0] + plate / 2 - PLATE_INSET)
+    return emitters, stack, jumper, bank, varactor, sheet
 
 
 def base_wire(v):
-    """From the base contacts along the widened Metal1 base strip to the label outside the ring."""
-    emitters, _, _ = pair_places(v)
-    label = emitters[0] - BASE_LABEL
+    """From the label over the base jumper along the widened Metal1 base strip to the base contacts, both ways."""
+    emitters, _, jumper, _, _, _ = places(v)
+    label = (jumper[0] + jumper[1]) / 2
     width = v["base_depth"] + BASE_TOP
     segments = fed_line("x", (0.0, middle("metal1")), label, [(x, 1 / len(emitters)) for x in emitters],
                         width, "metal1")
@@ -186,9 +172,9 @@ def base_wire(v):
 
 
 def emitter_wire(v):
-    """From the emitters along the Metal2 strip to the label over the middle of the via stack and the sheet."""
-    emitters, comb, _ = pair_places(v)
-    label = sum(comb) / 2
+    """From the emitters along the Metal2 strip to the label in its middle."""
+    emitters, stack, _, _, _, _ = places(v)
+    label = (stack[0] + emitters[-1] + STRIP_REACH) / 2
     width = EMITTER_STRIP[1] - EMITTER_STRIP[0]
     segments = fed_line("x", (0.0, middle("metal2")), label, [(x, 1 / len(emitters)) for x in emitters],
                         width, "metal2")
@@ -198,72 +184,94 @@ def emitter_wire(v):
     return lumped(segments, contact)
 
 
+def stack_ohms(vias, length, height):
+    """Resistance of via levels stacked over one area, Magic's TopVia1 area 0.32 um inside it."""
+    total = 0.0
+    for via in vias:
+        inset = 0.64 if via == "topvia1" else 0.1
+        total += VIA_OHMS[via] / cut_count(via, length - inset, height - inset)
+    return total
+
+
+def emitter_paths(v):
+    """The emitter via stack, then the sheet down to the varactor capacitor's centre, and each side's
+    path to the fixed capacitor: TopMetal1 to its top plate for emitp, Metal5 to its bottom plate for emitn.
+
+    The label, the pair's emitters and the stack all sit along the strip, so the stack carries the
+    tank current only, fed at its middle.
+    """
+    _, (left, right), _, _, varactor, sheet = places(v)
+    length, height = right - left, EMITTER_STRIP[1] - EMITTER_STRIP[0]
+    feed = ((left + right) / 2, (EMITTER_STRIP[0] + EMITTER_STRIP[1]) / 2)
+    stack = [Segment("z", sum(LAYERS["metal2"]), LAYERS["topmetal1"][0], feed, length, height, 1.0, 0.0)]
+    stack_resistance = stack_ohms(("via2", "via3", "via4", "topvia1"), length, height)
+
+    # Sheet: along the strip to the middle of its overlap with the sheet, down the overlap's width,
+    # then across the top plate to the capacitor's centre
+    overlap = (max(left, sheet[0]), min(right, sheet[1]))
+    entry = sum(overlap) / 2
+    to_varactor = fed_line("x", (feed[1], middle("topmetal1")), feed[0], [(entry, 1.0)], TOPMETAL_WIDTH, "topmetal1")
+    to_varactor += fed_line("y", (entry, middle("topmetal1")), feed[1], [(varactor[1], 1.0)],
+                            overlap[1] - overlap[0], "topmetal1")
+    to_varactor += fed_line("x", (varactor[1], middle("topmetal1")), entry, [(varactor[0], 1.0)],
+                            v["varactor_mim"], "topmetal1")
+
+    # Fixed capacitor: up the stack and along TopMetal1, or along Metal2 to Metal5 in parallel
+    stacked = sum(LAYERS["metal5"]) - LAYERS["metal2"][0]
+    fixed = {
+        "p": lumped([Segment("z", sum(LAYERS["metal2"]), LAYERS["topmetal1"][0], feed, length, height, 1.0, 0.0)]
+                    + fed_line("x", (feed[1], middle("topmetal1")), feed[0], [(0.0, 1.0)], TOPMETAL_WIDTH,
+                               "topmetal1"), stack_resistance),
+        "n": lumped(fed_line("x", (feed[1], middle("metal3")), feed[0], [(0.0, 1.0)], height, "metal2",
+                             thickness=stacked, sheet=SHEET["metal2"] / 4)),
+    }
+    return lumped(stack, stack_resistance), lumped(to_varactor), fixed
+
+
+def base_paths(v):
+    """The base jumper from the Metal1 base strip up to TopMetal1, then the sheet down to each bank
+    capacitor's centre."""
+    _, _, (left, right, bottom, top), bank, _, _ = places(v)
+    width = right - left
+    feed = ((left + right) / 2, (-v["base_depth"] + BASE_TOP) / 2)
+    foot = (bottom + top) / 2
+    jumper = [Segment("z", sum(LAYERS["metal1"]), LAYERS["topmetal1"][0], feed, width, v["base_depth"] + BASE_TOP,
+                      1.0, 0.0)]
+    jumper += fed_line("y", (feed[0], middle("metal3")), feed[1], [(foot, 1.0)], width, "metal2",
+                       thickness=sum(LAYERS["metal5"]) - LAYERS["metal2"][0], sheet=SHEET["metal2"] / 4)
+    resistance = stack_ohms(("via1",), width, BASE_TOP + v["base_depth"])
+    resistance += stack_ohms(("via2", "via3", "via4"), width, BASE_TOP - bottom)
+    resistance += stack_ohms(("topvia1",), width, top - bottom)
+
+    # Own part of each capacitor: down the sheet, then across to the capacitor's centre
+    legs = {}
+    for bit, (x, y) in bank.items():
+        own = fed_line("y", (feed[0], middle("topmetal1")), foot, [(y, 1.0)], width, "topmetal1")
+        own += fed_line("x", (y, middle("topmetal1")), feed[0], [(x, 1.0)], v["bank_mim"][bit], "topmetal1")
+        legs[bit] = lumped(own)
+    return lumped(jumper, resistance), legs
+
+
 def bank_wire(v, bit):
-    """From one bank capacitor's bottom plate along its Metal5 bar, down the via stack and the Metal2 strap to the label."""
+    """From one bank capacitor's bottom plate along its Metal5 bar, down the via stack and the Metal2 strap to the switch."""
     pitch = v["switch_length"] + 0.38
     half_fingers = [fingers / 2 for fingers in v["switch_fingers"]]
     half_widths = [fingers * pitch / 2 + 0.15 for fingers in half_fingers]
-    axis = max(v["switch_gap"] / 2 + 2 * width + 0.3 + v["via_pad"] + 0.3 for width in half_widths)
+    axis = axis_reach(v)
     left = -(v["switch_gap"] / 2 + half_widths[bit])
     via_right = left - half_widths[bit] - 0.3
     via_left = via_right - v["via_pad"]
     stack_x = (via_left + via_right) / 2
-    height = v["bank_strap_height"]
+    side = v["bank_mim"][bit]
+    height = min(v["bank_strap_height"], side / 2 + 0.6 - 0.05 - v["strap_offset"])
+    finger_width = v["switch_width"][bit] / v["switch_fingers"][bit]
+    strap = min(height, finger_width / 2 - 0.12 - v["strap_offset"])
 
-    # Metal5 bar, via stack and Metal2 strap
-    segments = fed_line("x", (0.0, middle("metal5")), -(axis + 0.6), [(stack_x, 1.0)], height, "metal5")
+    # Metal5 bar from the capacitor's centre, via stack and Metal2 strap
+    segments = fed_line("x", (0.0, middle("metal5")), -(axis + 0.6 + side / 2), [(stack_x, 1.0)], height, "metal5")
     segments.append(Segment("z", sum(LAYERS["metal2"]), LAYERS["metal5"][0], (stack_x, 0.0), v["via_pad"], height, -1.0, 0.0))
-    segments += fed_line("x", (0.0, middle("metal2")), stack_x, [(left, 1.0)], height, "metal2")
-    vias = sum(VIA_OHMS[via] / cut_count(via, v["via_pad"] - 0.1, height - 0.1) for via in ("via2", "via3", "via4"))
-    return lumped(segments, vias)
-
-
-def tank_paths(v):
-    """Segments from the emitter label to each tank capacitor's centre: up the via stack under the whole
-    strip, along it on TopMetal1 to the middle of the sheet, up or down the sheet, then across the
-    capacitor's top plate.
-
-    The pair's emitters, the label and the fixed capacitor all sit on the Metal2 strip, and every
-    emitter lies under the stack, so the stack carries the tank current only. The sheet reaches the
-    middle of every bank capacitor and the inner edge of the varactor capacitor's top plate.
-    """
-    _, (left, right), capacitors = pair_places(v)
-    stack_left, stack_right, stack_bottom, stack_top = stack_span(v, (left, right))
-    length, height = stack_right - stack_left, stack_top - stack_bottom
-    bottom, top = sum(LAYERS["metal2"]), LAYERS["topmetal1"][0]
-    stack = sum(VIA_OHMS[via] / cut_count(via, length - 0.1, height - 0.1) for via in ("via2", "via3", "via4"))
-    stack += VIA_OHMS["topvia1"] / cut_count("topvia1", length - 0.64, height - 0.64)
-    feed = ((stack_left + stack_right) / 2, (stack_bottom + stack_top) / 2)
-    sheet = (stack_left + right) / 2
-    foot = VARACTOR_TOP - v["base_depth"] - PLATE_INSET - v["leg_width"] / 2
-
-    # Shared by every capacitor of one side
-    shared = [Segment("z", bottom, top, feed, length, height, 1.0, 0.0)]
-    shared += fed_line("x", (feed[1], middle("topmetal1")), feed[0], [(sheet, 1.0)], height, "topmetal1")
-
-    # Own part of each capacitor
-    branches = []
-    for name, (x, y), side in capacitors:
-        turn = y if name.startswith("bank") else foot
-        own = fed_line("y", (sheet, middle("topmetal1")), feed[1], [(turn, 1.0)], right - stack_left, "topmetal1")
-        own += fed_line("x", (turn, middle("topmetal1")), sheet, [(x, 1.0)], side, "topmetal1")
-        own += fed_line("y", (x, middle("topmetal1")), turn, [(y, 1.0)], side, "topmetal1")
-        branches.append((name, side, own))
-    return shared, stack, branches
-
-
-def tank_legs(v):
-    """The shared L and R of one side's tank path, then each capacitor's name, drawn side, L and R.
-
-    Each branch is its whole path less the shared part, so it also holds the mutual terms between the two.
-    """
-    shared, stack, branches = tank_paths(v)
-    common = lumped(shared, stack)
-    legs = []
-    for name, side, own in branches:
-        inductance, resistance = lumped(shared + own, stack)
-        legs.append((name, side, inductance - common[0], resistance - common[1]))
-    return common, legs
+    segments += fed_line("x", (0.0, middle("metal2")), stack_x, [(left, 1.0)], strap, "metal2")
+    return lumped(segments, stack_ohms(("via2", "via3", "via4"), v["via_pad"], height))
 
 
 @dataclass
@@ -288,18 +296,24 @@ def inner_wires(v):
     A redrawn core changes this table and the geometry functions above it. Each device is named by
     model, drawn width and length (um) and the net its terminal sits on in the plain netlist.
     """
-    (stack_inductance, stack_resistance), legs = tank_legs(v)
+    stack, to_varactor, fixed = emitter_paths(v)
+    jumper, legs = base_paths(v)
     table = []
     for side in ("p", "n"):
-        emitter = f"emit{side}"
-        stack = f"{emitter}_stack"
+        emitter, base = f"emit{side}", f"base{side}"
 
-        # Emitter via stack, then each tank capacitor's top plate
-        table.append(InnerWire(f"{emitter} via stack", emitter, stack, stack_inductance, stack_resistance))
-        for name, drawn, inductance, resistance in legs:
-            node = f"{emitter}_{name.replace('bank bit ', 'bank')}"
-            table.append(InnerWire(f"{emitter} stack to the {name} capacitor", stack, node, inductance, resistance,
-                                   ("cap_cmim", drawn, drawn), emitter))
+        # Emitter via stack and sheet to the varactor capacitor, strip to the fixed capacitor
+        table.append(InnerWire(f"{emitter} via stack", emitter, f"{emitter}_stack", *stack))
+        table.append(InnerWire(f"{emitter} stack to the varactor capacitor", f"{emitter}_stack", f"{emitter}_varactor",
+                               *to_varactor, ("cap_cmim", v["varactor_mim"], v["varactor_mim"]), emitter))
+        table.append(InnerWire(f"{emitter} strip to the fixed capacitor", emitter, f"{emitter}_fixed", *fixed[side],
+                               ("cap_cmim", v["fixed_mim"], v["fixed_mim"]), emitter))
+
+        # Base jumper and sheet to each bank capacitor's top plate
+        table.append(InnerWire(f"{base} jumper", base, f"{base}_jumper", *jumper))
+        for bit, drawn in enumerate(v["bank_mim"]):
+            table.append(InnerWire(f"{base} jumper to the bank bit {bit} capacitor", f"{base}_jumper",
+                                   f"{base}_bank{bit}", *legs[bit], ("cap_cmim", drawn, drawn), base))
 
         # Bottom plate of each bank capacitor to its switch drain
         for bit, drawn in enumerate(v["bank_mim"]):

@@ -18,11 +18,11 @@ WINDOW = 0.5e-9
 SETTLED_STOP = 2.9e-9
 SETTLED_DRIFT = 10e6
 NOISE_FREQUENCY = 123e9
-# TUNE 0.9 V sits on the varactor's C-V step, about 3 GHz above the code's bottom and 2 GHz
+# TUNE 0.9 V sits on the varactor's C-V step, about 6 GHz above the code's bottom and 4 GHz
 # below its top, so the code whose frequency there is nearest 123.5 GHz has the most room on
-# both sides of 121 to 125 GHz. The bank of the extracted core steps by 0.7 to 0.9 GHz.
+# both sides of 121 to 125 GHz. The bank of the extracted core steps by about 0.55 GHz a code.
 TARGET = 123.5e9
-STEP = 0.8e9
+STEP = 0.55e9
 TRIES = 4
 
 
