@@ -24,8 +24,8 @@ Xtestmux vcc gnd vdet isns tune tsel_det tsel_isns tsel_tune test testmux
 * base and emitter lines
 * 18.66 pH sets the mid-tune band, ss_cold code 0 to ff_hot code 7 (3.85 GHz wide), in the middle
 * of 121 to 125 GHz, extracted core
-Xlbp basep bmid lline l=15.0p
-Xlbn basen bmid lline l=15.0p
+Xlbp basep bmid lline l=15.75p
+Xlbn basen bmid lline l=15.75p
 Xlep emitp tailc lline l=150p
 Xlen emitn tailc lline l=150p
 

@@ -2,7 +2,7 @@
 .subckt vco_core rail basep basen emitp emitn gatep gaten well sw0p sw0n sw1p sw1n sw2p sw2n gate0 gate1 gate2 gnd
 
 * Colpitts pair
-* Nx = 12 holds each emitter near the current density of peak fT at 14 mA a side.
+* Nx = 12 holds each emitter near the current density of peak fT at 17 mA a side.
 Xqp rail basep emitp gnd npn13G2 Nx=12
 Xqn rail basen emitn gnd npn13G2 Nx=12
 
@@ -12,12 +12,13 @@ Xqn rail basen emitn gnd npn13G2 Nx=12
 Xcfix emitp emitn cap_cmim w=2.5u l=2.5u
 
 * Varactors
-* The emitters carry the varactors and their wiring only. A branch of 113 to 55 fF keeps the
-* emitter near the pair's Cbe over the tune range, which holds both the span of a code and
-* the pair's negative conductance; a lighter emitter gave less of both. The MIM is only 3.5
-* times Cmax, because the gate's rectified charge settles through it and the gate feed.
-Xcvp emitp gatep cap_cmim w=17u l=17u
-Xcvn emitn gaten cap_cmim w=17u l=17u
+* A branch of 104 to 56 fF keeps the emitter near the pair's Cbe over the tune range, which
+* holds both the span of a code and the pair's negative conductance; a lighter emitter gave
+* less of both. The MIM is only about 1.5 times Cmax, because the charge that the swing
+* rectifies on the gate settles through the MIM and the gate feed, and a larger MIM left the
+* mid-tune frequency moving by more than 10 MHz a window at 2.9 ns.
+Xcvp emitp gatep cap_cmim w=13u l=13u
+Xcvn emitn gaten cap_cmim w=13u l=13u
 Xmvp well gatep well well sg13_lv_pmos w=60u l=0.25u ng=30
 Xmvn well gaten well well sg13_lv_pmos w=60u l=0.25u ng=30
 

@@ -332,3 +332,64 @@ to one reviewer who had no part in it. Each finding was worked in numbers on the
      - suspicion
      - The drawn core keeps its collector decoupling next to the pair.
      - extracted-core runs.
+
+Findings on the drawn core and the revised frequency plan
+---------------------------------------------------------
+
+These items carry the numbers of the architecture's review, which continues its own numbering
+from the first cut, so DR21 to DR27 here are not the items of the same number above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR21
+     - No code covered 121 to 125 GHz at ss_cold (code 0 to 122.6 GHz) or at ff_hot (code 7
+       from 123.1 GHz): each code spanned 3.8 to 4.9 GHz behind an emitter of 115 to 198 fF.
+     - blocking
+     - The re-planned tank of the next section: bank on the bases, a 60 um varactor with a
+       13 um MIM and a 2.5 um fixed MIM on the emitters, 34 mA core tail, 15.75 pH base lines.
+     - tune bench at tt, ss_cold and ff_hot, rows cover_low and cover_high; ``make code-map``
+       (``doc/generated/code_map.csv``).
+   * - DR24
+     - The buffer loads each base with 9.5 fF and 346 ohm, as much loss as the base line's.
+     - serious
+     - Not changed. The coupling stays at 14 fF, because runs showed that 7 to 10 fF cost 2 to
+       3.5 dB of output power, while a 24 mA buffer tail gave no more than 0.9 dB back. The
+       tank gets its start-up margin from the emitter's tap and the core tail instead (RP3).
+     - tune bench, row pout, at every corner.
+   * - DR26
+     - With a 5.9 GHz span and 1.1 GHz steps the bank reached 7.7 GHz where 8.9 GHz were needed.
+     - blocking
+     - Spans of 8 to 10 GHz a code, so that the bank's reach of about 4 GHz at tt and its
+       largest step of under 1 GHz meet the budget with room.
+     - ``make code-map`` prints each corner's spans, largest step and reach against the budget.
+   * - DR27
+     - The DC power table booked a 16 mA core.
+     - serious
+     - Core tail 34 mA, buffer 16 mA: 173.7 mW at tt, under 180 mW but over the 165 mW aim.
+     - power bench at tt, row dc_power.
+   * - DR28
+     - A lighter emitter raises the base swing into the pair's collector-base junction.
+     - serious
+     - The emitter stays heavy (varactor and fixed MIM), and the wiring inside the core takes
+       swing, so the pair keeps more room than the landed core did.
+     - stack bench at ff_hot and 3.0 V, row pair_vcb_peak.
+   * - DR29
+     - Every code starting at ss_cold was more than the rows need.
+     - moderate
+     - Start-up is budgeted for the codes that each corner picks (code 0 at ss_cold, code 7 at
+       ff_hot) and for every code at tt. The code map marks a code that settles only between
+       1.4 and 2.9 ns as a late start.
+     - ``make code-map``; startup bench at ss_cold.
+   * - DR30
+     - A varactor fed on its well without its series MIM puts TUNE across the oxide during a
+       supply ramp.
+     - serious if chosen
+     - Not chosen: the varactor keeps its MIM and its gate feed.
+     - stress bench at ff_hot, rows lv_stress and lv_ramp; tune bench, row cover_monotonic.

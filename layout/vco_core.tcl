@@ -5,7 +5,7 @@ set npn_per_side 12
 set varactor_width 60.0
 set varactor_length 0.25
 set varactor_fingers 30
-set varactor_mim 17.0
+set varactor_mim 13.0
 set bank_mim {1.88 2.66 3.66}
 set switch_width {11.2 22.4 44.8}
 set switch_length 0.13

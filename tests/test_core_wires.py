@@ -88,32 +88,33 @@ def test_a_missing_variable_fails(tmp_path):
 
 # Paths inside the core
 def test_a_bank_wire_is_mostly_its_via_cuts():
-    print("bank bit 0: three via levels of nine 9 ohm cuts, then 0.3 to 0.6 ohm of metal")
+    print("bank bit 2: three via levels of 28 cuts of 9 ohm, then about 0.5 ohm of metal")
     variables = core_wires.read_variables(ROOT / "layout" / "vco_core.tcl")
-    assert core_wires.cut_count("via2", variables["via_pad"] - 0.1, variables["bank_strap_height"] - 0.1) == 9
-    inductance, resistance = core_wires.bank_wire(variables, 0)
-    assert 3.3 < resistance < 3.6
+    assert core_wires.cut_count("via2", variables["via_pad"] - 0.1, variables["bank_strap_height"] - 0.1) == 28
+    inductance, resistance = core_wires.bank_wire(variables, 2)
+    assert 1.2 < resistance < 1.7
     assert 1e-12 < inductance < 10e-12
 
 
 def test_the_table_holds_every_drawn_path_on_both_sides():
-    print("trunk, four capacitor paths and three switch wires a side")
+    print("emitter stack, varactor and fixed capacitor paths, base jumper, three bank paths and three switch wires a side")
     variables = core_wires.read_variables(ROOT / "layout" / "vco_core.tcl")
     table = core_wires.inner_wires(variables)
-    assert len(table) == 16
+    assert len(table) == 20
     for side in ("p", "n"):
-        rows = [row for row in table if row.feed.startswith(f"emit{side}") or row.feed.endswith(side)]
-        assert len(rows) == 8
+        rows = [row for row in table if row.feed.startswith((f"emit{side}", f"base{side}")) or row.feed.endswith(side)]
+        assert len(rows) == 10
         assert sorted(row.device[1] for row in rows if row.device and row.net == f"emit{side}") == \
-            sorted([*variables["bank_mim"], variables["varactor_mim"]])
+            sorted([variables["fixed_mim"], variables["varactor_mim"]])
+        assert [row.device[1] for row in rows if row.device and row.net == f"base{side}"] == variables["bank_mim"]
         assert [row.device[1] for row in rows if row.device and row.net.startswith("sw")] == variables["bank_mim"]
     assert all(row.inductance > 0 and row.resistance > 0 for row in table)
     assert len({row.node for row in table}) == len(table)
 
 
 def test_capacitor_paths_grow_down_the_bank():
-    print("own path to bank bits 2, 1, 0 from the stack")
+    print("own path to bank bits 2, 1, 0 from the base jumper")
     variables = core_wires.read_variables(ROOT / "layout" / "vco_core.tcl")
     paths = {row.node: row.inductance for row in core_wires.inner_wires(variables)}
-    assert paths["emitp_bank0"] > paths["emitp_bank1"] > paths["emitp_bank2"] > 0
-    assert paths["emitn_bank0"] == paths["emitp_bank0"]
+    assert paths["basep_bank0"] > paths["basep_bank1"] > paths["basep_bank2"] > 0
+    assert paths["basen_bank0"] == paths["basep_bank0"]

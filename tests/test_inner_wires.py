@@ -107,12 +107,13 @@ def test_the_drawn_table_wires_the_plain_schematic():
     print("table of layout/vco_core.tcl on design/vco_core.spice")
     rows = inner_wires.inner_wires(inner_wires.read_variables(ROOT / "layout" / "vco_core.tcl"))
     found = elements(inner_wires.wire((ROOT / "design" / "vco_core.spice").read_text(), rows))
-    assert found["Xb0p"][:2] == ["emitp_bank0", "sw0p_plate"]
-    assert found["Xb2n"][:2] == ["emitn_bank2", "sw2n_plate"]
+    assert found["Xb0p"][:2] == ["basep_bank0", "sw0p_plate"]
+    assert found["Xb2n"][:2] == ["basen_bank2", "sw2n_plate"]
     assert found["Xcvn"][:2] == ["emitn_varactor", "gaten"]
     assert found["Xs1"][:3] == ["sw1p", "gate1", "sw1n"]
-    assert found["Xcfix"][:2] == ["emitp", "emitn"]
+    assert found["Xcfix"][:2] == ["emitp_fixed", "emitn_fixed"]
     assert found["Xwire_sw1p_plate"][:2] == ["sw1p", "sw1p_plate"]
+    assert found["Xwire_basen_bank1"][:2] == ["basen_jumper", "basen_bank1"]
 
 
 def test_the_drawn_table_fails_on_a_core_without_one_of_its_devices():
@@ -120,5 +121,5 @@ def test_the_drawn_table_fails_on_a_core_without_one_of_its_devices():
     rows = inner_wires.inner_wires(inner_wires.read_variables(ROOT / "layout" / "vco_core.tcl"))
     text = "\n".join(line for line in (ROOT / "design" / "vco_core.spice").read_text().splitlines()
                      if not line.startswith("Xb1n "))
-    with pytest.raises(inner_wires.WireError, match="4.8 x 4.8 um on emitn"):
+    with pytest.raises(inner_wires.WireError, match="2.66 x 2.66 um on basen"):
         inner_wires.wire(text, rows)

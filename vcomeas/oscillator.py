@@ -96,6 +96,18 @@ def corrected(record, measured, start, stop, max_step):
     return replace(measured, freq=trapezoidal_frequency(record, start, stop, measured.freq, parse_time(max_step)))
 
 
+def simulate(session, name, density, seed, tune, code, vcc, max_step, stop):
+    """Run the enabled whole circuit from its operating point, seeded by tank noise; return the OUTP and OUTN record."""
+    data = f"{name}.dat"
+    body = "\n".join([
+        board(session, tune=tune, code=code, vcc=vcc),
+        tank_noise(density, seed),
+        transient_control(data, stop, ["v(outp)", "v(outn)"], max_step=max_step),
+    ])
+    session.run(name, body)
+    return read_wrdata(session.folder / data, stop)
+
+
 def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_STEP, settle=False, stop=None):
     """Run the enabled whole circuit from its operating point, seeded by tank noise, and measure OUTP - OUTN.
 
@@ -104,13 +116,7 @@ def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_S
     """
     stop = stop or (SETTLED_STOP if settle else STOP)
     data = f"{name}.dat"
-    body = "\n".join([
-        board(session, tune=tune, code=code, vcc=vcc),
-        tank_noise(density, seed),
-        transient_control(data, stop, ["v(outp)", "v(outn)"], max_step=max_step),
-    ])
-    session.run(name, body)
-    record = read_wrdata(session.folder / data, stop)
+    record = simulate(session, name, density, seed, tune, code, vcc, max_step, stop)
     result = Run(corrected(record, oscillation(record, "v(outp)", "v(outn)", STOP - WINDOW, STOP),
                            STOP - WINDOW, STOP, max_step))
     if settle:
@@ -122,6 +128,15 @@ def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_S
               f"window ending at {STOP * 1e9:.1f} ns", flush=True)
     (session.folder / data).unlink()
     return result
+
+
+def late_run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_STEP):
+    """A run for a code that still grows at STOP, measured only in its last window before SETTLED_STOP,
+    which must agree with the window before it."""
+    record = simulate(session, name, density, seed, tune, code, vcc, max_step, SETTLED_STOP)
+    late, _ = settled_oscillation(record, "v(outp)", "v(outn)", SETTLED_STOP, WINDOW, SETTLED_DRIFT)
+    (session.folder / f"{name}.dat").unlink()
+    return corrected(record, late, SETTLED_STOP - WINDOW, SETTLED_STOP, max_step)
 
 
 def pick_code(session, density, seed, vcc=None, settle=False):

@@ -1,0 +1,66 @@
+"""Oscillator runs read back from their records."""
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vcomeas import oscillator
+from vcomeas.record import MeasurementError
+
+FREQ = 123.0e9
+STEP = 0.1e-12
+
+
+@dataclass
+class Recorder:
+    """A session whose runs write a given OUTP - OUTN instead of running ngspice."""
+    folder: Path
+    amplitude: object
+    vdd: float = 3.3
+    vband: float = 1.2
+
+    def run(self, name, body):
+        time = np.arange(0.0, oscillator.SETTLED_STOP + STEP / 2, STEP)
+        swing = self.amplitude(time) * np.sin(2 * np.pi * FREQ * time)
+        rows = [f"{t:.6e} {2.9 + v / 2:.9e} {2.9 - v / 2:.9e}" for t, v in zip(time, swing)]
+        (self.folder / f"{name}.dat").write_text("\n".join(["time v(outp) v(outn)", *rows]) + "\n")
+        return ""
+
+
+def late_start(time):
+    """Grows until 1.6 ns, then holds 0.3 V."""
+    return 0.3 * np.minimum(1.0, np.exp((time - 1.6e-9) / 0.1e-9))
+
+
+def test_a_late_start_is_measured_in_the_last_window(tmp_path):
+    print("a sine that settles at 1.6 ns, read at 2.9 ns")
+    session = Recorder(tmp_path, late_start)
+    result = oscillator.late_run(session, "late", 1e-11, 1)
+    assert result.freq == pytest.approx(FREQ, rel=1e-3)
+    assert result.power_dbm == pytest.approx(10 * np.log10(0.3 ** 2 / 200 / 1e-3), abs=0.05)
+    assert not (tmp_path / "late.dat").exists()
+
+
+def test_the_early_window_of_a_late_start_fails(tmp_path):
+    print("the same sine read at 1.4 ns")
+    with pytest.raises(MeasurementError, match="no oscillation"):
+        oscillator.run(Recorder(tmp_path, late_start), "early", 1e-11, 1)
+
+
+def test_a_run_still_growing_at_its_end_fails(tmp_path):
+    print("a sine that grows through 2.9 ns")
+    session = Recorder(tmp_path, lambda time: 0.3 * np.exp((time - 3.5e-9) / 0.4e-9))
+    with pytest.raises(MeasurementError):
+        oscillator.late_run(session, "growing", 1e-11, 1)
+
+
+def test_a_missing_record_fails(tmp_path):
+    print("a run that writes nothing")
+
+    class Silent(Recorder):
+        def run(self, name, body):
+            return ""
+
+    with pytest.raises(MeasurementError, match="no record"):
+        oscillator.late_run(Silent(tmp_path, late_start), "silent", 1e-11, 1)
