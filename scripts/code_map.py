@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Frequency and power of every band code at the tune ends and three corners."""
+import argparse
 import csv
 import itertools
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
+from vcomeas.figures import bank_figures  # noqa: E402
 from vcomeas.kit import prepare  # noqa: E402
 from vcomeas.record import MeasurementError  # noqa: E402
 from vcomeas.spice import ROOT, Session  # noqa: E402
@@ -16,50 +18,103 @@ from vcomeas.spice import ROOT, Session  # noqa: E402
 CORNERS = ["ss_cold", "tt", "ff_hot"]
 CODES = range(8)
 TUNES = [0.2, 1.6]
-WORKERS = 6
+WORKERS = 3
 SEED = 1701
 OUTPUT = ROOT / "doc" / "generated" / "code_map.csv"
+SCHEMATIC_OUTPUT = ROOT / "build" / "code_map" / "code_map_schematic.csv"
 WORK = ROOT / "build" / "code_map"
 
+# Budget of the frequency plan
+SPAN_MIN = 6.3e9
+STEP_ROOM = 4.6e9
+REACH_WITH_SPAN = 14.8e9
 
-def measure(case):
+
+def measure(case, extracted):
+    """One code at one tune end: its oscillation and whether it settled by STOP ('yes') or only by SETTLED_STOP ('late')."""
     corner, code, tune = case
-    folder = WORK / f"{corner}_code{code}_tune{tune:.1f}"
-    session = Session(prepare(folder, corner, extracted=True))
+    folder = WORK / f"{'extracted' if extracted else 'schematic'}_{corner}_code{code}_tune{tune:.1f}"
+    session = Session(prepare(folder, corner, extracted=extracted))
     try:
         density = oscillator.tank_noise_density(session)
-        result = oscillator.run(session, "map", density, SEED + code, tune=tune, code=code).short
+        result, start = oscillator.run(session, "map", density, SEED + code, tune=tune, code=code).short, "yes"
     except MeasurementError as error:
-        print(f"code_map: {corner} code {code} TUNE {tune:.1f} V does not settle: {error}", flush=True)
-        return case, None
+        print(f"code_map: {corner} code {code} TUNE {tune:.1f} V does not settle by "
+              f"{oscillator.STOP * 1e9:.1f} ns: {error}", flush=True)
+
+        # Give a slow start until the settled runs' stop
+        try:
+            result, start = oscillator.late_run(session, "map_late", density, SEED + code, tune=tune, code=code), "late"
+        except MeasurementError as error:
+            print(f"code_map: {corner} code {code} TUNE {tune:.1f} V does not settle by "
+                  f"{oscillator.SETTLED_STOP * 1e9:.1f} ns either: {error}", flush=True)
+            return case, None
     print(f"code_map: {corner} code {code} TUNE {tune:.1f} V: {result.freq / 1e9:.3f} GHz, "
-          f"{result.power_dbm:.2f} dBm", flush=True)
-    return case, result
+          f"{result.power_dbm:.2f} dBm{'' if start == 'yes' else ', settled only by ' + format(oscillator.SETTLED_STOP * 1e9, '.1f') + ' ns'}",
+          flush=True)
+    return case, (result, start)
+
+
+def summary(corner, curves):
+    """Print the span, steps and reach of one corner against the plan's budget."""
+    spans, steps, reach = bank_figures(curves)
+    silent = [code for code, curve in curves.items() if curve is None]
+    if silent:
+        print(f"code_map: {corner}: codes {', '.join(map(str, silent))} do not start", flush=True)
+    if not spans:
+        return spans, steps
+    smallest = min(spans.values())
+    print(f"code_map: {corner}: spans {min(spans.values()) / 1e9:.2f} to {max(spans.values()) / 1e9:.2f} GHz "
+          f"(budget at least {SPAN_MIN / 1e9:.1f})", flush=True)
+    if steps:
+        largest = max(max(pair) for pair in steps.values())
+        print(f"code_map: {corner}: largest step {largest / 1e9:.2f} GHz (budget at most the smallest span less "
+              f"{STEP_ROOM / 1e9:.1f}, {(smallest - STEP_ROOM) / 1e9:.2f})", flush=True)
+    if reach is not None:
+        print(f"code_map: {corner}: code 0 start to code 7 start {reach / 1e9:.2f} GHz (budget at tt at least "
+              f"{REACH_WITH_SPAN / 1e9:.1f} less the smallest span, {(REACH_WITH_SPAN - smallest) / 1e9:.2f})", flush=True)
+    return spans, steps
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", action="store_true", help="simulate the core's schematic, into build/")
+    extracted = not parser.parse_args().schematic
+    output = OUTPUT if extracted else SCHEMATIC_OUTPUT
     cases = list(itertools.product(CORNERS, CODES, TUNES))
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = dict(pool.map(measure, cases))
+        measured = dict(pool.map(lambda case: measure(case, extracted), cases))
+    results = {case: value[0] if value else None for case, value in measured.items()}
+    late = {case for case, value in measured.items() if value and value[1] == "late"}
 
     # one row a corner and code
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    with open(OUTPUT, "w", newline="") as handle:
-        handle.write("# generated by scripts/code_map.py (make code-map): whole circuit, extracted core, "
+    output.parent.mkdir(parents=True, exist_ok=True)
+    with open(output, "w", newline="") as handle:
+        handle.write(f"# generated by scripts/code_map.py (make code-map): whole circuit, "
+                     f"{'extracted core with its wiring' if extracted else 'schematic core with its wiring'}, "
                      f"1.4 ns runs at a fixed {oscillator.MAX_STEP}s step, frequency over the last 0.5 ns with the "
-                     "trapezoidal rule's warping taken out; "
+                     "trapezoidal rule's warping taken out; a code that has not settled by then runs to 2.9 ns and "
+                     "starts 'late'; step is the fall to the next code at the same tune; "
                      "an empty figure is a run that did not settle into oscillation\n")
         writer = csv.writer(handle)
         writer.writerow(["corner", "code", "starts", "f_tune_0v2_ghz", "f_tune_1v6_ghz", "span_ghz",
-                         "pout_tune_0v2_dbm", "pout_tune_1v6_dbm"])
-        for corner, code in itertools.product(CORNERS, CODES):
-            low, high = results[(corner, code, 0.2)], results[(corner, code, 1.6)]
-            both = low is not None and high is not None
-            writer.writerow([corner, code, "yes" if both else "no",
-                             f"{low.freq / 1e9:.3f}" if low else "", f"{high.freq / 1e9:.3f}" if high else "",
-                             f"{(high.freq - low.freq) / 1e9:.3f}" if both else "",
-                             f"{low.power_dbm:.2f}" if low else "", f"{high.power_dbm:.2f}" if high else ""])
-    print(f"code_map: wrote {OUTPUT}", flush=True)
+                         "step_tune_0v2_ghz", "step_tune_1v6_ghz", "pout_tune_0v2_dbm", "pout_tune_1v6_dbm"])
+        for corner in CORNERS:
+            curves = {}
+            for code in CODES:
+                low, high = results[(corner, code, 0.2)], results[(corner, code, 1.6)]
+                curves[code] = (low.freq, high.freq) if low is not None and high is not None else None
+            spans, steps = summary(corner, curves)
+            for code in CODES:
+                low, high = results[(corner, code, 0.2)], results[(corner, code, 1.6)]
+                step = steps.get(code)
+                start = "no" if curves[code] is None else "late" if {(corner, code, 0.2), (corner, code, 1.6)} & late else "yes"
+                writer.writerow([corner, code, start,
+                                 f"{low.freq / 1e9:.3f}" if low else "", f"{high.freq / 1e9:.3f}" if high else "",
+                                 f"{spans[code] / 1e9:.3f}" if code in spans else "",
+                                 f"{step[0] / 1e9:.3f}" if step else "", f"{step[1] / 1e9:.3f}" if step else "",
+                                 f"{low.power_dbm:.2f}" if low else "", f"{high.power_dbm:.2f}" if high else ""])
+    print(f"code_map: wrote {output}", flush=True)
 
 
 if __name__ == "__main__":
