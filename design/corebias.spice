@@ -14,26 +14,30 @@ Xcsnub snub gnd cap_cmim w=26u l=26u
 
 * Varactor well
 * The kit's four-terminal varactor has no well-to-substrate junction, so the well would float at
-* twice the oscillation frequency. The MIM gives its common-mode charge a return, as the well
-* junction and a tap capacitor do on silicon.
-Xrwell vvar well gnd rppd w=0.5u l=20u
-Xcwell well gnd cap_cmim w=36u l=36u ; 2 pF
+* twice the oscillation frequency. The MIMs give its common-mode charge a return, as the well
+* junction and a tap capacitor do on silicon. 1 Mohm and 30 pF filter the vvar tap above 5 kHz,
+* so neither its noise nor a supply step reaches the varactors, and the 1.2 uA that charge them
+* at power-up moves vvar by under 4 mV.
+Xrwell vvar well gnd rhigh w=0.5u l=367.6u ; 1 Mohm
+Xcwell1 well gnd cap_cmim w=100u l=100u ; 15 pF
+Xcwell2 well gnd cap_cmim w=100u l=100u ; 15 pF
 
 * Varactor gate feed
 * The gates sit at 0.45 TUNE + 0.35 vvar, so that the C-V step falls near TUNE 0.9 V and the
 * top of the tune range stops short of accumulation, where the capacitance would rise again.
-* The divider also keeps the gate oxide under 1 V when TUNE is high before vvar comes up.
-* 1 Mohm from TUNE keeps its current under 1 uA.
+* 1 Mohm from TUNE keeps its current under 1 uA, and the divider keeps the gate oxide under
+* 1 V when TUNE is high before vvar comes up.
 Xrtune tune gatemid gnd rhigh w=0.5u l=368u
 Xrtgnd gatemid gnd gnd rhigh w=0.5u l=812u
 Xrtvar vvar gatemid gnd rhigh w=0.5u l=478u
 
-* Gate reservoir
-* The swing rectified on the varactors moves the gates' average, which behind the divider alone
-* relaxes over tens of ns. The reservoir takes that charge with under 1 mV of shift, and it
-* filters the divider's thermal noise above about 10 kHz, which sets the TUNE bandwidth.
-Xcgm1 gatemid gnd cap_cmim w=100u l=100u ; 15 pF
-Xcgm2 gatemid gnd cap_cmim w=100u l=100u ; 15 pF
+* Compensate the divider
+* The MIMs split TUNE in the resistors' ratio, 0.45, so the response from TUNE is flat to the
+* 30 MHz that its 5 pF makes with a 1 kohm source. The vvar share has no capacitor of its own
+* and is filtered above 16 kHz. The ground side is 0.9 pF short of 0.55 of the total, for the
+* gates' MIMs and varactors.
+Xctune tune gatemid cap_cmim w=77.5u l=77.5u ; 9.0 pF
+Xcgnd gatemid gnd cap_cmim w=82u l=82u ; 10.1 pF
 Xrgp gatemid gatep gnd rppd w=0.5u l=1.9u ; 1 kohm, about 80 times the varactor's reactance
 Xrgn gatemid gaten gnd rppd w=0.5u l=1.9u
 
