@@ -52,6 +52,14 @@ Xrcasclink casref vcolref gnd rhigh w=0.5u l=6.7u ; 20 kohm, sets vcolref withou
 * Sink reference
 Xnref nref nref gnd gnd sg13_hv_nmos w=4u l=2u ; sink reference
 
+* Decouple ladder nodes
+* The mirror outputs and the keep-alive switch couple VCC into these nodes through their drain
+* capacitance, and the followers would pass a supply step to the bases.
+Xckeep keep gnd cap_cmim w=36u l=36u ; 2 pF
+Xcnbb nbb gnd cap_cmim w=36u l=36u ; 2 pF
+Xcnbc nbc gnd cap_cmim w=36u l=36u ; 2 pF
+Xccasref casref gnd cap_cmim w=36u l=36u ; 2 pF
+
 * Decouple taps
 Xcvcasc vcolref gnd cap_cmim w=45u l=45u ; 3 pF
 Xcvbc vbc gnd cap_cmim w=45u l=45u ; 3 pF

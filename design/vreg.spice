@@ -7,19 +7,24 @@ Xpass rail gate vcc vcc sg13_hv_pmos w=2000u l=0.45u ng=200
 
 * Error amplifier
 * The sensed rail drives the diode side of the mirror, so a rising rail raises the pass gate.
-Xnin1 diode sense common gnd sg13_hv_nmos w=10u l=1u ; rail input
-Xnin2 gate vref common gnd sg13_hv_nmos w=10u l=1u ; reference input
-Xpload1 diode diode vcc vcc sg13_hv_pmos w=10u l=1u ; mirror load, diode side
-Xpload2 gate diode vcc vcc sg13_hv_pmos w=10u l=1u ; mirror load, output side
-* A 200 uA tail slews the pass gate through its 1.4 V range in about 40 ns, so the rail
-* recovers when IREF arrives late and the 28 mA tail appears on it at once.
-Xrtail common gnd gnd rhigh w=0.5u l=2.2u ; 200 uA, the inputs' common source sits one Vgs under the rail
+Xnin1 diode sense common gnd sg13_hv_nmos w=40u l=1u ; rail input
+Xnin2 gate vref common gnd sg13_hv_nmos w=40u l=1u ; reference input
+Xpload1 diode diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, diode side
+Xpload2 gate diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, output side
+Xrtail common gnd gnd rhigh w=1u l=1.1u ; 800 uA
 
-* Compensation
-* The Miller capacitor makes the gate pole dominant and pushes the rail pole out to about
-* gm of the pass device over the rail capacitance.
-Xcmiller gate rail cap_cmim w=26u l=26u ; 1 pF
-Xcrail rail gnd cap_cmim w=63u l=63u ; 6 pF, AC ground of the collectors
+* Feed the sense node forward
+* Where the rail is sensed through a divider, this sets its ratio at high frequency too, so the
+* divider adds no pole to the loop. Where rail and sense are one node it does nothing.
+Xcsense rail sense cap_cmim w=26u l=26u ; 1 pF
+
+* Hold the pass gate on VCC
+Xcgate gate vcc cap_cmim w=73u l=73u ; 8 pF
+
+* Rail capacitor
+Xcrail rail gnd cap_cmim w=36u l=36u ; 2 pF
+Xresr rail esr gnd rsil w=5u l=32.1u ; 45 ohm
+Xcesr esr gnd cap_cmim w=230u l=230u ; 40 pF
 
 * Minimum load
 * The bleed keeps the loop closed while the core tail is off, as with IREF absent.
