@@ -17,8 +17,13 @@ Xcref iref gnd cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the helper loop
 * Generate cascode and steering rails
 Xqgen genc base gene gnd npn13G2 Nx=1 ; 65 uA copy of IREF
 Xrgen gene gnd gnd rppd w=1u l=3.6u ; 1 kohm degeneration
-Xngen pgate iref genc gnd sg13_hv_nmos w=10u l=0.45u ; holds the copy's Vce near 0.8 V
+Xngen pgate ngate genc gnd sg13_hv_nmos w=10u l=0.45u ; holds the copy's Vce near 0.8 V
+* Its drain follows VCC on the mirror diode, so its gate hangs off IREF through a filter that
+* keeps the gate-drain capacitance from coupling a supply step onto the reference.
+Xrngate iref ngate gnd rppd w=0.5u l=38u ; 20 kohm
+Xcngate ngate gnd cap_cmim w=26u l=26u ; 1 pF
 Xpgen pgate pgate vcc vcc sg13_hv_pmos w=10u l=1u ; mirror input
+Xcpgate pgate vcc cap_cmim w=45u l=45u ; 3 pF, holds the sources' Vsg through a supply step
 Xpsrc1 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u ; four units, 0.26 mA into the rail string
 Xpsrc2 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u
 Xpsrc3 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u
@@ -38,7 +43,7 @@ Xpgate gate pgate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ; 0.26 mA, rail up about 
 Xrgate gate gate2 gnd rppd w=1u l=58u m=4 ; 0.95 V above two Vbe, about 2.5 V
 Xdgate2 gate2 gate2 gate1 gnd npn13G2 Nx=4 ; diode, four units hold the Vbe at four times the current
 Xdgate3 gate1 gate1 gnd gnd npn13G2 Nx=4 ; diode, as above
-Xcgate gate gnd cap_cmim w=36u l=36u ; 2 pF
+Xcgate gate gnd cap_cmim w=73u l=73u ; 8 pF
 
 * Switch steering bases from EN
 * Both bases of each steering pair swap between the two rails, so the shared emitter node

@@ -11,7 +11,7 @@ Xnin1 diode sense common gnd sg13_hv_nmos w=40u l=1u ; rail input
 Xnin2 gate vref common gnd sg13_hv_nmos w=40u l=1u ; reference input
 Xpload1 diode diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, diode side
 Xpload2 gate diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, output side
-Xrtail common gnd gnd rhigh w=1u l=1.1u ; 800 uA
+Xrtail common gnd gnd rhigh w=1u l=1.1u ; 800 uA, the inputs' common source sits one Vgs under the rail
 
 * Feed the sense node forward
 * Where the rail is sensed through a divider, this sets its ratio at high frequency too, so the
@@ -19,12 +19,27 @@ Xrtail common gnd gnd rhigh w=1u l=1.1u ; 800 uA
 Xcsense rail sense cap_cmim w=26u l=26u ; 1 pF
 
 * Hold the pass gate on VCC
-Xcgate gate vcc cap_cmim w=73u l=73u ; 8 pF
+* A Miller capacitor to the rail would make the pass device a follower at high frequency and
+* hand a fast supply step to the rail. Tied to VCC, the gate keeps its Vsg through the step,
+* so the pass device stays a current source and the rail capacitor holds the rail.
+Xcgate gate vcc cap_cmim w=100u l=100u ; 15 pF
 
 * Rail capacitor
-Xcrail rail gnd cap_cmim w=36u l=36u ; 2 pF
-Xresr rail esr gnd rsil w=5u l=32.1u ; 45 ohm
-Xcesr esr gnd cap_cmim w=230u l=230u ; 40 pF
+* The loop's dominant pole is at the gate. The series resistor puts a zero near 33 MHz, which
+* gives the loop its margin, and limits the rail's impedance to 60 ohm above it.
+Xcrail rail gnd cap_cmim w=63u l=63u ; 6 pF
+Xresr rail esr gnd rsil w=5u l=42.9u ; 60 ohm
+Xcesr esr gnd cap_cmim w=230u l=230u ; 80 pF
+
+* Cancel the supply's feedthrough
+* A supply step drives extra current through the pass device, by its output conductance and
+* because its gate follows VCC only through a capacitive divider. The sink takes out about
+* that current, its gate coupled to VCC, until the loop has caught up.
+Xrffd rail ffd gnd rhigh w=0.5u l=23.9u ; 65 kohm, about 20 uA into the diode
+Xnffd ffd ffd gnd gnd sg13_hv_nmos w=4u l=0.45u ; diode
+Xrffb ffd ffg gnd rhigh w=0.5u l=73.5u ; 200 kohm
+Xcff vcc ffg cap_cmim w=36u l=36u ; 2 pF
+Xnff rail ffg gnd gnd sg13_hv_nmos w=60u l=0.45u ng=6 ; sink, fifteen times the diode
 
 * Minimum load
 * The bleed keeps the loop closed while the core tail is off, as with IREF absent.
