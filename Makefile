@@ -107,3 +107,8 @@ tune-port: setup extracted
 .PHONY: crossed-corners
 crossed-corners: setup extracted
 	$(PYTHON) scripts/crossed_corners.py
+
+# supply-step figure at two time steps and two windows, typical corner
+.PHONY: push-step-check
+push-step-check: setup extracted
+	$(PYTHON) scripts/push_step_check.py

@@ -32,7 +32,7 @@ FEED_RATIO = 100
 # The tail is read against the bases, because tailc follows bmid and only the difference
 # carries the tail current's noise.
 READINGS = {
-    "gate": ("varactor gates", "gatep", "v(xdut.gatep)"),
+    "gate": ("varactor gate feed", "gatep", "v(xdut.gatep)"),
     "rail": ("collector rail", "rail", "v(xdut.rail)"),
     "tailc": ("core tail to bases", "tailc", "v(xdut.tailc, xdut.bmid)"),
     "bmid": ("base midpoint", "bmid", "v(xdut.bmid)"),

@@ -20,7 +20,7 @@ WINDOW = 0.5e-9
 # The two runs share every breakpoint and the integrator's error, so their difference reads the
 # step alone. At 0.4 ps the figure agrees with 0.2 ps (make solver-checks), and 55k points a run
 # keep the bench within its budget.
-MAX_STEP = "0.5p"
+MAX_STEP = "0.8p"
 # the code search of the push bench, at its middle supply and seed
 SEARCH_VCC = 3.3
 SEED = 2203
@@ -50,10 +50,15 @@ def twin(session, name, code, density, seed, high, max_step):
     return record
 
 
-def measure(session, code, density, seed, max_step=MAX_STEP, window=WINDOW):
-    """Peak deviation of a run with the step against its twin without, in Hz."""
+def twin_pair(session, code, density, seed, max_step=MAX_STEP):
+    """The run with the step and its twin without."""
     stepped = twin(session, "stepped", code, density, seed, session.vdd + STEP_V, max_step)
     steady = twin(session, "steady", code, density, seed, session.vdd, max_step)
+    return stepped, steady
+
+
+def peak(stepped, steady, max_step=MAX_STEP, window=WINDOW):
+    """Deviation of the stepped run from its twin in sliding windows, and its peak."""
     return deviation(stepped.time, stepped.difference("v(outp)", "v(outn)"),
                      steady.time, steady.difference("v(outp)", "v(outn)"),
                      STEP_AT, STEP_AT + AFTER, window, step=parse_time(max_step))
@@ -68,7 +73,7 @@ def main():
     print(f"chosen code: {code}", flush=True)
 
     # step the supply in one of two runs
-    found = measure(session, code, density, SEED + code)
+    found = peak(*twin_pair(session, code, density, SEED + code))
     print(f"twin runs agree within {found.before_s * 1e15:.3f} fs before the step", flush=True)
     for centre, value in zip(found.centres[::4], found.deviations[::4]):
         print(f"deviation at {(centre - STEP_AT) * 1e9:5.2f} ns after the step: {value / 1e6:+.3f} MHz", flush=True)

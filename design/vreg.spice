@@ -39,7 +39,7 @@ Xrffd rail ffd gnd rhigh w=0.5u l=23.9u ; 65 kohm, about 20 uA into the diode
 Xnffd ffd ffd gnd gnd sg13_hv_nmos w=4u l=0.45u ; diode
 Xrffb ffd ffg gnd rhigh w=0.5u l=73.5u ; 200 kohm
 Xcff vcc ffg cap_cmim w=36u l=36u ; 2 pF
-Xnff rail ffg gnd gnd sg13_hv_nmos w=60u l=0.45u ng=6 ; sink, fifteen times the diode
+Xnff rail ffg gnd gnd sg13_hv_nmos w=120u l=0.45u ng=12 ; sink, thirty times the diode
 
 * Minimum load
 * The bleed keeps the loop closed while the core tail is off, as with IREF absent.
