@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
@@ -17,10 +19,11 @@ EDGE = 10e-12
 STEP_AT = 2.0e-9
 AFTER = 20e-9
 WINDOW = 0.5e-9
+LATE = 5e-9
 # The two runs share every breakpoint and the integrator's error, so their difference reads the
 # step alone. At 0.4 ps the figure agrees with 0.2 ps (make solver-checks), and 55k points a run
 # keep the bench within its budget.
-MAX_STEP = "0.8p"
+MAX_STEP = "0.5p"
 # the code search of the push bench, at its middle supply and seed
 SEARCH_VCC = 3.3
 SEED = 2203
@@ -80,7 +83,12 @@ def main():
     print(f"peak deviation {found.peak_hz / 1e6:+.3f} MHz, {(found.peak_at - STEP_AT) * 1e9:.2f} ns after the "
           f"step, in {WINDOW * 1e9:g} ns windows", flush=True)
 
+    late = found.deviations[found.centres > STEP_AT + AFTER - LATE]
+    print(f"spread of the deviation about its mean over the last {LATE * 1e9:g} ns: {np.std(late) / 1e6:.3f} MHz rms",
+          flush=True)
+
     print(f"code = {code}")
+    print(f"push_step_spread_mhz = {np.std(late) / 1e6:.3f}")
     print(f"push_step_peak_mhz = {abs(found.peak_hz) / 1e6:.3f}")
     print(f"push_step_mhz_per_v = {abs(found.peak_hz) / STEP_V / 1e6:.1f}")
     session.report()

@@ -114,6 +114,11 @@ Xndet idet gate detc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; takes idet up to 2.5 
 Xqlad ladc base lade gnd npn13G2 Nx=4 ; 0.4 mA
 Xrlad lade gnd gnd rppd w=8u l=3.6u ; 50 mV
 Xnlad ilad gate ladc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; ilad sits near VCC minus 1.1 V
+* Hold the sunk collectors
+* The cascodes' drains follow VCC, and their sources would carry a share of a supply step to
+* the mirror's base line through the HBTs' base-collector capacitance.
+Xcdetc detc gnd cap_cmim w=36u l=36u ; 2 pF
+Xcladc ladc gnd cap_cmim w=36u l=36u ; 2 pF
 
 * Sense core tail
 Xqsense senses base sensee gnd npn13G2 Nx=1 ; 1/280 replica of the core mirror

@@ -599,3 +599,48 @@ lines now put that span in the middle of the window. ``signoff sim signoff/vco12
 now are: 74 and 81 MHz to spare. That margin is small against the corner spread. A wider bank reach would give more,
 and it has not been tried.
 
+
+TUNE bandwidth set by the gate reservoir
+----------------------------------------
+A TUNE step from 0.2 to 1.6 V at tt settled within 10 MHz only after 43 us, because the gates sat
+on a 30 pF reservoir behind the 0.45 Mohm rhigh divider, a pole at 6.6 to 16 kHz over the corners
+(``make tune-port`` before the change). A PLL that chirps through TUNE cannot close its loop around
+that. The divider cannot simply be made smaller, because 1 Mohm from TUNE is what keeps the pin's
+current under 1 uA.
+
+The divider is now compensated. 9.0 pF across the TUNE leg and 10.1 pF to ground split TUNE in
+the resistors' ratio of 0.45 at every frequency, and the ground side is 0.9 pF short of 0.55 of
+the total for the two gates' MIMs and varactors behind their 1 kohm. Both kinds of part keep their
+ratio over the corners, so the response from TUNE is flat within 0.2% up to the pole that the
+pin's 5 pF makes with the 1 kohm source: 28.6, 31.4 and 34.6 MHz at ss_cold, tt and ff_hot
+(tune_bandwidth bench). The vvar leg has no capacitor and is filtered above about 16 kHz. The DC
+levels, the pin current and the oxide voltages are those of the unchanged divider. The 20 pF on
+the divider's output still takes the gates' rectified charge and returns it over the divider's
+9 us, so the gates are not fed from a low impedance at DC.
+
+Fast supply steps through the regulators
+----------------------------------------
+A 10 mV VCC step with a 10 ps edge moved the frequency by up to 22 MHz at tt, 2.2 GHz/V, against
+a static pushing of 24 to 29 MHz/V. An .ac run from VCC at the enabled operating point (scratch,
+tt, extracted core) showed both rails following VCC by 37 to 46% at 10 MHz and 75 to 90% from
+30 to 300 MHz, and the ladder taps by 10 to 15%. The regulators' Miller capacitor tied the pass
+gate to the rail, so at high frequency the pass device acted as a source follower from VCC. In the
+ladder, the keep-alive switch's drain and the mirror outputs coupled VCC into the follower bases
+through their drain capacitance (the node under the buffer bases followed VCC by 50 to 60% above
+1 GHz). In ibias, the IREF helper's gate-drain capacitance put a share of the step on IREF, and
+the tail mirror then moved with it. A quasi-static estimate, each node's step response weighted
+by its frequency sensitivity from the pnoise bench's method, put the varactor gates (through the
+emitters and the gate MIMs) and the rail first, then the tail.
+
+The fixes, in the order of their effect: each regulator holds its pass gate on VCC with 15 pF in
+place of the Miller capacitor, and an 80 pF rail capacitor with 60 ohm in series gives the loop
+its zero. The ladder's keep-alive, follower-base and collector-reference nodes each have 2 pF.
+The helper's drain sits behind 2 kohm and 10 pF, the copy cascode's gate behind 20 kohm and 1 pF,
+and the mirror sources' gate line has 3 pF to VCC. The varactor well's new filter (see the phase
+noise entry) takes the well out of the path. What then remains on the core rail is the current
+that the step drives through the pass device, by its output conductance (1.3 mS at tt, 4.1 mS at
+ss_cold) and by the small share of the gate that does not follow VCC. An NMOS sink on each rail,
+its gate coupled to VCC through 2 pF and biased from a diode at about 20 uA, takes out about that
+current until the loop catches up. A wider or longer pass device was tried (4 mm at 0.45 um, 4 mm
+at 0.9 um) and was worse, because its drain capacitance to VCC grew faster than its output
+resistance.

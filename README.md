@@ -19,7 +19,7 @@ lands on the pass devices and the tank's DC state does not follow VCC. The pair 
                   └─ ladder feed ─► vbias (+ keep-alive from VCC)         │        │
                                       │ taps: vbc, vcolref, vbb, vvar, vsw        │
                           vcolref ─► vreg ─► rail, vreg ─► brail (1.21 vcolref)   │
- TUNE ─(rhigh divider, 30 pF)─► corebias ─► varactor gates                │        │
+ TUNE ─(compensated rhigh divider)─► corebias ─► varactor gates          │        │
  B2 B1 B0 (1.2 V) ───────────► vco_core ── bases ──► buffer ──► OUTP/OUTN (100 ohm)
                                  ▲ base and emitter lines (lumped, Q 15)          │
                                                                             detector ─► VDET
@@ -99,7 +99,7 @@ PyPI into `build/venv`) once for each change of `requirements.txt`.
 | VCC, GND | supply | 3.0 to 3.6 V | one supply; GND is also the substrate |
 | IREF | in | 100 uA into the pin | reference current, from a source of 1 Mohm or more; the pin sits at 1.0 to 2.0 V |
 | EN | in | 0 / VCC | high: core and buffer on; low: 1% trickle, ladder and detector biased |
-| TUNE | in | 0.2 to 1.6 V | frequency rises with TUNE; from -0.36 uA at 0.2 V to +0.62 uA at 1.6 V into the pin; 6.6 to 16 kHz bandwidth, set by a 30 pF reservoir behind the 0.45 Mohm divider, which filters the divider's noise to 4.6 to 5.1 nV/rtHz at the varactor gates at 1 MHz (`make tune-port`, extracted core, three corners) |
+| TUNE | in | 0.2 to 1.6 V | frequency rises with TUNE; from -0.36 uA at 0.2 V to +0.62 uA at 1.6 V into the pin; 28.6 to 34.6 MHz of bandwidth to the varactor gates from a 1 kohm source, set by the pin's 5 pF, because MIMs across the 0.45 Mohm divider give it the same 0.45 ratio at every frequency (tune_bandwidth bench, extracted core, three corners) |
 | B2 B1 B0 | in | 0 / 1.14 to 1.26 V | band code, B2 the largest step; a higher code is a lower frequency |
 | OUTP, OUTN | out | RF | into 100 ohm differential |
 | TSEL_DET, TSEL_ISNS, TSEL_TUNE | in | 0 / VCC | one-hot test select; all low leaves TEST open |
@@ -146,7 +146,8 @@ named in the file:
 | `make varactor-cv` | varactor C-V with its MIM and gate divider at ss_cold, tt and ff_hot, and `doc/varactor_cv.png` |
 | `make solver-checks` | settled frequency with the maximum step halved, start-up with reltol and step tightened (extracted core) |
 | `make code-map` | frequency and power of every band code at TUNE 0.2 and 1.6 V at the three corners, and whether it starts (extracted core) |
-| `make tune-port` | current into TUNE, its bandwidth and noise to the varactor gates, and the TSEL_ISNS reading, at the three corners (extracted core) |
+| `make tune-port` | current into TUNE, its bandwidth to the varactor gates, the noise at the gates and at the varactor well, and the TSEL_ISNS reading, at the three corners (extracted core) |
+| `make push-step-check` | the supply-step figure of the push_step bench at its time step and at half of it, each read in two window lengths (typical corner, extracted core) |
 | `make crossed-corners` | bias, stack, oscillation, loop margins and detector at the crossed process, supply and temperature corners |
 | `make detector-curve` | the typical detector curve `data/detector_curve.csv` |
 | `make cost` | runs and CPU time of each bench from the last `signoff run` (`RUN=folder` reads another checkout's run) |
