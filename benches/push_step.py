@@ -25,7 +25,10 @@ LATE = 5e-9
 # keep the bench within its budget.
 MAX_STEP = "0.5p"
 # the code search of the push bench, at its middle supply and seed
+# The search runs at 0.2 ps, which reads about 11 MHz under 0.1 ps after the trapezoidal
+# correction, against code steps of 0.45 to 0.9 GHz, and halves its cost.
 SEARCH_VCC = 3.3
+SEARCH_STEP = "0.2p"
 SEED = 2203
 
 
@@ -72,7 +75,7 @@ def main():
     density = oscillator.tank_noise_density(session)
 
     # find the in-band code as the push bench does
-    code, _ = oscillator.pick_code(session, density, SEED, vcc=SEARCH_VCC)
+    code, _ = oscillator.pick_code(session, density, SEED, vcc=SEARCH_VCC, max_step=SEARCH_STEP)
     print(f"chosen code: {code}", flush=True)
 
     # step the supply in one of two runs

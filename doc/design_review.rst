@@ -331,3 +331,61 @@ to one reviewer who had no part in it. Each finding was worked in numbers on the
      - suspicion
      - The drawn core keeps its collector decoupling next to the pair.
      - extracted-core runs.
+
+Findings on the drawn core and on runs of the landed circuit
+-------------------------------------------------------------
+
+These rows carry the numbers of the later review, which are not those of the first-cut table
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR23
+     - Phase noise set by the varactor well's feed: the well sat behind about 10 kohm and 2 pF
+       (7.7 MHz corner) while the gates had a 30 pF reservoir, so the vvar tap's noise reached the
+       varactor. Its term was -61.9 dBc/Hz of the -61.6 dBc/Hz estimate at tt.
+     - serious
+     - The well is fed from vvar through 1 Mohm (rhigh) with 30 pF, a 5 kHz corner. The pnoise
+       bench prints every term, the gate feed's among them.
+     - pnoise bench, @PNOISE@
+   * - DR25
+     - The 1 kohm from the gate feed to each gate caps the varactor branch's Q at 31 to 52.
+       10 kohm would give 116 to 136 with 3 times the gate noise.
+     - minor
+     - Kept at 1 kohm, weighed with the new feed. Each resistor puts 4.1 nV/rtHz on its gate,
+       against 1.5 nV/rtHz from the divider and 1.8 nV/rtHz from a 1 kohm TUNE source, and 10 kohm
+       would make the gates the largest term of the estimate (about 10 dB above their present
+       term). The gate's own pole, 1 kohm with its MIM and varactor, lies near 350 MHz.
+     - tune bench at tt (@TUNE@); pnoise bench, gate term @GATE@.
+   * - DR31
+     - TUNE has a 6.6 to 16 kHz pole inside the IP: a step from 0.2 to 1.6 V at tt settles within
+       10 MHz after 43 us, which no PLL that chirps through TUNE can close a loop around.
+     - serious
+     - The rhigh divider is compensated: 9.0 pF across its TUNE leg and 10.1 pF to ground give it
+       its resistive ratio of 0.45 at every frequency, so the only pole is the pin's 5 pF with the
+       1 kohm source. The vvar leg has no capacitor and stays filtered. The divider's DC current
+       and the gate's DC levels are unchanged, so the pin current, the C-V step's place and the
+       oxide voltages are those of the landed feed. The feed has no loop.
+     - project row tune_bandwidth: 28.6, 31.4 and 34.6 MHz at ss_cold, tt and ff_hot
+       (tune_bandwidth bench, @TBW@); stress bench rows lv_stress and lv_ramp (@STRESS@);
+       cover_monotonic in the tune bench; ``make tune-port`` for the pin current.
+   * - DR32
+     - A 10 mV VCC step with a 10 ps edge passed 77% to the rails at tt and moved the frequency by
+       up to 22 MHz, 2.2 GHz/V, against the 500 MHz/V of the pushing row.
+     - serious
+     - The regulators hold the pass gate on VCC with 15 pF in place of the Miller capacitor, damp
+       an 80 pF rail capacitor with 60 ohm, feed the buffer rail's sense divider forward with
+       1 pF, and sink the pass device's feedthrough with an NMOS whose gate is coupled to VCC. The
+       ladder's keep-alive, follower-base and collector-reference nodes, the IREF helper's drain,
+       the copy cascode's gate, the mirror sources' gate line and the sunk detector and ladder
+       collectors are decoupled or filtered. See ``doc/failures.rst``, "Fast supply steps through
+       the regulators".
+     - project row push_step: @PUSHSTEP@; stability row (@STAB@); powerup and hbt_vce rows
+       (@POWERUP@).

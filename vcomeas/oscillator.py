@@ -124,7 +124,7 @@ def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_S
     return result
 
 
-def pick_code(session, density, seed, vcc=None, settle=False):
+def pick_code(session, density, seed, vcc=None, settle=False, max_step=MAX_STEP):
     """Start at code 3 and move by the known step until TUNE 0.9 V sits near the target.
 
     With settle set, every run after the first goes on until settled. The search mostly ends on
@@ -133,7 +133,7 @@ def pick_code(session, density, seed, vcc=None, settle=False):
     code, tried = 3, {}
     for attempt in range(TRIES):
         result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc,
-                     settle=settle and attempt > 0)
+                     max_step=max_step, settle=settle and attempt > 0)
         tried[code] = result
         print(f"coarse: code {code} at 0.9 V gives {result.short.freq / 1e9:.3f} GHz", flush=True)
         move = round((result.short.freq - TARGET) / STEP)
