@@ -43,7 +43,7 @@ Xpgate gate pgate vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ; 0.26 mA, rail up about 
 Xrgate gate gate2 gnd rppd w=1u l=58u m=4 ; 0.95 V above two Vbe, about 2.5 V
 Xdgate2 gate2 gate2 gate1 gnd npn13G2 Nx=4 ; diode, four units hold the Vbe at four times the current
 Xdgate3 gate1 gate1 gnd gnd npn13G2 Nx=4 ; diode, as above
-Xcgate gate gnd cap_cmim w=73u l=73u ; 8 pF
+Xcgate gate gnd cap_cmim w=36u l=36u ; 2 pF
 
 * Switch steering bases from EN
 * Both bases of each steering pair swap between the two rails, so the shared emitter node

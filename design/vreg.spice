@@ -13,6 +13,14 @@ Xpload1 diode diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, diode side
 Xpload2 gate diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, output side
 Xrtail common gnd gnd rhigh w=1u l=1.1u ; 800 uA, the inputs' common source sits one Vgs under the rail
 
+* Start the pass device
+* The gate's capacitor to VCC holds the pass device off while VCC ramps, and the reference comes
+* up only with the ladder. Until the rail reaches 0.65 VCC less a threshold, this pulls the gate
+* towards the rail. In regulation its gate sits at or below its source, and it is off.
+Xrstart1 vcc start gnd rhigh w=0.5u l=128.7u ; 350 kohm
+Xrstart2 start gnd gnd rhigh w=0.5u l=239u ; 650 kohm
+Xnstart gate start rail gnd sg13_hv_nmos w=20u l=0.45u ng=2
+
 * Feed the sense node forward
 * Where the rail is sensed through a divider, this sets its ratio at high frequency too, so the
 * divider adds no pole to the loop. Where rail and sense are one node it does nothing.
