@@ -9,7 +9,7 @@ Xrref refe gnd gnd rppd w=2u l=3.66u ; 50 mV degeneration, trimmed for 1.00 mA a
 Xnhelp helpd iref base gnd sg13_hv_nmos w=40u l=0.45u ng=4 ; wide, keeps the pin below 2.0 V at ss_cold
 * The helper's gate-drain capacitance would couple a supply step onto IREF and move every tail
 * with it, so its drain sits behind a filter.
-Xrhelpd vcc helpd gnd rppd w=1u l=7.7u ; 2 kohm, about 0.6 V at 0.3 mA
+Xrhelpd vcc helpd gnd rppd w=1u l=7.7u ; 2 kohm, about 0.3 V at 0.15 mA
 Xchelpd helpd gnd cap_cmim w=82u l=82u ; 10 pF
 Xrhelp base gnd gnd rhigh w=0.5u l=2.8u ; 0.1 mA helper bias, sets its gm
 Xcref iref gnd cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the helper loop

@@ -55,7 +55,6 @@ Xnref nref nref gnd gnd sg13_hv_nmos w=4u l=2u ; sink reference
 * Decouple ladder nodes
 * The mirror outputs and the keep-alive switch couple VCC into these nodes through their drain
 * capacitance, and the followers would pass a supply step to the bases.
-* Xckeep removed
 Xcnbb nbb gnd cap_cmim w=36u l=36u ; 2 pF
 Xcnbc nbc gnd cap_cmim w=36u l=36u ; 2 pF
 Xccasref casref gnd cap_cmim w=36u l=36u ; 2 pF
