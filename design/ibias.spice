@@ -8,22 +8,21 @@ Xqref refc base refe gnd npn13G2 Nx=1 ; 0.1 mA per emitter, as every mirror unit
 Xrref refe gnd gnd rppd w=2u l=3.66u ; 50 mV degeneration, trimmed for 1.00 mA a unit
 Xnhelp helpd iref base gnd sg13_hv_nmos w=40u l=0.45u ng=4 ; wide, keeps the pin below 2.0 V at ss_cold
 * The helper's gate-drain capacitance would couple a supply step onto IREF and move every tail
-* with it, so its drain sits behind a filter.
+* with it, so its drain sits behind a filter. The diode carries the mirror bases' charging
+* current when IREF arrives late, which would otherwise pull the drain down and stall the helper.
 Xrhelpd vcc helpd gnd rppd w=1u l=7.7u ; 2 kohm, about 0.3 V at 0.15 mA
 Xchelpd helpd gnd cap_cmim w=82u l=82u ; 10 pF
+Xdhelpd vcc vcc helpd gnd npn13G2 Nx=1 ; off below 0.6 V of drop
 Xrhelp base gnd gnd rhigh w=0.5u l=2.8u ; 0.1 mA helper bias, sets its gm
 Xcref iref gnd cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the helper loop
 
 * Generate cascode and steering rails
 Xqgen genc base gene gnd npn13G2 Nx=1 ; 65 uA copy of IREF
 Xrgen gene gnd gnd rppd w=1u l=3.6u ; 1 kohm degeneration
-Xngen pgate ngate genc gnd sg13_hv_nmos w=10u l=0.45u ; holds the copy's Vce near 0.8 V
+Xngen pgate iref genc gnd sg13_hv_nmos w=10u l=0.45u ; holds the copy's Vce near 0.8 V
 * Its drain follows VCC on the mirror diode, so its gate hangs off IREF through a filter that
 * keeps the gate-drain capacitance from coupling a supply step onto the reference.
-Xrngate iref ngate gnd rppd w=0.5u l=38u ; 20 kohm
-Xcngate ngate gnd cap_cmim w=26u l=26u ; 1 pF
 Xpgen pgate pgate vcc vcc sg13_hv_pmos w=10u l=1u ; mirror input
-Xcpgate pgate vcc cap_cmim w=45u l=45u ; 3 pF, holds the sources' Vsg through a supply step
 Xpsrc1 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u ; four units, 0.26 mA into the rail string
 Xpsrc2 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u
 Xpsrc3 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u

@@ -634,9 +634,10 @@ emitters and the gate MIMs) and the rail first, then the tail.
 
 The fixes, in the order of their effect: each regulator holds its pass gate on VCC with 15 pF in
 place of the Miller capacitor, and an 80 pF rail capacitor with 60 ohm in series gives the loop
-its zero. The ladder's keep-alive, follower-base and collector-reference nodes each have 2 pF.
-The helper's drain sits behind 2 kohm and 10 pF, the copy cascode's gate behind 20 kohm and 1 pF,
-and the mirror sources' gate line has 3 pF to VCC. The varactor well's new filter (see the phase
+its zero. The ladder's follower-base and collector-reference nodes each have 2 pF, which also
+filters the keep-alive switch's coupling through its 15 and 30 kohm. The helper's drain sits
+behind 2 kohm and 10 pF, the copy cascode's gate behind 20 kohm and 1 pF, the mirror sources'
+gate line has 3 pF to VCC, and the detector and ladder sinks' collectors have 2 pF each. The varactor well's new filter (see the phase
 noise entry) takes the well out of the path. What then remains on the core rail is the current
 that the step drives through the pass device, by its output conductance (1.3 mS at tt, 4.1 mS at
 ss_cold) and by the small share of the gate that does not follow VCC. An NMOS sink on each rail,
@@ -644,3 +645,43 @@ its gate coupled to VCC through 2 pF and biased from a diode at about 20 uA, tak
 current until the loop catches up. A wider or longer pass device was tried (4 mm at 0.45 um, 4 mm
 at 0.9 um) and was worse, because its drain capacitance to VCC grew faster than its output
 resistance.
+
+With all of it in, the push_step bench gives 311, 503 and 452 MHz/V at tt, ss_cold and ff_hot
+(``signoff sim`` of 459d562, extracted core, twin runs at 0.5 ps): peaks of -3.11, +5.03 and
+-4.52 MHz, against a spread of 0.12 to 0.43 MHz over the last 5 ns of each pair. So ss_cold sits
+at the row's 500 MHz/V and misses it by less than the spread. The sink is a compromise between
+the corners. Its transconductance is about 4 mS at each of them, while the pass device's output
+conductance is 1.3 mS at tt and 4.1 mS at ss_cold, so it over-cancels at tt and ff_hot, where
+the peak is negative and about 1.8 ns after the step, and leaves ss_cold with a positive peak in
+the first nanosecond. A sink half as wide gave +294, +690 and +258 MHz/V (``signoff sim`` of
+e66af69), and with 2 pF on the keep-alive node and 8 pF on the hv cascode gate rail, which the
+supply ramp could not afford (next entry), the bench gave -324, +471 and -456 MHz/V (of 99348bf).
+At ss_cold the buffer regulator has 0.21 V across its pass device, in the linear region, so its
+loop crosses unity near 8 MHz and the buffer rail follows a share of the step for tens of ns.
+That sets the slow part at ss_cold, about 2.5 MHz for the first 5 ns. No fix inside the
+regulator has gone in, because the buffer rail's level, 1.21 times vcolref, is set by the
+buffer's sense divider and the cascode's headroom.
+
+Regulators held off during a supply ramp
+----------------------------------------
+With 15 pF from the pass gate to VCC, the stress bench's supply ramp (3.6 V, TUNE at 1.6 V, code 7,
+IREF at 30 ns) gave 1.315 V between drain and gate of the bit 2 band switch at ff_hot, over the
+1.3 V of lv_ramp (``signoff sim`` of 13f36db). The gate followed VCC up, so the pass device stayed
+off, and the reference came up only with the ladder's keep-alive, which the new capacitors on the
+keep-alive node and on the hv cascode gate rail had slowed. At 40 ns the rail was at 3 mV and
+vcolref at 0.47 V (scratch run). When IREF arrived, the tails pulled the emitters down from
+0.25 V, and the bank MIMs dragged the switch drains to -67 mV under a gate at 1.26 V. An NMOS from
+each pass gate to its rail, its gate at 0.65 VCC, now turns the pass device on until the rail is
+about 1.5 V at 3.6 V, and is off in regulation (0.3 pA at ff_hot). The keep-alive node has no
+capacitor and the hv cascode gate rail is back at 2 pF. In the same scratch ramp the rail then
+reaches 1.47 V and the switch drains stay at or above 0 V.
+
+Regulator margin without the Miller capacitor
+---------------------------------------------
+With the Miller capacitor gone and a 40 pF rail capacitor behind 30 ohm, the stability bench gave
+the buffer regulator 12 degrees at tt and the core regulator 36 degrees. The buffer rail is sensed
+through the buffer's 21 kohm and 100 kohm divider, whose output carries the error amplifier's
+input capacitance, a pole near the loop's crossing. A 1 pF capacitor from each regulator's rail to
+its sense input now sets the divider's ratio at high frequency as well. It does nothing in the core
+regulator, whose rail is its sense input. With the 80 pF capacitor behind 60 ohm, the 800 uA error
+amplifier and 15 pF from the gate to VCC, the margins are @STABRANGE@.

@@ -9,7 +9,11 @@ at DC. Supply is 3.0 to 3.6 V and temperature 0 to 85 C.
 
 The Colpitts pair's collectors and the buffer's collectors sit on two rails that sg13_hv PMOS
 regulators (`vreg`) hold against ground-referred taps of the bias ladder, so the supply range
-lands on the pass devices and the tank's DC state does not follow VCC. The pair keeps 0.53 to
+lands on the pass devices and the tank's DC state does not follow VCC. Each regulator holds its pass
+gate on VCC and damps an 80 pF rail capacitor, and a sink whose gate is coupled to VCC takes out
+the pass device's feedthrough, so a 10 mV supply step with a 10 ps edge moves the frequency by
+3.1 to 5.0 MHz (311 to 503 MHz/V, push_step bench, extracted core, three corners). At ss_cold
+that is at the specification's 500 MHz/V, and the row is listed in `signoff/pending`. The pair keeps 0.53 to
 0.59 V of collector-base bias at 3.0 V (stack bench, extracted core, in the results below).
 
 ```
