@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.board import board, tank_noise  # noqa: E402
-from vcomeas.oscillator import saved  # noqa: E402
 from vcomeas.pushstep import deviation  # noqa: E402
 from vcomeas.record import parse_time, read_wrdata  # noqa: E402
 from vcomeas.spice import Session, bench  # noqa: E402
@@ -21,8 +20,8 @@ AFTER = 20e-9
 WINDOW = 0.5e-9
 LATE = 5e-9
 # The two runs share every breakpoint and the integrator's error, so their difference reads the
-# step alone. At 0.4 ps the figure agrees with 0.2 ps (make solver-checks), and 55k points a run
-# keep the bench within its budget.
+# step alone. At tt the peak reads -3.11 MHz at 0.5 ps and -2.65 MHz at 0.25 ps (make
+# push-step-check), and at 0.8 ps the twins drift apart by tens of MHz.
 MAX_STEP = "0.5p"
 # the code search of the push bench, at its middle supply and seed
 # The search runs at 0.2 ps, which reads about 11 MHz under 0.1 ps after the trapezoidal

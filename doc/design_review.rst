@@ -383,8 +383,7 @@ above.
      - The regulators hold the pass gate on VCC with 15 pF in place of the Miller capacitor, damp
        an 80 pF rail capacitor with 60 ohm, feed the buffer rail's sense divider forward with
        1 pF, and sink the pass device's feedthrough with an NMOS whose gate is coupled to VCC. The
-       ladder's follower-base and collector-reference nodes, the IREF helper's drain,
-       the copy cascode's gate, the mirror sources' gate line and the sunk detector and ladder
+       ladder's follower bases, the IREF helper's drain and the sunk detector and ladder
        collectors are decoupled or filtered. A clamp from 0.65 VCC to each pass gate starts the
        regulator during a supply ramp. See ``doc/failures.rst``, "Fast supply steps through the
        regulators" and "Regulators held off during a supply ramp".

@@ -634,17 +634,18 @@ emitters and the gate MIMs) and the rail first, then the tail.
 
 The fixes, in the order of their effect: each regulator holds its pass gate on VCC with 15 pF in
 place of the Miller capacitor, and an 80 pF rail capacitor with 60 ohm in series gives the loop
-its zero. The ladder's follower-base and collector-reference nodes each have 2 pF, which also
-filters the keep-alive switch's coupling through its 15 and 30 kohm. The helper's drain sits
-behind 2 kohm and 10 pF, the copy cascode's gate behind 20 kohm and 1 pF, the mirror sources'
-gate line has 3 pF to VCC, and the detector and ladder sinks' collectors have 2 pF each. The varactor well's new filter (see the phase
-noise entry) takes the well out of the path. What then remains on the core rail is the current
-that the step drives through the pass device, by its output conductance (1.3 mS at tt, 4.1 mS at
-ss_cold) and by the small share of the gate that does not follow VCC. An NMOS sink on each rail,
-its gate coupled to VCC through 2 pF and biased from a diode at about 20 uA, takes out about that
-current until the loop catches up. A wider or longer pass device was tried (4 mm at 0.45 um, 4 mm
-at 0.9 um) and was worse, because its drain capacitance to VCC grew faster than its output
-resistance.
+its zero. The ladder's two follower-base nodes each have 0.7 pF. The helper's drain sits behind
+2 kohm and 10 pF, and the detector and ladder sinks' collectors have 2 pF each. The varactor
+well's new filter (see the phase noise entry) takes the well out of the path. What then remains
+on the core rail is the current that the step drives through the pass device, by its output
+conductance (1.3 mS at tt, 4.1 mS at ss_cold) and by the small share of the gate that does not
+follow VCC. An NMOS sink on each rail, its gate coupled to VCC through 2 pF and biased from a
+diode at about 20 uA, takes out about that current until the loop catches up. A wider or longer
+pass device was tried (4 mm at 0.45 um, 4 mm at 0.9 um) and was worse, because its drain
+capacitance to VCC grew faster than its output resistance. Larger ladder capacitors (2 pF on the
+follower bases, the collector reference and the keep-alive node), 3 pF from the mirror sources'
+gate line to VCC and a filter on the copy cascode's gate held the bases better, but they slowed
+the bias after a late IREF ("Bias slowed after a late IREF"), so they are not in.
 
 With all of it in, the push_step bench gives 311, 503 and 452 MHz/V at tt, ss_cold and ff_hot
 (``signoff sim`` of 459d562, extracted core, twin runs at 0.5 ps): peaks of -3.11, +5.03 and
@@ -675,6 +676,20 @@ each pass gate to its rail, its gate at 0.65 VCC, now turns the pass device on u
 about 1.5 V at 3.6 V, and is off in regulation (0.3 pA at ff_hot). The keep-alive node has no
 capacitor and the hv cascode gate rail is back at 2 pF. In the same scratch ramp the rail then
 reaches 1.47 V and the switch drains stay at or above 0 V.
+
+Bias slowed after a late IREF
+-----------------------------
+With 2 pF on the ladder's follower bases, collector reference and keep-alive node, 8 pF on the
+hv cascode gate rail, 3 pF from the mirror sources' gate line to VCC and the copy cascode's gate
+behind 20 kohm and 1 pF, the power-up bench gave 407.5% at tt (``signoff sim`` of 1513362): with
+IREF 150 ns after VCC, the core tail was at 1.58 mA against its 0.31 mA trickle at 300 ns, and
+vcolref at 2.85 V against 2.20 V. The helper's 2 kohm drain filter had fallen to 0.9 V when IREF
+arrived, because the helper charged every mirror base through it, and the ladder overshot and
+settled over hundreds of ns. A diode from VCC to the helper's drain now carries that charging
+current and is off in operation. Scratch runs of the IREF-late case at tt then showed each
+capacitor on its own holding a ladder tap 2 to 3.4% off at 300 ns, and none of the larger ones
+is in. 0.7 pF on the two follower bases keeps every tap within 0.6% at 300 ns in the same
+scratch run, and holds the bases through a supply step about a third as well as 2 pF.
 
 Regulator margin without the Miller capacitor
 ---------------------------------------------
