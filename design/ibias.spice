@@ -12,7 +12,7 @@ Xnhelp helpd iref base gnd sg13_hv_nmos w=40u l=0.45u ng=4 ; wide, keeps the pin
 * current when IREF arrives late, which would otherwise pull the drain down and stall the helper.
 Xrhelpd vcc helpd gnd rppd w=1u l=7.7u ; 2 kohm, about 0.3 V at 0.15 mA
 Xchelpd helpd gnd cap_cmim w=82u l=82u ; 10 pF
-Xdhelpd vcc vcc helpd gnd npn13G2 Nx=1 ; off below 0.6 V of drop
+Xphelpd helpd helpd vcc vcc sg13_hv_pmos w=10u l=0.45u ; diode, off below about 0.6 V of drop
 Xrhelp base gnd gnd rhigh w=0.5u l=2.8u ; 0.1 mA helper bias, sets its gm
 Xcref iref gnd cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the helper loop
 

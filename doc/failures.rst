@@ -647,20 +647,20 @@ follower bases, the collector reference and the keep-alive node), 3 pF from the 
 gate line to VCC and a filter on the copy cascode's gate held the bases better, but they slowed
 the bias after a late IREF ("Bias slowed after a late IREF"), so they are not in.
 
-With all of it in, the push_step bench gives 311, 503 and 452 MHz/V at tt, ss_cold and ff_hot
-(``signoff sim`` of 459d562, extracted core, twin runs at 0.5 ps): peaks of -3.11, +5.03 and
--4.52 MHz, against a spread of 0.12 to 0.43 MHz over the last 5 ns of each pair. So ss_cold sits
-at the row's 500 MHz/V and misses it by less than the spread. The sink is a compromise between
-the corners. Its transconductance is about 4 mS at each of them, while the pass device's output
-conductance is 1.3 mS at tt and 4.1 mS at ss_cold, so it over-cancels at tt and ff_hot, where
-the peak is negative and about 1.8 ns after the step, and leaves ss_cold with a positive peak in
-the first nanosecond. A sink half as wide gave +294, +690 and +258 MHz/V (``signoff sim`` of
-e66af69), and with 2 pF on the keep-alive node and 8 pF on the hv cascode gate rail, which the
-supply ramp could not afford (next entry), the bench gave -324, +471 and -456 MHz/V (of 99348bf).
-At ss_cold the buffer regulator has 0.21 V across its pass device, in the linear region, so its
-loop crosses unity near 8 MHz and the buffer rail follows a share of the step for tens of ns.
-That sets the slow part at ss_cold, about 2.5 MHz for the first 5 ns. No fix inside the
-regulator has gone in, because the buffer rail's level, 1.21 times vcolref, is set by the
+With all of it in, the push_step bench gives 351, 563 and 500 MHz/V at tt, ss_cold and ff_hot
+(``signoff sim`` of 484b812, extracted core, twin runs at 0.5 ps): peaks of +3.51 MHz 10 ns after
+the step, +5.63 MHz at 0.4 ns and -5.00 MHz at 1.6 ns, against a spread of 0.31 to 0.46 MHz over
+the last 5 ns of each pair. So ss_cold misses the row's 500 MHz/V and ff_hot meets it by less than
+the spread. The sink is a compromise between the corners. Its transconductance is about 4 mS at
+each of them, while the pass device's output conductance is 1.3 mS at tt and 4.1 mS at ss_cold,
+so it over-cancels at ff_hot, where the peak is negative, and leaves ss_cold with a positive peak
+in the first nanosecond. A sink half as wide gave +294, +690 and +258 MHz/V (``signoff sim`` of
+e66af69). With the larger ladder capacitors that the late-IREF power-up could not afford, the
+bench gave -324, +471 and -456 MHz/V (of 99348bf), so the ladder's share at ss_cold is about
+90 MHz/V. At ss_cold the buffer regulator has 0.21 V across its pass device, in the linear
+region, so its loop crosses unity near 8 MHz and the buffer rail follows a share of the step for
+tens of ns. That sets the slow part at ss_cold, about 2.5 MHz for the first 5 ns. No fix inside
+the regulator has gone in, because the buffer rail's level, 1.21 times vcolref, is set by the
 buffer's sense divider and the cascode's headroom.
 
 Regulators held off during a supply ramp
