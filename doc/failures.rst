@@ -657,3 +657,104 @@ operating points of the whole circuit at 3.0 V and TUNE 0.9 V on 810994f (extrac
 wiring). ``make crossed-corners`` of 85fd41f gives 0.222 V with ff process, res and cap wcs at 0 C,
 and 0.103 V at ss, wcs and 85 C, where the regulator drops out (``crossed_ss_hot`` in
 ``signoff/pending``). No fix has gone in.
+
+TUNE bandwidth set by the gate reservoir
+----------------------------------------
+A TUNE step from 0.2 to 1.6 V at tt settled within 10 MHz only after 43 us, because the gates sat
+on a 30 pF reservoir behind the 0.45 Mohm rhigh divider, a pole at 6.6 to 16 kHz over the corners
+(``make tune-port`` before the change). A PLL that chirps through TUNE cannot close its loop around
+that. The divider cannot simply be made smaller, because 1 Mohm from TUNE is what keeps the pin's
+current under 1 uA.
+
+The divider is now compensated. 9.0 pF across the TUNE leg and 10.1 pF to ground split TUNE in
+the resistors' ratio of 0.45 at every frequency, and the ground side is 0.9 pF short of 0.55 of
+the total for the two gates' MIMs and varactors behind their 1 kohm. Both kinds of part keep their
+ratio over the corners, so the response from TUNE is flat within 0.2% up to the pole that the
+pin's 5 pF makes with the 1 kohm source: 28.6, 31.4 and 34.6 MHz at ss_cold, tt and ff_hot
+(tune_bandwidth bench). The vvar leg has no capacitor and is filtered above about 16 kHz. The DC
+levels, the pin current and the oxide voltages are those of the unchanged divider. The 20 pF on
+the divider's output still takes the gates' rectified charge and returns it over the divider's
+9 us, so the gates are not fed from a low impedance at DC.
+
+Fast supply steps through the regulators
+----------------------------------------
+A 10 mV VCC step with a 10 ps edge moved the frequency by up to 22 MHz at tt, 2.2 GHz/V, against
+a static pushing of 24 to 29 MHz/V. An .ac run from VCC at the enabled operating point (scratch,
+tt, extracted core) showed both rails following VCC by 37 to 46% at 10 MHz and 75 to 90% from
+30 to 300 MHz, and the ladder taps by 10 to 15%. The regulators' Miller capacitor tied the pass
+gate to the rail, so at high frequency the pass device acted as a source follower from VCC. In the
+ladder, the keep-alive switch's drain and the mirror outputs coupled VCC into the follower bases
+through their drain capacitance (the node under the buffer bases followed VCC by 50 to 60% above
+1 GHz). In ibias, the IREF helper's gate-drain capacitance put a share of the step on IREF, and
+the tail mirror then moved with it. A quasi-static estimate, each node's step response weighted
+by its frequency sensitivity from the pnoise bench's method, put the varactor gates (through the
+emitters and the gate MIMs) and the rail first, then the tail.
+
+The fixes, in the order of their effect: each regulator holds its pass gate on VCC with 15 pF in
+place of the Miller capacitor, and an 80 pF rail capacitor with 60 ohm in series gives the loop
+its zero. The ladder's two follower-base nodes each have 0.7 pF. The helper's drain sits behind
+2 kohm and 10 pF, and the detector and ladder sinks' collectors have 2 pF each. The varactor
+well's new filter (see the phase noise entry) takes the well out of the path. What then remains
+on the core rail is the current that the step drives through the pass device, by its output
+conductance (1.3 mS at tt, 4.1 mS at ss_cold) and by the small share of the gate that does not
+follow VCC. An NMOS sink on each rail, its gate coupled to VCC through 2 pF and biased from a
+diode at about 20 uA, takes out about that current until the loop catches up. A wider or longer
+pass device was tried (4 mm at 0.45 um, 4 mm at 0.9 um) and was worse, because its drain
+capacitance to VCC grew faster than its output resistance. Larger ladder capacitors (2 pF on the
+follower bases, the collector reference and the keep-alive node), 3 pF from the mirror sources'
+gate line to VCC and a filter on the copy cascode's gate held the bases better, but they slowed
+the bias after a late IREF ("Bias slowed after a late IREF"), so they are not in.
+
+With all of it in, the push_step bench gives 351, 563 and 500 MHz/V at tt, ss_cold and ff_hot
+(``signoff sim`` of 484b812, extracted core, twin runs at 0.5 ps): peaks of +3.51 MHz 10 ns after
+the step, +5.63 MHz at 0.4 ns and -5.00 MHz at 1.6 ns, against a spread of 0.31 to 0.46 MHz over
+the last 5 ns of each pair. So ss_cold misses the row's 500 MHz/V and ff_hot meets it by less than
+the spread. The sink is a compromise between the corners. Its transconductance is about 4 mS at
+each of them, while the pass device's output conductance is 1.3 mS at tt and 4.1 mS at ss_cold,
+so it over-cancels at ff_hot, where the peak is negative, and leaves ss_cold with a positive peak
+in the first nanosecond. A sink half as wide gave +294, +690 and +258 MHz/V (``signoff sim`` of
+e66af69). With the larger ladder capacitors that the late-IREF power-up could not afford, the
+bench gave -324, +471 and -456 MHz/V (of 99348bf), so the ladder's share at ss_cold is about
+90 MHz/V. At ss_cold the buffer regulator has 0.21 V across its pass device, in the linear
+region, so its loop crosses unity near 8 MHz and the buffer rail follows a share of the step for
+tens of ns. That sets the slow part at ss_cold, about 2.5 MHz for the first 5 ns. No fix inside
+the regulator has gone in, because the buffer rail's level, 1.21 times vcolref, is set by the
+buffer's sense divider and the cascode's headroom.
+
+Regulators held off during a supply ramp
+----------------------------------------
+With 15 pF from the pass gate to VCC, the stress bench's supply ramp (3.6 V, TUNE at 1.6 V, code 7,
+IREF at 30 ns) gave 1.315 V between drain and gate of the bit 2 band switch at ff_hot, over the
+1.3 V of lv_ramp (``signoff sim`` of 13f36db). The gate followed VCC up, so the pass device stayed
+off, and the reference came up only with the ladder's keep-alive, which the new capacitors on the
+keep-alive node and on the hv cascode gate rail had slowed. At 40 ns the rail was at 3 mV and
+vcolref at 0.47 V (scratch run). When IREF arrived, the tails pulled the emitters down from
+0.25 V, and the bank MIMs dragged the switch drains to -67 mV under a gate at 1.26 V. An NMOS from
+each pass gate to its rail, its gate at 0.65 VCC, now turns the pass device on until the rail is
+about 1.5 V at 3.6 V, and is off in regulation (0.3 pA at ff_hot). The keep-alive node has no
+capacitor and the hv cascode gate rail is back at 2 pF. In the same scratch ramp the rail then
+reaches 1.47 V and the switch drains stay at or above 0 V.
+
+Bias slowed after a late IREF
+-----------------------------
+With 2 pF on the ladder's follower bases, collector reference and keep-alive node, 8 pF on the
+hv cascode gate rail, 3 pF from the mirror sources' gate line to VCC and the copy cascode's gate
+behind 20 kohm and 1 pF, the power-up bench gave 407.5% at tt (``signoff sim`` of 1513362): with
+IREF 150 ns after VCC, the core tail was at 1.58 mA against its 0.31 mA trickle at 300 ns, and
+vcolref at 2.85 V against 2.20 V. The helper's 2 kohm drain filter had fallen to 0.9 V when IREF
+arrived, because the helper charged every mirror base through it, and the ladder overshot and
+settled over hundreds of ns. A diode from VCC to the helper's drain now carries that charging
+current and is off in operation. Scratch runs of the IREF-late case at tt then showed each
+capacitor on its own holding a ladder tap 2 to 3.4% off at 300 ns, and none of the larger ones
+is in. 0.7 pF on the two follower bases keeps every tap within 0.6% at 300 ns in the same
+scratch run, and holds the bases through a supply step about a third as well as 2 pF.
+
+Regulator margin without the Miller capacitor
+---------------------------------------------
+With the Miller capacitor gone and a 40 pF rail capacitor behind 30 ohm, the stability bench gave
+the buffer regulator 12 degrees at tt and the core regulator 36 degrees. The buffer rail is sensed
+through the buffer's 21 kohm and 100 kohm divider, whose output carries the error amplifier's
+input capacitance, a pole near the loop's crossing. A 1 pF capacitor from each regulator's rail to
+its sense input now sets the divider's ratio at high frequency as well. It does nothing in the core
+regulator, whose rail is its sense input. With the 80 pF capacitor behind 60 ohm, the 800 uA error
+amplifier and 15 pF from the gate to VCC, the margins are @STABRANGE@.
