@@ -356,6 +356,19 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
        13 um MIM and a 2.5 um fixed MIM on the emitters, 34 mA core tail, 15.75 pH base lines.
      - tune bench at tt, ss_cold and ff_hot, rows cover_low and cover_high; ``make code-map``
        (``doc/generated/code_map.csv``).
+   * - DR22
+     - The wiring inside the drawn core reached no sign-off run: the emitter via stack and each
+       tank capacitor's path (0.45 pH and 0.13 ohm shared, then 2 to 6.6 pH to each capacitor)
+       and the bank switch wires (about 3.4 ohm). Scratch runs with it read 1.3 to 2.8 GHz lower
+       and 0.5 to 1.1 dB weaker.
+     - blocking
+     - Each path is an ``inductor2`` instance (series L and R) in the core's extraction and in a
+       copy of its schematic, both written by ``make wired`` from the layout script's geometry
+       (``scripts/core_wires.py``, ``scripts/inner_wires.py``), and ``signoff/vco122.toml``
+       simulates them in every whole-circuit run. The bank wires sit between each MIM and its
+       switch. LVS in ``signoff/vco_core.toml`` stays on the plain schematic.
+     - every row of ``signoff/vco122.toml``; on the landed tank, tune and top at the three
+       corners of 810994f (``doc/failures.rst``, "Output power lost in the drawn tank wiring").
    * - DR24
      - The buffer loads each base with 9.5 fF and 346 ohm, as much loss as the base line's.
      - serious
