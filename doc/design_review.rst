@@ -354,7 +354,10 @@ above.
      - serious
      - The well is fed from vvar through 1 Mohm (rhigh) with 30 pF, a 5 kHz corner. The pnoise
        bench prints every term, the gate feed's among them.
-     - pnoise bench, @PNOISE@
+     - pnoise bench, ``signoff sim`` of f2e322d at tt: the well's term is -97.1 dBc/Hz
+       (0.64 nV/rtHz, from -62.2), and the estimate -70.6 dBc/Hz (from -61.6), now set by the
+       collector rail (-75.4) and the core tail (-75.0). The stretch row stays in
+       ``signoff/pending``.
    * - DR25
      - The 1 kohm from the gate feed to each gate caps the varactor branch's Q at 31 to 52.
        10 kohm would give 116 to 136 with 3 times the gate noise.
@@ -363,7 +366,8 @@ above.
        against 1.5 nV/rtHz from the divider and 1.8 nV/rtHz from a 1 kohm TUNE source, and 10 kohm
        would make the gates the largest term of the estimate (about 10 dB above their present
        term). The gate's own pole, 1 kohm with its MIM and varactor, lies near 350 MHz.
-     - tune bench at tt (@TUNE@); pnoise bench, gate term @GATE@.
+     - tune bench at tt (``signoff sim`` of f2e322d: code 3 from 120.64 to 125.07 GHz, no reversal, at least
+       -1.52 dBm, 1.07 MHz of drift in its settled runs); pnoise bench, gate term -78.6 dBc/Hz (5.5 nV/rtHz at 30.2 GHz/V, of f2e322d).
    * - DR31
      - TUNE has a 6.6 to 16 kHz pole inside the IP: a step from 0.2 to 1.6 V at tt settles within
        10 MHz after 43 us, which no PLL that chirps through TUNE can close a loop around.
@@ -374,7 +378,8 @@ above.
        and the gate's DC levels are unchanged, so the pin current, the C-V step's place and the
        oxide voltages are those of the landed feed. The feed has no loop.
      - project row tune_bandwidth: 28.6, 31.4 and 34.6 MHz at ss_cold, tt and ff_hot
-       (tune_bandwidth bench, @TBW@); stress bench rows lv_stress and lv_ramp (@STRESS@);
+       (tune_bandwidth bench, ``signoff sim`` of f2e322d); stress bench rows lv_stress and lv_ramp (``signoff sim`` of f2e322d at the three corners and 3.6 V: lv_stress 1.155 to 1.285 V, lv_ramp
+       1.140 to 1.262 V);
        cover_monotonic in the tune bench; ``make tune-port`` for the pin current.
    * - DR32
      - A 10 mV VCC step with a 10 ps edge passed 77% to the rails at tt and moved the frequency by
@@ -387,5 +392,7 @@ above.
        collectors are decoupled or filtered. A clamp from 0.65 VCC to each pass gate starts the
        regulator during a supply ramp. See ``doc/failures.rst``, "Fast supply steps through the
        regulators" and "Regulators held off during a supply ramp".
-     - project row push_step: @PUSHSTEP@; stability row (@STAB@); powerup and hbt_vce rows
-       (@POWERUP@).
+     - project row push_step: 351, 563 and 500 MHz/V at tt, ss_cold and ff_hot (``signoff sim`` of 484b812), so
+       the row misses at ss_cold and ff_hot and stands in ``signoff/pending``; stability row (``signoff sim`` of f2e322d: 50.1 to 54.9 deg for the core regulator, 48.7 to 86.9 deg for
+       the buffer's, 63.1 to 70.6 deg for the IREF helper); powerup and hbt_vce rows
+       (``signoff sim`` of f2e322d: powerup 0.98% at tt, hbt_vce 1.338 to 1.511 V at 3.6 V).

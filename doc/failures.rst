@@ -358,8 +358,15 @@ near 7.7 MHz. A noise summary at tt (scratch) puts most of the well's noise in t
 resistor of ibias, the vbias mirror devices and the well resistor. The sensitivities come from
 .ac at the operating point. Scratch transient steps at tt (well fed +-10 mV, TUNE 0.85 and 0.95 V,
 0.1 ps, seed 7703) moved the frequency by 0.46 and 0.47 of what .ac gives, because the swing
-averages the C-V curve, so the varactor terms may read about 6.5 dB high. No fix has gone in. A
-reservoir behind the well, as the gates have, would filter the ladder's noise in the same way.
+averages the C-V curve, so the varactor terms may read about 6.5 dB high.
+
+The well is now fed through 1 Mohm with 30 pF, a 5 kHz corner, and the gates through the
+compensated divider of "TUNE bandwidth set by the gate reservoir". The pnoise bench at tt
+(``signoff sim`` of f2e322d) gives the well 0.64 nV/rtHz and -97.1 dBc/Hz. The gate feed now
+passes a 1 kohm TUNE source's noise at 0.45 and the divider's above 16 kHz, so the gates read
+5.5 nV/rtHz and -78.6 dBc/Hz against 4.7 nV/rtHz and -80.0 dBc/Hz behind the reservoir. The
+estimate is -70.6 dBc/Hz, set by the collector rail (-75.4), the core tail (-75.0), the base
+midpoint (-79.9) and the gates.
 
 Output power lost in the drawn tank wiring
 ------------------------------------------
@@ -685,8 +692,10 @@ behind 20 kohm and 1 pF, the power-up bench gave 407.5% at tt (``signoff sim`` o
 IREF 150 ns after VCC, the core tail was at 1.58 mA against its 0.31 mA trickle at 300 ns, and
 vcolref at 2.85 V against 2.20 V. The helper's 2 kohm drain filter had fallen to 0.9 V when IREF
 arrived, because the helper charged every mirror base through it, and the ladder overshot and
-settled over hundreds of ns. A diode from VCC to the helper's drain now carries that charging
-current and is off in operation. Scratch runs of the IREF-late case at tt then showed each
+settled over hundreds of ns. A diode-connected hv PMOS from VCC to the helper's drain now carries
+that charging current and is off in operation. An npn13G2 diode there first stopped the stress
+bench's operating point at 3.6 V at tt and ss_cold with 'gmin stepping failed' (``signoff sim``
+of c7b65d0), as the HBT's self-heating does near zero current. Scratch runs of the IREF-late case at tt then showed each
 capacitor on its own holding a ladder tap 2 to 3.4% off at 300 ns, and none of the larger ones
 is in. 0.7 pF on the two follower bases keeps every tap within 0.6% at 300 ns in the same
 scratch run, and holds the bases through a supply step about a third as well as 2 pF.
@@ -699,4 +708,5 @@ through the buffer's 21 kohm and 100 kohm divider, whose output carries the erro
 input capacitance, a pole near the loop's crossing. A 1 pF capacitor from each regulator's rail to
 its sense input now sets the divider's ratio at high frequency as well. It does nothing in the core
 regulator, whose rail is its sense input. With the 80 pF capacitor behind 60 ohm, the 800 uA error
-amplifier and 15 pF from the gate to VCC, the margins are @STABRANGE@.
+amplifier and 15 pF from the gate to VCC, the margins are 50.1 to 54.9 degrees for the core regulator and 48.7 to
+86.9 degrees for the buffer's over the three corners (``signoff sim`` of f2e322d).
