@@ -54,7 +54,7 @@ rails were merged. Each corner's code is the one that the bench picks.
 | tune, tt | 4 | 118.37 to 126.62 GHz, at least +0.59 dBm in band, reach 9.89% |
 | tune, ss_cold | 0 | 117.28 to 125.23 GHz, at least -0.44 dBm in band |
 | tune, ff_hot | 7 | 120.72 to 128.77 GHz, at least +1.01 dBm in band, reach 9.72% |
-| top, ss_cold | 0 | 122.50 GHz at TUNE 0.9 V, -0.26 dBm |
+| top, ss_cold | 0 | 122.50 GHz at TUNE 0.9 V, -0.26 dBm (122.47 GHz and -0.25 dBm on the merged circuit, 3dbc4ef) |
 | top, ff_hot | 7 | 124.66 GHz at TUNE 0.9 V, +1.33 dBm |
 | power, tt | | 173.8 mW |
 
