@@ -365,7 +365,9 @@ above.
      - Kept at 1 kohm, weighed with the new feed. Each resistor puts 4.1 nV/rtHz on its gate,
        against 1.5 nV/rtHz from the divider and 1.8 nV/rtHz from a 1 kohm TUNE source, and 10 kohm
        would make the gates the largest term of the estimate (about 10 dB above their present
-       term). The gate's own pole, 1 kohm with its MIM and varactor, lies near 350 MHz.
+       term). The gate's own pole, 1 kohm with its MIM and varactor, lies near 350 MHz. The
+       divider is a low impedance only above about 16 kHz, so the gates' rectified charge still
+       returns over its 9 us, with the 20 pF keeping the shift small.
      - tune bench at tt (``signoff sim`` of f2e322d: code 3 from 120.64 to 125.07 GHz, no reversal, at least
        -1.52 dBm, 1.07 MHz of drift in its settled runs); pnoise bench, gate term -78.6 dBc/Hz (5.5 nV/rtHz at 30.2 GHz/V, of f2e322d).
    * - DR31
