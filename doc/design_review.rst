@@ -394,7 +394,7 @@ above.
        collectors are decoupled or filtered. A clamp from 0.65 VCC to each pass gate starts the
        regulator during a supply ramp. See ``doc/failures.rst``, "Fast supply steps through the
        regulators" and "Regulators held off during a supply ramp".
-     - project row push_step: 351, 563 and 500 MHz/V at tt, ss_cold and ff_hot (``signoff sim`` of 484b812), so
+     - project row push_step: 349, 563 and 501 MHz/V at tt, ss_cold and ff_hot (``signoff sim`` of f2e322d), so
        the row misses at ss_cold and ff_hot and stands in ``signoff/pending``; stability row (``signoff sim`` of f2e322d: 50.1 to 54.9 deg for the core regulator, 48.7 to 86.9 deg for
        the buffer's, 63.1 to 70.6 deg for the IREF helper); powerup and hbt_vce rows
        (``signoff sim`` of f2e322d: powerup 0.98% at tt, hbt_vce 1.338 to 1.511 V at 3.6 V).

@@ -654,9 +654,9 @@ follower bases, the collector reference and the keep-alive node), 3 pF from the 
 gate line to VCC and a filter on the copy cascode's gate held the bases better, but they slowed
 the bias after a late IREF ("Bias slowed after a late IREF"), so they are not in.
 
-With all of it in, the push_step bench gives 351, 563 and 500 MHz/V at tt, ss_cold and ff_hot
-(``signoff sim`` of 484b812, extracted core, twin runs at 0.5 ps): peaks of +3.51 MHz 10 ns after
-the step, +5.63 MHz at 0.4 ns and -5.00 MHz at 1.6 ns, against a spread of 0.31 to 0.46 MHz over
+With all of it in, the push_step bench gives 349, 563 and 501 MHz/V at tt, ss_cold and ff_hot
+(``signoff sim`` of f2e322d, extracted core, twin runs at 0.5 ps): peaks of +3.49 MHz 10 ns after
+the step, +5.63 MHz at 0.4 ns and -5.01 MHz at 1.6 ns, against a spread of 0.31 to 0.41 MHz over
 the last 5 ns of each pair. So ss_cold misses the row's 500 MHz/V and ff_hot meets it by less than
 the spread. The sink is a compromise between the corners. Its transconductance is about 4 mS at
 each of them, while the pass device's output conductance is 1.3 mS at tt and 4.1 mS at ss_cold,

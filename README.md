@@ -12,7 +12,7 @@ regulators (`vreg`) hold against ground-referred taps of the bias ladder, so the
 lands on the pass devices and the tank's DC state does not follow VCC. Each regulator holds its pass
 gate on VCC and damps an 80 pF rail capacitor, and a sink whose gate is coupled to VCC takes out
 the pass device's feedthrough, so a 10 mV supply step with a 10 ps edge moves the frequency by
-3.5 to 5.6 MHz (351 to 563 MHz/V, push_step bench, extracted core, three corners). That misses
+3.5 to 5.6 MHz (349 to 563 MHz/V, push_step bench, extracted core, three corners). That misses
 the specification's 500 MHz/V at ss_cold and meets it only just at ff_hot, and the row is
 listed in `signoff/pending`. The pair keeps 0.53 to
 0.59 V of collector-base bias at 3.0 V (stack bench, extracted core, in the results below).
