@@ -397,4 +397,6 @@ above.
      - project row push_step: 349, 563 and 501 MHz/V at tt, ss_cold and ff_hot (``signoff sim`` of f2e322d), so
        the row misses at ss_cold and ff_hot and stands in ``signoff/pending``; stability row (``signoff sim`` of f2e322d: 50.1 to 54.9 deg for the core regulator, 48.7 to 86.9 deg for
        the buffer's, 63.1 to 70.6 deg for the IREF helper); powerup and hbt_vce rows
-       (``signoff sim`` of f2e322d: powerup 0.98% at tt, hbt_vce 1.338 to 1.511 V at 3.6 V).
+       (``signoff sim`` of f2e322d: powerup 0.98% at tt, hbt_vce 1.338 to 1.511 V at 3.6 V);
+       dc_power 162.2 mW at tt against 154.3 mW before, for the larger error amplifiers and the
+       sinks (``signoff sim`` of 9978986).

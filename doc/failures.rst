@@ -647,7 +647,9 @@ well's new filter (see the phase noise entry) takes the well out of the path. Wh
 on the core rail is the current that the step drives through the pass device, by its output
 conductance (1.3 mS at tt, 4.1 mS at ss_cold) and by the small share of the gate that does not
 follow VCC. An NMOS sink on each rail, its gate coupled to VCC through 2 pF and biased from a
-diode at about 20 uA, takes out about that current until the loop catches up. A wider or longer
+diode at about 20 uA, takes out about that current until the loop catches up. The 800 uA error
+amplifiers and the 0.6 mA sinks raise the DC power at tt from 154.3 to 162.2 mW (power bench,
+``signoff sim`` of 9978986). A wider or longer
 pass device was tried (4 mm at 0.45 um, 4 mm at 0.9 um) and was worse, because its drain
 capacitance to VCC grew faster than its output resistance. Larger ladder capacitors (2 pF on the
 follower bases, the collector reference and the keep-alive node), 3 pF from the mirror sources'
