@@ -385,14 +385,14 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
    * - DR27
      - The DC power table booked a 16 mA core.
      - serious
-     - Core tail 34 mA, buffer 16 mA: 173.7 mW at tt, under 180 mW but over the 165 mW aim.
-     - power bench at tt, row dc_power.
+     - Core tail 34 mA, buffer 16 mA: 173.8 mW at tt, under 180 mW but over the 165 mW aim.
+     - power bench at tt, row dc_power (``signoff sim`` of b880bac).
    * - DR28
      - A lighter emitter raises the base swing into the pair's collector-base junction.
      - serious
-     - The emitter stays heavy (varactor and fixed MIM), and the wiring inside the core takes
-       swing, so the pair keeps more room than the landed core did.
-     - stack bench at ff_hot and 3.0 V, row pair_vcb_peak.
+     - The emitter stays heavy (varactor and fixed MIM), so the base swing grows little even
+       with a 34 mA tail: the pair keeps 0.110 V at its current peak, as the landed core did.
+     - stack bench at ff_hot and 3.0 V, row pair_vcb_peak (``signoff sim`` of b880bac).
    * - DR29
      - Every code starting at ss_cold was more than the rows need.
      - moderate
@@ -459,3 +459,79 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
        (``signoff sim`` of f2e322d: powerup 0.98% at tt, hbt_vce 1.338 to 1.511 V at 3.6 V);
        dc_power 162.2 mW at tt against 154.3 mW before, for the larger error amplifiers and the
        sinks (``signoff sim`` of 9978986).
+
+Review of the re-planned tank
+-----------------------------
+
+The re-plan moved the band bank from the emitters to the bases, where a step acts in full, and
+left the emitters the varactors and as little else as the drawing allows. The core tail was to
+come down to about 20 mA with the lighter emitter, the buffer was to get lighter coupling and up
+to 24 mA, and the base lines were to be re-centred on the extracted core with its wiring. One
+reviewer who had no part in the plan checked it with small decks of the kit's models and a lumped
+tank before the sizes were fixed.
+
+Runs then showed two of the plan's premises to be wrong, and the built tank departs from it there.
+A light emitter lowers the pair's negative conductance instead of raising it, so the highest band
+code stopped starting (``doc/failures.rst``, "Highest band code not starting with a light
+emitter"), and the span that each code needs came more cheaply from a larger varactor than from a
+larger bank, whose on-state loss is what limits it. The tank as built has a 60 um varactor behind a
+13 um MIM and a 2.5 um fixed MIM between the emitters, bank MIMs of 1.88, 2.66 and 3.66 um on the
+bases with switches of 11.2, 22.4 and 44.8 um, a 34 mA core tail, the buffer as before (14 fF
+coupling, 16 mA) and 15.75 pH base lines. Its attempts and figures are in ``doc/failures.rst``,
+"Coverage and output power of the re-planned tank".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - RP1
+     - The bank as planned gives 82% of its planned reach (7.2 fF at tt), its steps are not
+       binary, and the MIM corner adds 1.75 GHz of spread.
+     - blocking
+     - Confirmed: the plan's bank reached 4.2 GHz at tt in a whole-circuit run. The bits were
+       sized from simulated branches and whole-circuit runs, and the bias resistors are short
+       rhigh strips (0.5 by 7 um, about 20 kohm). The bank is 2.2 times the plan's MIM
+       capacitance, and the corner spread is carried by spans of 8 to 10 GHz a code rather than
+       by the bank.
+     - tune bench at every corner; ``make code-map``.
+   * - RP2
+     - The switch's on-resistance is higher at ss_cold than at tt, the 3.4 ohm switch wire is in
+       no run, and the start-up bench runs code 3 at ss_cold.
+     - moderate
+     - The switch wires are now in every run and their via pads were enlarged to 3.5 by 2 um,
+       1.4 to 1.8 ohm a wire; the base jumper adds 1.1 ohm. The start-up bench keeps code 3, and
+       code 3 is budgeted at ss_cold.
+     - tune and startup benches at ss_cold; ``make code-map``.
+   * - RP3
+     - A 20 mA tail scaled by the tap ratio alone raises the base swing past the pair's
+       collector-base room.
+     - serious
+     - The tail went up, not down: a 20 mA tail cost 3.2 dB of output power, and the drawn
+       wiring and the bank's loss need 34 mA for the output power at ss_cold and for code 7 at
+       tt. The loop-gain point is right and goes further (the heading paragraph).
+     - stack bench at ff_hot and 3.0 V, row pair_vcb_peak; tune bench, row pout.
+   * - RP4
+     - Spans of the high codes at ss_cold close only with a favourable Cbe, and a 1.3 times
+       larger varactor adds only 3%.
+     - moderate
+     - Not so in the whole circuit: the varactor went from 30 to 52 um and code 0's span from
+       8.1 to 10.8 GHz (schematic core, attempt 3 of the failure entry). The built 60 um
+       varactor behind its 13 um MIM gives 8 to 10 GHz a code at every corner.
+     - ``make code-map`` at ss_cold.
+   * - RP5
+     - The stress bench sweeps codes 0 and 7 only, and an on switch peaks near 1.24 V in code 1.
+     - minor
+     - The stress bench adds codes 1, 2 and 4 at TUNE 1.6 V, where the base swing is largest
+       (output power rises with TUNE at every corner). TUNE 0.2 V is not run for them, to keep
+       the bench's cost.
+     - stress bench at ff_hot, row lv_stress.
+   * - RP6
+     - The buffer regulator drops out further at 24 mA.
+     - minor
+     - Does not arise: the buffer stays at 16 mA, because 24 mA gave no more output power.
+     - none needed; ``crossed_ss_hot`` stays on the pending list.

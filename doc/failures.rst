@@ -225,6 +225,9 @@ of peak fT"). Its capacitance narrows each code, and the clean-clone ``.ci/run``
 122.62 GHz at ss_cold (code 0, TUNE 1.6 V) and 123.13 GHz at ff_hot (code 7, TUNE 0.2 V), each
 about 0.6 to 0.9 GHz further from its limit than with Nx = 8. This was not an attempt at coverage.
 
+The re-planned tank, with the band bank on the bases, meets both rows (entry "Coverage and output
+power of the re-planned tank").
+
 Tail node collapsing in the detector bench at ss and 85 C
 ---------------------------------------------------------
 The stop in the detector bench at ss_cold and 85 C (entry above) came from the bench's load on the
@@ -770,3 +773,106 @@ its sense input now sets the divider's ratio at high frequency as well. It does 
 regulator, whose rail is its sense input. With the 80 pF capacitor behind 60 ohm, the 800 uA error
 amplifier and 15 pF from the gate to VCC, the margins are 50.1 to 54.9 degrees for the core regulator and 48.7 to
 86.9 degrees for the buffer's over the three corners (``signoff sim`` of f2e322d).
+Highest band code not starting with a light emitter
+---------------------------------------------------
+The re-plan took the bank off the emitters to leave them light, expecting more loop gain. In
+scratch runs of the whole circuit on the schematic core with the bank on the bases at the plan's
+sizes, code 7 at TUNE 1.6 V did not start at tt, and a 1.8 times larger bank left it further off.
+Small-signal admittance across the bases (``.ac`` at the operating point, differential) gave
++0.16 mS for code 7 at TUNE 1.6 V, and -1.40 mS with 10 fF more on each emitter. The pair's
+negative conductance at the base goes as gm Cbe Ce / (Cbe + Ce)^2, which peaks where the emitter
+capacitance equals Cbe, and at the top of the tune range the light emitter lies well under it,
+while the bank's on-state loss adds about 0.3 mS a side for each femtofarad of step. The emitter
+now keeps a 60 um varactor and a 2.5 um fixed MIM between the emitters, and the core tail went
+from 28 to 34 mA; code 7 starts at tt at both tune ends (``make code-map``).
+
+Mid-tune frequency still moving at 2.9 ns with a large varactor MIM
+--------------------------------------------------------------------
+With a 60 um varactor behind a 17 um MIM, ``signoff sim signoff/vco122.toml top --corner ss_cold``
+failed its settled run: code 0 at TUNE 0.9 V moved by -24.3 MHz between the windows ending at 2.4
+and 2.9 ns. The swing rectifies charge on the varactor gate, which relaxes through the 1 kohm gate
+feed into the MIM and the varactor (about 0.6 ns), and on the C-V step the frequency follows the
+gate by about 30 GHz/V. Under that lies a slower drift of about 8 MHz a window from the pair's
+self-heating. Scratch runs at ss_cold gave -26.5, -16.5, -12.4, -8.8 and -6.1 MHz for MIMs of 17,
+15, 14, 13 and 12 um. The MIM is now 13 um, which costs about a quarter of each code's span.
+
+Coverage and output power of the re-planned tank
+------------------------------------------------
+The tank was re-planned to close the coverage rows: band bank between the bases, emitter kept for
+the varactors, and the span, steps and reach budgeted together (architecture, "Frequency plan").
+Each attempt below gives its figures at TUNE 0.2 and 1.6 V. Attempts 1 to 3 are scratch runs of the
+whole circuit on the schematic core with estimated wiring loads (4 fF from each base to ground,
+2 fF base to emitter, 6 fF emitter to ground, 4 fF emitter to the rail, 3 fF emitter to the
+varactor gate), attempt 4 on the extracted core without the wiring inside it, and attempts 5 to 7
+on the extracted core with its wiring (``make wired``). Scratch runs are 1.4 ns at 0.1 ps with seed
+1701 + code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 58
+
+   * - No.
+     - Tank
+     - Result
+   * - 1
+     - The plan: bank MIMs 1.25, 1.75 and 2.5 um with switches of 4, 8 and 16 um, varactor 30 um
+       behind a 16 um MIM, no fixed MIM, 28 mA, 14 fF buffer coupling
+     - tt code 0 from 125.77 to 133.84 GHz with +1.69 and +1.20 dBm, code 7 from 121.56 GHz,
+       so a reach of 4.2 GHz against 14.8 GHz less the span; code 7 at TUNE 1.6 V does not start
+   * - 2
+     - Bank twice as large, varactor 39 um behind 20 um, 7.4 fF coupling
+     - tt code 0 from 123.25 to 131.17 GHz, reach 7.8 GHz, but code 7 at TUNE 1.6 V does not
+       start, and code 0 at TUNE 0.2 V gives -1.88 dBm. A 24 mA buffer tail moved the output by
+       under 0.1 dB, and a 20 mA core tail cost 3.2 dB.
+   * - 3
+     - Varactor 52 um behind 24 um, bank MIMs 1.53, 1.95 and 2.78 um, 14 fF coupling, 28 mA
+     - every code spans 10.8 to 11.6 GHz at tt, 11.2 to 13.0 GHz at ss_cold and about 10.2 GHz at
+       ff_hot, reach 5.3 GHz at tt, -0.7 to +1.2 dBm at tt; the band moves by -4.2 and +4.7 GHz at
+       ss_cold and ff_hot. The tune bench's TUNE 0.2 V end still moved by 25 MHz at 2.4 ns.
+   * - 4
+     - Drawn core, varactor 52 um behind 17 um, bank 1.4 times larger
+     - code 0 spans only 8.1 GHz at tt, and code 7 at TUNE 1.6 V does not start: the drawing adds
+       16 fF on each varactor gate and 6 fF from base to emitter. A 2.5 um fixed MIM between the
+       emitters brings code 7's small-signal conductance from -0.07 to -2.6 mS.
+   * - 5
+     - With the wiring inside the core: bank twice that of attempt 3, 3.5 um fixed MIM, 14.8 pH
+     - code 7 at tt does not settle at TUNE 0.2 V; ss_cold code 0 reaches 123.17 GHz at TUNE
+       1.6 V with -2.97 dBm at 0.9 V. 32 mA of core tail gave 1.0 to 1.5 dB more.
+   * - 6
+     - Varactor 60 um behind 17 um, 2.5 um fixed MIM, bank MIMs 1.88, 2.66 and 3.66 um with
+       11.2, 22.4 and 44.8 um switches, 34 mA, 15 pH
+     - tune bench: ss_cold code 0 from 115.99 to 125.49 GHz with -1.82 dBm in band, tt code 3
+       from 117.38 to 127.06 GHz, ff_hot code 7 from 118.67 to 128.18 GHz; the top bench at
+       ss_cold failed to settle (entry above)
+   * - 7
+     - As 6 with a 13 um varactor MIM and 15.75 pH base lines
+     - see the table below
+
+Attempt 7 is the tank as built. ``signoff sim signoff/vco122.toml BENCH --corner CORNER`` on
+b880bac, extracted core with its wiring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Code
+     - TUNE 0.2 to 1.6 V
+     - Output power in band
+   * - tune, tt
+     - 4
+     - 118.37 to 126.62 GHz
+     - at least +0.59 dBm
+   * - tune, ss_cold
+     - 0
+     - 117.28 to 125.23 GHz
+     - at least -0.44 dBm
+   * - tune, ff_hot
+     - 7
+     - 120.72 to 128.77 GHz
+     - at least +1.01 dBm
+
+Both coverage rows and the output power row are met at every corner, but only with 0.23 GHz to
+spare at ss_cold and 0.28 GHz at ff_hot. The bank reaches about 4 GHz at tt, and a larger bank
+stopped code 7 from starting at tt (a 1.15 times larger bank left it silent at TUNE 1.6 V), so the
+span of each code carries the corner spread. The span in turn is held by the varactor MIM, which
+the mid-tune settling limits.
