@@ -15,7 +15,9 @@ BAND_LOW, BAND_HIGH = 121e9, 125e9
 TUNES = [0.2, 0.48, 0.76, 0.9, 1.25, 1.6]
 SEED = 1701
 # The ends lie off the varactor's C-V step and settle sooner than mid-tune, so their settled runs
-# stop at 2.4 ns. There the last two windows agree within 4.2 MHz (ss_cold, TUNE 1.6 V).
+# stop at 2.4 ns. There the last two windows agree within 4.2 MHz (ss_cold, TUNE 1.6 V). At ff_hot
+# the core's rail still recovers from the start at 2.4 ns (11.1 MHz between the windows at TUNE
+# 1.6 V), and such an end runs again to 2.9 ns.
 END_STOP = 2.4e-9
 
 
@@ -34,9 +36,10 @@ def main():
         settle = tune in (TUNES[0], TUNES[-1])
         if tune == 0.9:
             result = middle
+        elif settle:
+            result = oscillator.settled_run(session, f"tune_{tune:.2f}", density, SEED, END_STOP, tune=tune, code=code)
         else:
-            result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code, settle=settle,
-                                    stop=END_STOP if settle else None)
+            result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code)
         curve.append((tune, result))
         print(f"code {code}, tune {tune:.2f} V: {result.final.freq / 1e9:.4f} GHz "
               f"({result.short.freq / 1e9:.4f} GHz early), {result.final.power_dbm:.2f} dBm, "

@@ -10,9 +10,11 @@ Xnhelp helpd iref base gnd sg13_hv_nmos w=40u l=0.45u ng=4 ; wide, keeps the pin
 * The helper's gate-drain capacitance would couple a supply step onto IREF and move every tail
 * with it, so its drain sits behind a filter. The diode carries the mirror bases' charging
 * current when IREF arrives late, which would otherwise pull the drain down and stall the helper.
+* An HBT diode clamps the drop at about 0.9 V for milliamperes; a PMOS diode let the drain fall to
+* 1 V at ss_cold and held the taps 3 to 7% off 150 ns after a late IREF.
 Xrhelpd vcc helpd gnd rppd w=1u l=7.7u ; 2 kohm, about 0.3 V at 0.15 mA
 Xchelpd helpd gnd cap_cmim w=82u l=82u ; 10 pF
-Xphelpd helpd helpd vcc vcc sg13_hv_pmos w=10u l=0.45u ; diode, off below about 0.6 V of drop
+Xqhelpd vcc vcc helpd gnd npn13G2 Nx=4 ; diode, off at 0.3 V of drop, Vce at most 0.9 V
 Xrhelp base gnd gnd rhigh w=0.5u l=2.8u ; 0.1 mA helper bias, sets its gm
 Xcref iref gnd cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the helper loop
 
@@ -20,8 +22,6 @@ Xcref iref gnd cap_cmim w=36.5u l=36.5u ; 2 pF dominant pole of the helper loop
 Xqgen genc base gene gnd npn13G2 Nx=1 ; 65 uA copy of IREF
 Xrgen gene gnd gnd rppd w=1u l=3.6u ; 1 kohm degeneration
 Xngen pgate iref genc gnd sg13_hv_nmos w=10u l=0.45u ; holds the copy's Vce near 0.8 V
-* Its drain follows VCC on the mirror diode, so its gate hangs off IREF through a filter that
-* keeps the gate-drain capacitance from coupling a supply step onto the reference.
 Xpgen pgate pgate vcc vcc sg13_hv_pmos w=10u l=1u ; mirror input
 Xpsrc1 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u ; four units, 0.26 mA into the rail string
 Xpsrc2 casc pgate vcc vcc sg13_hv_pmos w=10u l=1u
@@ -113,10 +113,11 @@ Xndet idet gate detc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; takes idet up to 2.5 
 Xqlad ladc base lade gnd npn13G2 Nx=4 ; 0.4 mA
 Xrlad lade gnd gnd rppd w=8u l=3.6u ; 50 mV
 Xnlad ilad gate ladc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; ilad sits near VCC minus 1.1 V
-* Hold the sunk collectors
-* The cascodes' drains follow VCC, and their sources would carry a share of a supply step to
-* the mirror's base line through the HBTs' base-collector capacitance.
-Xcdetc detc gnd cap_cmim w=36u l=36u ; 2 pF
+* Hold the sunk collector
+* The cascode's drain follows VCC, and its source would carry a share of a supply step to the
+* mirror's base line through the HBT's base-collector capacitance. The detector's cascode has no
+* such capacitor: its drain moves with the rectified level, and 2 pF on its source slowed TEST to
+* a time constant of about 2.5 ns.
 Xcladc ladc gnd cap_cmim w=36u l=36u ; 2 pF
 
 * Sense core tail

@@ -52,11 +52,8 @@ Xrcasclink casref vcolref gnd rhigh w=0.5u l=6.7u ; 20 kohm, sets vcolref withou
 * Sink reference
 Xnref nref nref gnd gnd sg13_hv_nmos w=4u l=2u ; sink reference
 
-* Decouple the follower bases
-* The mirror outputs and the keep-alive switch couple VCC into these nodes through their drain
-* capacitance, and the followers would pass a supply step to the bases.
-Xcnbb nbb gnd cap_cmim w=21.6u l=21.6u ; 0.7 pF, 2 pF here kept the ladder 3% off for 150 ns after a late IREF
-Xcnbc nbc gnd cap_cmim w=21.6u l=21.6u ; 0.7 pF
+* The follower bases carry no capacitor of their own: 0.7 pF on each held the switch tap 3.1%
+* off 150 ns after a late IREF at ss_cold, where the ladder starts last.
 
 * Decouple taps
 Xcvcasc vcolref gnd cap_cmim w=45u l=45u ; 3 pF

@@ -64,3 +64,51 @@ def test_a_missing_record_fails(tmp_path):
 
     with pytest.raises(MeasurementError, match="no record"):
         oscillator.late_run(Silent(tmp_path, late_start), "silent", 1e-11, 1)
+
+
+@dataclass
+class Chirper(Recorder):
+    """A session whose runs write a sine that climbs by 40 MHz each 0.5 ns until a given time, then holds."""
+    until: float = 2.2e-9
+
+    def run(self, name, body):
+        time = np.arange(0.0, oscillator.SETTLED_STOP + STEP / 2, STEP)
+        slope = 40e6 / 0.5e-9
+        climbed = np.minimum(time, self.until)
+        phase = 2 * np.pi * (FREQ * time + slope * (climbed ** 2 / 2 + self.until * (time - climbed)))
+        swing = 0.3 * np.sin(phase)
+        rows = [f"{t:.6e} {2.9 + v / 2:.9e} {2.9 - v / 2:.9e}" for t, v in zip(time, swing)]
+        (self.folder / f"{name}.dat").write_text("\n".join(["time v(outp) v(outn)", *rows]) + "\n")
+        self.names.append(name)
+        return ""
+
+
+def test_an_end_still_moving_at_its_stop_runs_again_to_the_settled_stop(tmp_path):
+    print("a sine that climbs until 2.2 ns: unsettled at 2.4 ns, settled at 2.9 ns")
+    session = Chirper(tmp_path, None)
+    session.names = []
+    result = oscillator.settled_run(session, "end", 1e-11, 1, 2.4e-9)
+    assert session.names == ["end", "end_long"]
+    assert abs(result.drift) < oscillator.SETTLED_DRIFT
+    # the settled figure carries the trapezoidal correction of a run at the fixed step
+    held = FREQ + 40e6 / 0.5e-9 * 2.2e-9
+    angle = np.pi * held * STEP
+    assert result.settled.freq == pytest.approx(held * np.tan(angle) / angle, abs=2e6)
+    assert not list(tmp_path.glob("*.dat"))
+
+
+def test_an_end_that_never_settles_fails(tmp_path):
+    print("a sine that climbs through 2.9 ns")
+    session = Chirper(tmp_path, None, until=10e-9)
+    session.names = []
+    with pytest.raises(MeasurementError, match="not settled"):
+        oscillator.settled_run(session, "end", 1e-11, 1, 2.4e-9)
+    assert session.names == ["end", "end_long"]
+
+
+def test_a_settled_end_runs_once(tmp_path):
+    print("a sine that holds from 1.0 ns")
+    session = Chirper(tmp_path, None, until=1.0e-9)
+    session.names = []
+    oscillator.settled_run(session, "end", 1e-11, 1, 2.4e-9)
+    assert session.names == ["end"]

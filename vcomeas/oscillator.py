@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, replace
 
 from .board import board, tank_noise
-from .record import MeasurementError, parse_time, read_wrdata
+from .record import MeasurementError, NotSettled, parse_time, read_wrdata
 from .waveform import Oscillation, oscillation, settled_oscillation, trapezoidal_frequency
 
 # Every frequency run takes this one fixed step. The trapezoidal integrator reads a 123 GHz tank
@@ -128,6 +128,17 @@ def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_S
               f"window ending at {STOP * 1e9:.1f} ns", flush=True)
     (session.folder / data).unlink()
     return result
+
+
+def settled_run(session, name, density, seed, stop, tune=0.9, code=3):
+    """A settled run that stops at stop, or, where its last two windows still disagree there, a second
+    run of the same deck that goes on to SETTLED_STOP. The second must agree within the same limit."""
+    try:
+        return run(session, name, density, seed, tune=tune, code=code, settle=True, stop=stop)
+    except NotSettled as error:
+        print(f"{name}: {error}; running again to {SETTLED_STOP * 1e9:.1f} ns", flush=True)
+        (session.folder / f"{name}.dat").unlink(missing_ok=True)
+    return run(session, f"{name}_long", density, seed, tune=tune, code=code, settle=True, stop=SETTLED_STOP)
 
 
 def late_run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_STEP):

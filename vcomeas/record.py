@@ -10,6 +10,10 @@ class MeasurementError(Exception):
     """A record that cannot give a trustworthy figure."""
 
 
+class NotSettled(MeasurementError):
+    """A record whose last two windows still read different frequencies."""
+
+
 ABORT = re.compile(r"timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"^\s*error\b|doAnalyses: .*trouble|singular matrix|gmin stepping failed", re.I | re.M)
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .record import MeasurementError
+from .record import MeasurementError, NotSettled
 
 MIN_PERIODS = 50
 MAX_ENVELOPE_CHANGE = 0.01
@@ -117,7 +117,7 @@ def settled_oscillation(record, positive, negative, stop, span, limit):
     late = oscillation(record, positive, negative, stop - span, stop)
     drift = late.freq - early.freq
     if abs(drift) > limit:
-        raise MeasurementError(f"the frequency moves by {drift / 1e6:.1f} MHz between the two windows "
+        raise NotSettled(f"the frequency moves by {drift / 1e6:.1f} MHz between the two windows "
                                f"before {stop:.4g} s, more than {limit / 1e6:.0f} MHz: not settled")
     return late, drift
 
