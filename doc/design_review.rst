@@ -369,6 +369,17 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
        switch. LVS in ``signoff/vco_core.toml`` stays on the plain schematic.
      - every row of ``signoff/vco122.toml``; on the landed tank, tune and top at the three
        corners of 810994f (``doc/failures.rst``, "Output power lost in the drawn tank wiring").
+   * - DR23
+     - Phase noise set by the varactor well's feed: the well sat behind about 10 kohm and 2 pF
+       (7.7 MHz corner) while the gates had a 30 pF reservoir, so the vvar tap's noise reached the
+       varactor. Its term was -61.9 dBc/Hz of the -61.6 dBc/Hz estimate at tt.
+     - serious
+     - The well is fed from vvar through 1 Mohm (rhigh) with 30 pF, a 5 kHz corner. The pnoise
+       bench prints every term, the gate feed's among them.
+     - pnoise bench, ``signoff sim`` of f2e322d at tt: the well's term is -97.1 dBc/Hz
+       (0.64 nV/rtHz, from -62.2), and the estimate -70.6 dBc/Hz (from -61.6), now set by the
+       collector rail (-75.4) and the core tail (-75.0). The stretch row stays in
+       ``signoff/pending``.
    * - DR24
      - The buffer loads each base with 9.5 fF and 346 ohm, as much loss as the base line's.
      - serious
@@ -376,6 +387,18 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
        3.5 dB of output power, while a 24 mA buffer tail gave no more than 0.9 dB back. The
        tank gets its start-up margin from the emitter's tap and the core tail instead (RP3).
      - tune bench, row pout, at every corner.
+   * - DR25
+     - The 1 kohm from the gate feed to each gate caps the varactor branch's Q at 31 to 52.
+       10 kohm would give 116 to 136 with 3 times the gate noise.
+     - minor
+     - Kept at 1 kohm, weighed with the new feed. Each resistor puts 4.1 nV/rtHz on its gate,
+       against 1.5 nV/rtHz from the divider and 1.8 nV/rtHz from a 1 kohm TUNE source, and 10 kohm
+       would make the gates the largest term of the estimate (about 10 dB above their present
+       term). The gate's own pole, 1 kohm with its MIM and varactor, lies near 350 MHz. The
+       divider is a low impedance only above about 16 kHz, so the gates' rectified charge still
+       returns over its 9 us, with the 20 pF keeping the shift small.
+     - tune bench at tt (``signoff sim`` of f2e322d: code 3 from 120.64 to 125.07 GHz, no reversal, at least
+       -1.52 dBm, 1.07 MHz of drift in its settled runs); pnoise bench, gate term -78.6 dBc/Hz (5.5 nV/rtHz at 30.2 GHz/V, of f2e322d).
    * - DR26
      - With a 5.9 GHz span and 1.1 GHz steps the bank reached 7.7 GHz where 8.9 GHz were needed.
      - blocking
@@ -406,29 +429,6 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
      - serious if chosen
      - Not chosen: the varactor keeps its MIM and its gate feed.
      - stress bench at ff_hot, rows lv_stress and lv_ramp; tune bench, row cover_monotonic.
-   * - DR23
-     - Phase noise set by the varactor well's feed: the well sat behind about 10 kohm and 2 pF
-       (7.7 MHz corner) while the gates had a 30 pF reservoir, so the vvar tap's noise reached the
-       varactor. Its term was -61.9 dBc/Hz of the -61.6 dBc/Hz estimate at tt.
-     - serious
-     - The well is fed from vvar through 1 Mohm (rhigh) with 30 pF, a 5 kHz corner. The pnoise
-       bench prints every term, the gate feed's among them.
-     - pnoise bench, ``signoff sim`` of f2e322d at tt: the well's term is -97.1 dBc/Hz
-       (0.64 nV/rtHz, from -62.2), and the estimate -70.6 dBc/Hz (from -61.6), now set by the
-       collector rail (-75.4) and the core tail (-75.0). The stretch row stays in
-       ``signoff/pending``.
-   * - DR25
-     - The 1 kohm from the gate feed to each gate caps the varactor branch's Q at 31 to 52.
-       10 kohm would give 116 to 136 with 3 times the gate noise.
-     - minor
-     - Kept at 1 kohm, weighed with the new feed. Each resistor puts 4.1 nV/rtHz on its gate,
-       against 1.5 nV/rtHz from the divider and 1.8 nV/rtHz from a 1 kohm TUNE source, and 10 kohm
-       would make the gates the largest term of the estimate (about 10 dB above their present
-       term). The gate's own pole, 1 kohm with its MIM and varactor, lies near 350 MHz. The
-       divider is a low impedance only above about 16 kHz, so the gates' rectified charge still
-       returns over its 9 us, with the 20 pF keeping the shift small.
-     - tune bench at tt (``signoff sim`` of f2e322d: code 3 from 120.64 to 125.07 GHz, no reversal, at least
-       -1.52 dBm, 1.07 MHz of drift in its settled runs); pnoise bench, gate term -78.6 dBc/Hz (5.5 nV/rtHz at 30.2 GHz/V, of f2e322d).
    * - DR31
      - TUNE has a 6.6 to 16 kHz pole inside the IP: a step from 0.2 to 1.6 V at tt settles within
        10 MHz after 43 us, which no PLL that chirps through TUNE can close a loop around.
