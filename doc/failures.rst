@@ -876,3 +876,32 @@ spare at ss_cold and 0.28 GHz at ff_hot. The bank reaches about 4 GHz at tt, and
 stopped code 7 from starting at tt (a 1.15 times larger bank left it silent at TUNE 1.6 V), so the
 span of each code carries the corner spread. The span in turn is held by the varactor MIM, which
 the mid-tune settling limits.
+
+Detector reading still rising at ss_cold
+----------------------------------------
+In the clean-clone ``.ci/run`` of ab1c132 the detector bench failed at ss_cold: the reading at
+-10 dBm moved by 0.552 mV over its last window, against 2% of its 9.70 mV, and read 1.5 dB low.
+The supply-rejection changes had put 2 pF on the source of the detector's tail cascode. The
+rectified level lifts the tail node by about 14 mV, the short hv cascode's source follows its
+drain by about half that, and the 2 pF then charged through the cascode with a time constant of
+about 2.5 ns (scratch run of the ss_cold deck to 8 ns). That capacitor is gone; the ladder
+cascode keeps its own. ``signoff sim signoff/vco122.toml detector --corner ss_cold`` of 3a27753
+settles at 0 and 27 C and reads within 0.33 dB.
+
+Tune end still moving at 2.4 ns at ff_hot
+-----------------------------------------
+In the same CI run the tune bench failed at ff_hot: code 7 at TUNE 1.6 V moved by 11.1 MHz
+between the windows ending at 1.9 and 2.4 ns. The core's rail falls by about 20 mV when the
+oscillation builds up and then recovers through the regulator with a time constant of about
+1 ns, still 7 mV a window at 2 ns, and the rail moves the frequency by about 1.4 GHz/V. An end
+whose windows disagree at 2.4 ns now runs again to 2.9 ns and must agree there: at ff_hot it
+then moves by 7.2 MHz and reads 128.737 GHz (``signoff sim`` of 3a27753, 866 CPU s).
+
+Core bench operating point on a 1 Tohm shunt
+--------------------------------------------
+With the 1 Tohm shunt of the whole circuit's configuration, the core bench's operating point at
+ss_cold, code 0, TUNE 1.6 V failed gmin and source stepping, and with no shunt both codes at TUNE
+1.6 V failed at tt. Scratch operating points of all the bench's decks converge at every corner
+with a shunt of 10 or 100 Gohm, and ``signoff/vco_core.toml`` now sets 10 Gohm. The symmetry
+row is met again at all three corners (0.5976, 0.5254 and 0.5613% at tt, ss_cold and ff_hot,
+``signoff sim signoff/vco_core.toml core`` of 3a27753).

@@ -129,7 +129,7 @@ PyPI into `build/venv`) once for each change of `requirements.txt`.
 | VCC, GND | supply | 3.0 to 3.6 V | one supply; GND is also the substrate |
 | IREF | in | 100 uA into the pin | reference current, from a source of 1 Mohm or more; the pin sits at 1.0 to 2.0 V |
 | EN | in | 0 / VCC | high: core and buffer on; low: 1% trickle, ladder and detector biased |
-| TUNE | in | 0.2 to 1.6 V | frequency rises with TUNE; from -0.36 uA at 0.2 V to +0.62 uA at 1.6 V into the pin; 28.6 to 34.6 MHz of bandwidth to the varactor gates from a 1 kohm source, set by the pin's 5 pF, because MIMs across the 0.45 Mohm divider give it the same 0.45 ratio at every frequency (tune_bandwidth bench, extracted core, three corners); 5.4 to 6.0 nV/rtHz at the varactor gates at 1 MHz, most of it from the 1 kohm gate resistors (`make tune-port`) |
+| TUNE | in | 0.2 to 1.6 V | frequency rises with TUNE; from -0.36 uA at 0.2 V to +0.62 uA at 1.6 V into the pin; 29.6 to 35.4 MHz of bandwidth to the varactor gates from a 1 kohm source, set by the pin's 5 pF, because MIMs across the 0.45 Mohm divider give it the same 0.45 ratio at every frequency; 5.0 to 5.6 nV/rtHz at the varactor gates at 1 MHz, most of it from the 1 kohm gate resistors (`make tune-port` of 57557ec, extracted core, three corners) |
 | B2 B1 B0 | in | 0 / 1.14 to 1.26 V | band code, B2 the largest step; a higher code is a lower frequency |
 | OUTP, OUTN | out | RF | into 100 ohm differential |
 | TSEL_DET, TSEL_ISNS, TSEL_TUNE | in | 0 / VCC | one-hot test select; all low leaves TEST open |
