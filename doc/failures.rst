@@ -905,3 +905,38 @@ ss_cold, code 0, TUNE 1.6 V failed gmin and source stepping, and with no shunt b
 with a shunt of 10 or 100 Gohm, and ``signoff/vco_core.toml`` now sets 10 Gohm. The symmetry
 row is met again at all three corners (0.5976, 0.5254 and 0.5613% at tt, ss_cold and ff_hot,
 ``signoff sim signoff/vco_core.toml core`` of 3a27753).
+
+Ladder late after a late IREF at ss_cold
+----------------------------------------
+On the merged circuit the power-up bench gave 6.86% at ss_cold (``signoff sim`` of 26321b3): 150 ns
+after a late IREF the switch tap was 6.9% high and the other taps 2.2 to 2.9% high. IREF charges
+its 2 pF at 100 uA, so the helper starts about 40 ns after the current arrives; it then pulled its
+filtered drain down to 0.96 V, since the hv PMOS diode beside the 2 kohm filter carries little
+current at ss and 0 C, and the ladder came up only at about 230 ns and overshot by up to 27%.
+Scratch runs of the IREF-late deck at ss_cold, read at 300 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Helper drain diode
+     - Follower base capacitors
+     - Worst tap
+   * - hv PMOS, 10 um
+     - 0.7 pF each
+     - 6.9% (vsw)
+   * - npn13G2, Nx = 4
+     - 0.7 pF each
+     - 3.1% (vsw)
+   * - hv PMOS, 10 um
+     - none
+     - 1.4% (vsw)
+   * - npn13G2, Nx = 4
+     - none
+     - 0.1% (vsw)
+
+The helper's drain diode is now an npn13G2 (the stress bench's operating points at 3.6 V, which an
+HBT diode there once stopped, converge at tt on 3a27753), and the follower bases have no capacitor.
+``signoff sim signoff/vco122.toml powerup --corner ss_cold`` of 3a27753 keeps every tap within
+0.74%; the buffer rail, 2.15 and 2.74% low, and the core tail's trickle, 1.98%, are left, because
+the buffer regulator runs in triode with 0.20 V across its pass device at 3.0 V and settles over
+hundreds of nanoseconds.
