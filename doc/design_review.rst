@@ -402,9 +402,12 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
    * - DR26
      - With a 5.9 GHz span and 1.1 GHz steps the bank reached 7.7 GHz where 8.9 GHz were needed.
      - blocking
-     - Spans of 8 to 10 GHz a code, so that the bank's reach of about 4 GHz at tt and its
-       largest step of under 1 GHz meet the budget with room.
-     - ``make code-map`` prints each corner's spans, largest step and reach against the budget.
+     - Spans of 8 to 9 GHz a code with steps of under 1 GHz. The bank reaches only 4.15 GHz
+       at tt against the budget's 6.81 GHz, so the corners are covered by each code's span, with
+       0.18 GHz to spare at the top of ss_cold and 0.36 GHz at the bottom of ff_hot in the code
+       map; the reach stays listed (bank_reach in ``signoff/pending``).
+     - ``make code-map`` of 57557ec prints each corner's spans, largest step and reach against
+       the budget (``doc/generated/code_map.csv``).
    * - DR27
      - The DC power table booked a 16 mA core.
      - serious
