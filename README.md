@@ -149,9 +149,10 @@ The detector output is referred to VCC, so hold VCC steady between the two readi
 -10 dBm a change of 1 mV in VCC moves the reading by about 0.4 dB. This figure is an estimate
 from the detector's slope and has not been simulated.
 
-TSEL_ISNS gives a voltage proportional to the core tail current, a 1/280 replica through
-10 kohm, about 35 mV per mA of core tail (0.98 V at tt, 1.07 V at ss_cold and 0.90 V at ff_hot,
-from operating points of the whole circuit with the extracted core, `make tune-port`), and TSEL_TUNE passes the tune node.
+TSEL_ISNS gives a voltage proportional to the core tail current, a 1/340 replica through
+10 kohm, about 29 mV per mA of core tail (0.98 V at tt, 1.07 V at ss_cold and 0.90 V at ff_hot,
+from operating points of the whole circuit with the extracted core, `make tune-port` of 57557ec),
+and TSEL_TUNE passes the tune node.
 With EN low the replica is steered off with the core tail, so TEST reads about 0 V.
 
 ## Layout of the repository
