@@ -20,9 +20,11 @@ AFTER = 20e-9
 WINDOW = 0.5e-9
 LATE = 5e-9
 # The two runs share every breakpoint and the integrator's error, so their difference reads the
-# step alone. At tt the peak reads -3.11 MHz at 0.5 ps and -2.65 MHz at 0.25 ps (make
-# push-step-check), and at 0.8 ps the twins drift apart by tens of MHz.
+# step alone. That holds only on one grid, so TRTOL keeps the solver from shortening steps on its
+# own: at ss_cold it had cut them to about 0.37 ps on average, differently in each twin, and the
+# difference of the two integration errors read as up to 30 MHz.
 MAX_STEP = "0.5p"
+TRTOL = 1000
 # the code search of the push bench, at its middle supply and seed
 # The search runs at 0.2 ps, which reads about 11 MHz under 0.1 ps after the trapezoidal
 # correction, against code steps of 0.45 to 0.9 GHz, and halves its cost.
@@ -40,7 +42,7 @@ def twin(session, name, code, density, seed, high, max_step):
     body = "\n".join([
         board(session, tune=0.9, code=code, waves={"vcc": supply}),
         tank_noise(density, seed),
-        ".option method=trap",
+        f".option method=trap trtol={TRTOL}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

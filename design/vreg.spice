@@ -11,7 +11,7 @@ Xnin1 diode sense common gnd sg13_hv_nmos w=40u l=1u ; rail input
 Xnin2 gate vref common gnd sg13_hv_nmos w=40u l=1u ; reference input
 Xpload1 diode diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, diode side
 Xpload2 gate diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, output side
-Xrtail common gnd gnd rhigh w=1u l=1.1u ; 800 uA, the inputs' common source sits one Vgs under the rail
+Xrtail common gnd gnd rhigh w=1u l=1.47u ; 600 uA, the inputs' common source sits one Vgs under the rail
 
 * Start the pass device
 * The gate's capacitor to VCC holds the pass device off while VCC ramps, and the reference comes
@@ -42,12 +42,16 @@ Xcesr esr gnd cap_cmim w=230u l=230u ; 80 pF
 * Cancel the supply's feedthrough
 * A supply step drives extra current through the pass device, by its output conductance and
 * because its gate follows VCC only through a capacitive divider. The sink takes out about
-* that current, its gate coupled to VCC, until the loop has caught up.
-Xrffd rail ffd gnd rhigh w=0.5u l=23.9u ; 65 kohm, about 20 uA into the diode
+* that current, its gate coupled to VCC, until the loop has caught up. It runs wide at a low
+* current density, which keeps its transconductance at a quarter of the DC current.
+* The gate's 20 kohm lets the charge that a supply ramp puts on the 2 pF leak off within about
+* 60 ns. Behind 200 kohm the gate still sat 1.4 V high 240 ns after the ramp, and the sink then
+* held the buffer rail under its level.
+Xrffd rail ffd gnd rhigh w=0.5u l=96u ; 280 kohm, about 5 uA into the diode
 Xnffd ffd ffd gnd gnd sg13_hv_nmos w=4u l=0.45u ; diode
-Xrffb ffd ffg gnd rhigh w=0.5u l=73.5u ; 200 kohm
+Xrffb ffd ffg gnd rhigh w=0.5u l=7.35u ; 20 kohm
 Xcff vcc ffg cap_cmim w=36u l=36u ; 2 pF
-Xnff rail ffg gnd gnd sg13_hv_nmos w=120u l=0.45u ng=12 ; sink, thirty times the diode
+Xnff rail ffg gnd gnd sg13_hv_nmos w=240u l=0.45u ng=24 ; sink, sixty times the diode
 
 * Minimum load
 * The bleed keeps the loop closed while the core tail is off, as with IREF absent.

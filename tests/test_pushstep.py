@@ -50,6 +50,24 @@ def test_trapezoidal_compression_is_taken_out():
     assert corrected.peak_hz / plain.peak_hz == pytest.approx(1 / np.cos(np.pi * F0 * 0.4e-12) ** 2, rel=1e-6)
 
 
+def test_runs_off_the_fixed_step_fail():
+    print("a stepped run whose steps the solver shortened after the step must fail")
+    time, values = sine([(START, STOP, 3e6)])
+    late = time > START + 1e-9
+    time, values = time[~late | (np.arange(time.size) % 4 != 1)], values[~late | (np.arange(time.size) % 4 != 1)]
+    with pytest.raises(MeasurementError, match="one grid"):
+        deviation(time, values, *sine([]), START, STOP, WINDOW, step=STEP)
+
+
+def test_a_few_short_steps_at_the_edge_are_taken():
+    print("a step's edge may cut a few steps short")
+    time, values = sine([(START, STOP, 3e6)])
+    time = np.sort(np.append(time, [START + 0.05e-12, START + 10e-12 + 0.05e-12]))
+    values = np.interp(time, *sine([(START, STOP, 3e6)]))
+    found = deviation(time, values, *sine([]), START, STOP, WINDOW, step=STEP)
+    assert found.peak_hz == pytest.approx(3e6 / np.cos(np.pi * F0 * STEP) ** 2, rel=0.02)
+
+
 def test_runs_that_differ_before_the_step_fail():
     print("a pair that already differs before the step is no twin pair")
     with pytest.raises(MeasurementError, match="before the step"):

@@ -8,6 +8,8 @@ from .waveform import rising_crossings
 
 # The runs are the same deck up to the step, so their crossings must agree there to this.
 TWIN_TOLERANCE = 1e-15
+# Breakpoints at the step's edge shorten a few steps; any more means the solver chose the step.
+REGULAR_SHARE = 0.99
 
 
 @dataclass
@@ -34,11 +36,21 @@ def paired_crossings(time_a, values_a, time_b, values_b):
     return first[keep], paired[keep], 1 / period
 
 
+def regular_share(time, start, stop, step):
+    """Share of the time steps between start and stop that are step."""
+    keep = (time >= start) & (time <= stop)
+    steps = np.diff(time[keep])
+    if steps.size == 0:
+        raise MeasurementError(f"no time steps between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(np.abs(steps / step - 1) < 1e-6))
+
+
 def deviation(time_a, values_a, time_b, values_b, start, stop, window, step=None):
     """Frequency of run a less that of run b in sliding windows from start to stop, and its peak.
 
     Both runs must hold crossings from a window before start on, and agree there. With step,
-    the trapezoidal rule's compression of a frequency difference at that fixed step is taken out.
+    the trapezoidal rule's compression of a frequency difference at that fixed step is taken out,
+    and both runs must have taken that step throughout.
     """
     if not 0 < window < stop - start:
         raise MeasurementError(f"a window of {window:g} s does not fit between {start:g} and {stop:g} s")
@@ -48,6 +60,15 @@ def deviation(time_a, values_a, time_b, values_b, start, stop, window, step=None
         if time[0] > start - window or time[-1] < stop * (1 - 1e-9):
             raise MeasurementError(f"a record spans {time[0]:.4g} to {time[-1]:.4g} s, not {start - window:.4g} "
                                    f"to {stop:.4g} s")
+    # check that both runs kept the fixed step
+    # Where the solver shortens steps on its own, the twins integrate on different grids, and the
+    # difference of their integration errors reads as a deviation.
+    if step is not None:
+        for label, time in (("stepped", time_a), ("steady", time_b)):
+            share = regular_share(time, start - window, stop, step)
+            if share < REGULAR_SHARE:
+                raise MeasurementError(f"only {100 * share:.1f}% of the {label} run's steps are {step:.3g} s, "
+                                       f"so the twins do not share one grid")
     first, second, freq = paired_crossings(time_a, values_a, time_b, values_b)
     shift = first - second
 
