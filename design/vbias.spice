@@ -52,8 +52,13 @@ Xrcasclink casref vcolref gnd rhigh w=0.5u l=6.7u ; 20 kohm, sets vcolref withou
 * Sink reference
 Xnref nref nref gnd gnd sg13_hv_nmos w=4u l=2u ; sink reference
 
-* The follower bases carry no capacitor of their own: 0.7 pF on each held the switch tap 3.1%
-* off 150 ns after a late IREF at ss_cold, where the ladder starts last.
+* Hold the follower bases through a supply step
+* The mirror drains couple a supply step into the follower bases, and vbc hands it on to the core's
+* base midpoint and through the emitters to the varactor gates. The capacitor goes to vvar, which
+* rises with the bases at power-up: 0.7 pF to ground on each base had held the switch tap 3.1% off
+* 150 ns after a late IREF at ss_cold, where the ladder starts last. The bases of both followers
+* sit on one node through Xrbb, so one capacitor serves both.
+Xcnbc nbc vvar cap_cmim w=26u l=26u ; 1 pF
 
 * Decouple taps
 Xcvcasc vcolref gnd cap_cmim w=45u l=45u ; 3 pF

@@ -30,7 +30,9 @@ Xcsense rail sense cap_cmim w=26u l=26u ; 1 pF
 * A Miller capacitor to the rail would make the pass device a follower at high frequency and
 * hand a fast supply step to the rail. Tied to VCC, the gate keeps its Vsg through the step,
 * so the pass device stays a current source and the rail capacitor holds the rail.
-Xcgate gate vcc cap_cmim w=100u l=100u ; 15 pF
+* 10 pF rather than 15 lets the gate recover sooner after a late IREF has driven it low, and
+* the gate still follows a 10 mV supply step within 0.5 mV.
+Xcgate gate vcc cap_cmim w=82u l=82u ; 10 pF
 
 * Rail capacitor
 * The loop's dominant pole is at the gate. The series resistor puts a zero near 33 MHz, which
