@@ -44,8 +44,8 @@ Xcesr esr gnd cap_cmim w=230u l=230u ; 80 pF
 * Cancel the supply's feedthrough
 * A supply step drives extra current through the pass device, by its output conductance and
 * because its gate follows VCC only through a capacitive divider. The sink takes out about
-* that current, its gate coupled to VCC, until the loop has caught up. It runs wide at a low
-* current density, which keeps its transconductance at a quarter of the DC current.
+* that current, its gate coupled to VCC, until the loop has caught up. It runs wide at 0.3 mA,
+* for the transconductance of a sink half as wide at twice the current.
 * The gate's 20 kohm lets the charge that a supply ramp puts on the 2 pF leak off within about
 * 60 ns. Behind 200 kohm the gate still sat 1.4 V high 240 ns after the ramp, and the sink then
 * held the buffer rail under its level.

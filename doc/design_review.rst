@@ -446,19 +446,21 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
      - A 10 mV VCC step with a 10 ps edge passed 77% to the rails at tt and moved the frequency by
        up to 22 MHz, 2.2 GHz/V, against the 500 MHz/V of the pushing row.
      - serious
-     - The regulators hold the pass gate on VCC with 15 pF in place of the Miller capacitor, damp
+     - The regulators hold the pass gate on VCC with 10 pF in place of the Miller capacitor, damp
        an 80 pF rail capacitor with 60 ohm, feed the buffer rail's sense divider forward with
-       1 pF, and sink the pass device's feedthrough with an NMOS whose gate is coupled to VCC. The
-       ladder's follower bases, the IREF helper's drain and the sunk detector and ladder
-       collectors are decoupled or filtered. A clamp from 0.65 VCC to each pass gate starts the
-       regulator during a supply ramp. See ``doc/failures.rst``, "Fast supply steps through the
-       regulators" and "Regulators held off during a supply ramp".
-     - project row push_step: 349, 563 and 501 MHz/V at tt, ss_cold and ff_hot (``signoff sim`` of f2e322d), so
-       the row misses at ss_cold and ff_hot and stands in ``signoff/pending``; stability row (``signoff sim`` of f2e322d: 50.1 to 54.9 deg for the core regulator, 48.7 to 86.9 deg for
-       the buffer's, 63.1 to 70.6 deg for the IREF helper); powerup and hbt_vce rows
-       (``signoff sim`` of f2e322d: powerup 0.98% at tt, hbt_vce 1.338 to 1.511 V at 3.6 V);
-       dc_power 162.2 mW at tt against 154.3 mW before, for the larger error amplifiers and the
-       sinks (``signoff sim`` of 9978986).
+       1 pF, and sink the pass device's feedthrough with an NMOS whose gate is coupled to VCC and
+       leaks off a supply ramp through 20 kohm. The ladder's follower bases have 1 pF to vvar, the
+       IREF helper's drain is filtered and the sunk ladder collector is decoupled. A clamp from
+       0.65 VCC to each pass gate starts the regulator during a supply ramp. The push_step bench
+       runs its twins on one fixed time step. See ``doc/failures.rst``, "Fast supply steps through
+       the regulators", "Regulators held off during a supply ramp", "Supply-step twins on
+       different time grids", "Ladder follower bases carrying a supply step to the varactor gates"
+       and "Buffer rail following a supply step at ss_cold".
+     - project row push_step: 253.1, 707.1 and 239.1 MHz/V at tt, ss_cold and ff_hot
+       (``signoff sim`` of 50d1dc8), so the row misses at ss_cold, where the buffer regulator's
+       pass device works in its linear region at 3.0 V, and stands in ``signoff/pending``;
+       stability row 51.55, 58.41 and 50.32 deg at tt, ss_cold and ff_hot; powerup row 0.94%,
+       1.97% and 1.35%; dc_power 179.03 mW at tt (all ``signoff sim`` of 50d1dc8).
 
 Review of the re-planned tank
 -----------------------------

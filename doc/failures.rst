@@ -876,3 +876,85 @@ spare at ss_cold and 0.28 GHz at ff_hot. The bank reaches about 4 GHz at tt, and
 stopped code 7 from starting at tt (a 1.15 times larger bank left it silent at TUNE 1.6 V), so the
 span of each code carries the corner spread. The span in turn is held by the varactor MIM, which
 the mid-tune settling limits.
+
+Supply-step twins on different time grids
+-----------------------------------------
+The push_step bench compares a run with a 10 mV supply step and its twin without it, both at a
+maximum step of 0.5 ps. The solver still shortened steps on its own, to about 0.37 ps on average
+at ss_cold, and it did so differently in the two runs once the step had come. At that step the
+trapezoidal rule reads the tank about 0.7% low, so a few percent of difference between the twins'
+grids reads as tens of MHz. In a scratch pair at ss_cold (code 0, 4 ns after the step) the
+deviation jumped between +4.6 and +23.5 MHz, and with the buffer rail held by 1 uF it stayed at
++31 MHz, which no node of the circuit explained. With ``trtol=1000`` every step is 0.5 ps in both
+runs, and the same pair gives a smooth course: +12.7 MHz 0.25 ns after the step, +2 MHz at 1.5 ns
+and +3 to +4 MHz after that. The bench now runs with that option, and the deviation fails unless
+99% of each run's steps are the fixed step. On 738b52c, ``signoff sim signoff/vco122.toml
+push_step`` then gives 954, 1298 and 855 MHz/V at tt, ss_cold and ff_hot, each with a peak of
++8.5 to +12.4 MHz in the first window after the step.
+
+Buffer rail held low after a supply ramp by the feedthrough sink
+----------------------------------------------------------------
+At ss_cold the power-up bench read the buffer rail 2.74% under its operating point 300 ns after
+the ramp with IREF late, and the rail was still climbing at 600 ns. The gate of each regulator's
+feedthrough sink hangs on 2 pF from VCC, so the ramp lifts it to about VCC. Behind 200 kohm it
+leaked off over microseconds, and in a scratch run it still sat at 2.23 V against 0.85 V 240 ns
+after the ramp. The sink then drew milliamperes from the rail, which the buffer's pass device,
+with 0.2 V across it, could not make up. The gate resistor is now 20 kohm, so the gate settles
+within about 60 ns, while a supply step still reaches the sink in full over the first tens of
+nanoseconds. In scratch runs of the IREF-late case at ss_cold the buffer rail then read 1.72%
+over its operating point at 300 ns, since it now overshoots as the ladder comes up. The pass
+gate's capacitor to VCC went from 15 to 10 pF so that the gate recovers sooner from that
+overshoot, which brought the buffer rail to 1.37%. The signoff run of 50d1dc8 gives 1.97% at
+ss_cold, where the worst figure is now the core tail's trickle with IREF late (1.98% before the
+change), and the buffer rail reads 1.37%. A lower buffer rail (sense ratio 1.17) gave the pass
+device more room but raised the buffer rail's error to 2.95% in the same scratch case, because
+the rail rises to near VCC when the ladder overshoots and then has further to fall.
+
+DC power over 180 mW with the supply-rejection changes
+------------------------------------------------------
+The power bench gave 181.66 mW at tt on the merged circuit. The error amplifiers' 800 uA tails
+and the two feedthrough sinks, about 0.6 mA each, had added 2.4 mA. Each sink now runs at 0.3 mA and is
+twice as wide, which by the square law keeps its transconductance (not checked in a run), and
+each error amplifier's tail is 600 uA. An operating point at tt then draws 54.16 mA against 54.96 mA, and
+``signoff sim signoff/vco122.toml power --corner tt`` of 50d1dc8 gives 179.03 mW.
+
+Ladder follower bases carrying a supply step to the varactor gates
+------------------------------------------------------------------
+With the twins on one grid, the push_step bench of 738b52c still gave +8.5 to +12.4 MHz in the
+first 0.5 ns after a 10 mV step at every corner. Scratch twin pairs at ss_cold that saved the bias
+nodes showed the ladder's follower bases stepping by 3 mV, through the drain capacitance of the
+ladder mirror, whose gate line follows VCC. The base bias ``vbc`` followed within about 1 ns, the
+base midpoint and the emitters by 1.2 to 1.6 mV, and the MIMs passed the emitters' common-mode
+step to the varactor gates (+0.8 mV at 0.5 ns), which relax through their 1 kohm feed in about
+0.5 ns. With ``vbc`` held by 1 uF in a scratch run, the peak fell from +12.7 to +4.5 MHz and the
+early spike was gone.
+
+Capacitors on the follower bases to ground had been taken out because they slowed the bias after
+a late IREF. With 1 pF behind 10 kohm on each base, or 0.33 pF behind 33 kohm, scratch runs of
+the IREF-late power-up case at ss_cold held ``vbc`` 1.8 to 2.1% off at 300 ns (against 0.25%
+without them, all with a sense ratio of 1.17), and 10 pF on ``vbc`` itself held it 3.0% off,
+because its 80 uA pull-down must discharge the ladder's overshoot. The bases now have 1 pF to ``vvar``, which rises with them at power-up. The follower
+bases then step by 0.5 to 0.8 mV and the varactor gates by 0.1 to 0.2 mV (scratch pair at
+ss_cold), and ``signoff sim signoff/vco122.toml powerup --corner ss_cold`` of 50d1dc8 reads every
+ladder tap within 0.19% at 300 ns. ``signoff sim signoff/vco122.toml push_step`` of 50d1dc8 gives
+253.1 MHz/V at tt and 239.1 MHz/V at ff_hot.
+
+Buffer rail following a supply step at ss_cold
+----------------------------------------------
+At ss_cold the push_step bench of 50d1dc8 still gives 707.1 MHz/V: +5.6 to +6.7 MHz over the first
+2 ns, then +4 to +5 MHz for the rest of the 20 ns. The buffer regulator's pass device has 0.21 V
+across it at 3.0 V and works as a resistor of about 13 ohm, against the rail capacitor's 60 ohm
+of series resistance, so the buffer rail takes 5 mV of a 10 mV step within 0.25 ns and 6.5 mV by
+1 ns, and its loop, which crosses unity near 9 MHz there, brings it back only over tens of
+nanoseconds. The buffer cascode's emitters follow the rail, and the input pair, with about 0.1 V
+of collector-base bias, loads the tank differently. With the buffer rail held by 1 uF in a scratch
+pair on 3a27753, the late part fell from about +4 MHz to about -1 MHz. A sense ratio of 1.17 in place of 1.21
+cut the rail's share of the step to 3.8 mV and gave 488 MHz/V with the follower-base filters
+described above (scratch pair, 3 ns after the step), but it held the buffer rail 2.95% off 300 ns after
+a late IREF (see "Buffer rail held low after a supply ramp by the feedthrough sink") and leaves
+the input pair about 0.01 V of collector-base bias. No fix has gone in.
+
+The figure still moves with the time step. Scratch twin pairs at a fixed 0.25 ps over the first
+2.5 ns after the step give a peak of +8.28 MHz at ss_cold and +2.97 MHz at tt, against +7.07 and
++2.53 MHz in the same windows at 0.5 ps, so the row misses at ss_cold at both steps and is met at
+tt at both.

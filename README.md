@@ -11,10 +11,11 @@ The Colpitts pair's collectors and the buffer's collectors sit on two rails that
 regulators (`vreg`) hold against ground-referred taps of the bias ladder, so the supply range
 lands on the pass devices and the tank's DC state does not follow VCC. Each regulator holds its pass
 gate on VCC and damps an 80 pF rail capacitor, and a sink whose gate is coupled to VCC takes out
-the pass device's feedthrough, so a 10 mV supply step with a 10 ps edge moves the frequency by
-3.5 to 5.6 MHz (349 to 563 MHz/V, push_step bench, extracted core, three corners). That misses
-the specification's 500 MHz/V at ss_cold and meets it only just at ff_hot, and the row is
-listed in `signoff/pending`. The pair keeps 0.53 to
+the pass device's feedthrough. A 10 mV supply step with a 10 ps edge moves the frequency by
+2.5 MHz at tt and 2.4 MHz at ff_hot (253 and 239 MHz/V), but by 7.1 MHz at ss_cold (707 MHz/V),
+where the buffer regulator's pass device works in its linear region at 3.0 V and the buffer rail
+takes most of the step (push_step bench, extracted core, commit 50d1dc8). That misses the
+specification's 500 MHz/V, and the row is listed in `signoff/pending`. The pair keeps 0.53 to
 0.59 V of collector-base bias at 3.0 V (stack bench, extracted core, in the results below).
 
 ```
@@ -59,9 +60,9 @@ rails were merged. Each corner's code is the one that the bench picks.
 | power, tt | | 173.8 mW |
 
 The coverage margins are thin: 0.23 GHz at the top of ss_cold and 0.28 GHz at the bottom of
-ff_hot. On the merged circuit (commit 3dbc4ef) the power bench gives 181.7 mW at tt, over the
-specification's 180 mW, because the regulators' error amplifiers and feedthrough sinks add about
-2.4 mA; the row is listed in `signoff/pending`. No clean-clone run of the re-planned and merged
+ff_hot. On the merged circuit the power bench gave 181.7 mW at tt (commit 3dbc4ef), because the
+regulators' error amplifiers and feedthrough sinks added about 2.4 mA. With 600 uA error
+amplifiers and 0.3 mA sinks it gives 179.0 mW (commit 50d1dc8). No clean-clone run of the re-planned and merged
 circuit has finished yet, and `make code-map` has not been run on it.
 
 The generated table below is the one that
