@@ -460,7 +460,9 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
        (``signoff sim`` of 50d1dc8), so the row misses at ss_cold, where the buffer regulator's
        pass device works in its linear region at 3.0 V, and stands in ``signoff/pending``;
        stability row 51.55, 58.41 and 50.32 deg at tt, ss_cold and ff_hot; powerup row 0.94%,
-       1.97% and 1.35%; dc_power 179.03 mW at tt (all ``signoff sim`` of 50d1dc8).
+       1.97% and 1.35%; dc_power 179.03 mW at tt; pair_vcb 0.523 V or more, cascode_vce 0.782 V or
+       more and tune_bandwidth 29.6 MHz or more at the three corners; tune at ss_cold 117.25 to
+       125.19 GHz with -0.435 dBm or more (all ``signoff sim`` of 50d1dc8).
 
 Review of the re-planned tank
 -----------------------------
