@@ -11,7 +11,7 @@ Xnin1 diode sense common gnd sg13_hv_nmos w=40u l=1u ; rail input
 Xnin2 gate vref common gnd sg13_hv_nmos w=40u l=1u ; reference input
 Xpload1 diode diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, diode side
 Xpload2 gate diode vcc vcc sg13_hv_pmos w=40u l=1u ; mirror load, output side
-Xrtail common gnd gnd rhigh w=1u l=1.1u ; 800 uA, the inputs' common source sits one Vgs under the rail
+Xrtail common gnd gnd rhigh w=1u l=1.47u ; 600 uA, the inputs' common source sits one Vgs under the rail
 
 * Start the pass device
 * The gate's capacitor to VCC holds the pass device off while VCC ramps, and the reference comes
@@ -30,7 +30,9 @@ Xcsense rail sense cap_cmim w=26u l=26u ; 1 pF
 * A Miller capacitor to the rail would make the pass device a follower at high frequency and
 * hand a fast supply step to the rail. Tied to VCC, the gate keeps its Vsg through the step,
 * so the pass device stays a current source and the rail capacitor holds the rail.
-Xcgate gate vcc cap_cmim w=100u l=100u ; 15 pF
+* 10 pF rather than 15 lets the gate recover sooner after a late IREF has driven it low, and
+* the gate still follows a 10 mV supply step within 0.5 mV.
+Xcgate gate vcc cap_cmim w=82u l=82u ; 10 pF
 
 * Rail capacitor
 * The loop's dominant pole is at the gate. The series resistor puts a zero near 33 MHz, which
@@ -42,12 +44,16 @@ Xcesr esr gnd cap_cmim w=230u l=230u ; 80 pF
 * Cancel the supply's feedthrough
 * A supply step drives extra current through the pass device, by its output conductance and
 * because its gate follows VCC only through a capacitive divider. The sink takes out about
-* that current, its gate coupled to VCC, until the loop has caught up.
-Xrffd rail ffd gnd rhigh w=0.5u l=23.9u ; 65 kohm, about 20 uA into the diode
+* that current, its gate coupled to VCC, until the loop has caught up. It runs wide at 0.3 mA,
+* for the transconductance of a sink half as wide at twice the current.
+* The gate's 20 kohm lets the charge that a supply ramp puts on the 2 pF leak off within about
+* 60 ns. Behind 200 kohm the gate still sat 1.4 V high 240 ns after the ramp, and the sink then
+* held the buffer rail under its level.
+Xrffd rail ffd gnd rhigh w=0.5u l=96u ; 280 kohm, about 5 uA into the diode
 Xnffd ffd ffd gnd gnd sg13_hv_nmos w=4u l=0.45u ; diode
-Xrffb ffd ffg gnd rhigh w=0.5u l=73.5u ; 200 kohm
+Xrffb ffd ffg gnd rhigh w=0.5u l=7.35u ; 20 kohm
 Xcff vcc ffg cap_cmim w=36u l=36u ; 2 pF
-Xnff rail ffg gnd gnd sg13_hv_nmos w=120u l=0.45u ng=12 ; sink, thirty times the diode
+Xnff rail ffg gnd gnd sg13_hv_nmos w=240u l=0.45u ng=24 ; sink, sixty times the diode
 
 * Minimum load
 * The bleed keeps the loop closed while the core tail is off, as with IREF absent.
