@@ -351,6 +351,16 @@ gives only -8.00 dBm (wcs, 3.0 V), -7.74 dBm (wcs, 3.6 V) and -7.34 dBm (bcs, 3.
 -4.87 to -5.17 dBm there, so the output power misses at the slow and hot crossings. The bias and
 loop misses are unchanged.
 
+On the re-planned tank with the wiring in (run of dd46514) the same crossings miss in the same
+way: at ss process and 85 C with everything wcs, code 3 at TUNE 0.9 V has not started by 1.4 ns
+(its envelope still grows) and code 0 gives 118.71 GHz with -6.03 dBm at 3.0 V and 118.86 GHz
+with -5.72 dBm at 3.6 V; with res and cap bcs at 3.6 V and 85 C code 0 gives -4.66 dBm; and at
+3.0 V, ss, wcs and 85 C the buffer regulator is in dropout (80 mV under target, 0.105 V across
+its pass device) with no unity crossing. The IREF-absent offset is now within 20 mV at every
+crossing (19.3 mV at ff, bcs, 3.0 V and 85 C), against 21.5 mV before the regulator changes of
+738b52c and 50d1dc8 (run of 57557ec), with 0.7 mV to spare. No change has gone in for the misses,
+which are listed.
+
 Phase noise from the varactor well
 ----------------------------------
 With the bias nodes added to the phase-noise estimate (pnoise bench, ``signoff sim`` of dff72af),
