@@ -354,8 +354,9 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
      - blocking
      - The re-planned tank of the next section: bank on the bases, a 60 um varactor with a
        13 um MIM and a 2.5 um fixed MIM on the emitters, 34 mA core tail, 15.75 pH base lines.
-     - tune bench at tt, ss_cold and ff_hot, rows cover_low and cover_high; ``make code-map``
-       (``doc/generated/code_map.csv``).
+     - tune bench at tt, ss_cold and ff_hot, rows cover_low and cover_high: met at the three
+       corners in the clean-clone ``.ci/run`` of 1bf20a5 (lowest frequency at most 120.65 GHz,
+       highest at least 125.19 GHz); ``make code-map`` of 57557ec (``doc/generated/code_map.csv``).
    * - DR22
      - The wiring inside the drawn core reached no sign-off run: the emitter via stack and each
        tank capacitor's path (0.45 pH and 0.13 ohm shared, then 2 to 6.6 pH to each capacitor)
@@ -378,7 +379,8 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
        bench prints every term, the gate feed's among them.
      - pnoise bench, ``signoff sim`` of f2e322d at tt: the well's term is -97.1 dBc/Hz
        (0.64 nV/rtHz, from -62.2), and the estimate -70.6 dBc/Hz (from -61.6), now set by the
-       collector rail (-75.4) and the core tail (-75.0). The stretch row stays in
+       collector rail (-75.4) and the core tail (-75.0); -72.67 to -72.19 dBc/Hz over the three
+       corners in the clean-clone ``.ci/run`` of 1bf20a5. The stretch row stays in
        ``signoff/pending``.
    * - DR24
      - The buffer loads each base with 9.5 fF and 346 ohm, as much loss as the base line's.
@@ -411,14 +413,17 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
    * - DR27
      - The DC power table booked a 16 mA core.
      - serious
-     - Core tail 34 mA, buffer 16 mA: 173.8 mW at tt, under 180 mW but over the 165 mW aim.
-     - power bench at tt, row dc_power (``signoff sim`` of b880bac).
+     - Core tail 34 mA, buffer 16 mA: 173.8 mW at tt, under 180 mW but over the 165 mW aim;
+       179.03 mW with the regulators' supply-rejection parts.
+     - power bench at tt, row dc_power (``signoff sim`` of b880bac; clean-clone ``.ci/run`` of
+       1bf20a5 for the whole circuit).
    * - DR28
      - A lighter emitter raises the base swing into the pair's collector-base junction.
      - serious
      - The emitter stays heavy (varactor and fixed MIM), so the base swing grows little even
        with a 34 mA tail: the pair keeps 0.110 V at its current peak, as the landed core did.
-     - stack bench at ff_hot and 3.0 V, row pair_vcb_peak (``signoff sim`` of b880bac).
+     - stack bench at ff_hot and 3.0 V, row pair_vcb_peak (``signoff sim`` of b880bac; 0.105 V
+       in the clean-clone ``.ci/run`` of 1bf20a5).
    * - DR29
      - Every code starting at ss_cold was more than the rows need.
      - moderate
@@ -442,7 +447,8 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
        and the gate's DC levels are unchanged, so the pin current, the C-V step's place and the
        oxide voltages are those of the landed feed. The feed has no loop.
      - project row tune_bandwidth: 28.6, 31.4 and 34.6 MHz at ss_cold, tt and ff_hot
-       (tune_bandwidth bench, ``signoff sim`` of f2e322d); stress bench rows lv_stress and lv_ramp (``signoff sim`` of f2e322d at the three corners and 3.6 V: lv_stress 1.155 to 1.285 V, lv_ramp
+       (tune_bandwidth bench, ``signoff sim`` of f2e322d), 29.55 to 35.44 MHz in the clean-clone
+       ``.ci/run`` of 1bf20a5; stress bench rows lv_stress and lv_ramp (``signoff sim`` of f2e322d at the three corners and 3.6 V: lv_stress 1.155 to 1.285 V, lv_ramp
        1.140 to 1.262 V);
        cover_monotonic in the tune bench; ``make tune-port`` for the pin current.
    * - DR32
