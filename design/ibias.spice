@@ -10,8 +10,8 @@ Xnhelp helpd iref base gnd sg13_hv_nmos w=40u l=0.45u ng=4 ; wide, keeps the pin
 * The helper's gate-drain capacitance would couple a supply step onto IREF and move every tail
 * with it, so its drain sits behind a filter. The diode carries the mirror bases' charging
 * current when IREF arrives late, which would otherwise pull the drain down and stall the helper.
-* An HBT diode clamps the drop at about 0.9 V for milliamperes; a PMOS diode let the drain fall to
-* 1 V at ss_cold and held the taps 3 to 7% off 150 ns after a late IREF.
+* An HBT diode clamps the drop at about 0.9 V for milliamperes; a 10 um hv PMOS diode let the
+* drain fall to 1 V at ss_cold and delayed the ladder after a late IREF.
 Xrhelpd vcc helpd gnd rppd w=1u l=7.7u ; 2 kohm, about 0.3 V at 0.15 mA
 Xchelpd helpd gnd cap_cmim w=82u l=82u ; 10 pF
 Xqhelpd vcc vcc helpd gnd npn13G2 Nx=4 ; diode, off at 0.3 V of drop, Vce at most 0.9 V
