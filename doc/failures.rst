@@ -896,7 +896,7 @@ rectified level lifts the tail node by about 14 mV, the short hv cascode's sourc
 drain by about half that, and the 2 pF then charged through the cascode with a time constant of
 about 2.5 ns (scratch run of the ss_cold deck to 8 ns). That capacitor is gone; the ladder
 cascode keeps its own. ``signoff sim signoff/vco122.toml detector --corner ss_cold`` of 3a27753
-settles at 0 and 27 C and reads within 0.33 dB.
+(schematic detector) settles at 0 and 27 C and reads within 0.33 dB.
 
 Tune end still moving at 2.4 ns at ff_hot
 -----------------------------------------
@@ -905,7 +905,8 @@ between the windows ending at 1.9 and 2.4 ns. The core's rail falls by about 20 
 oscillation builds up and then recovers through the regulator with a time constant of about
 1 ns, still 7 mV a window at 2 ns, and the rail moves the frequency by about 1.4 GHz/V. An end
 whose windows disagree at 2.4 ns now runs again to 2.9 ns and must agree there: at ff_hot it
-then moves by 7.2 MHz and reads 128.737 GHz (``signoff sim`` of 3a27753, 866 CPU s).
+then moves by 7.2 MHz and reads 128.737 GHz (``signoff sim`` of 3a27753, extracted core with its
+wiring, 866 CPU s).
 
 Core bench operating point on a 1 Tohm shunt
 --------------------------------------------
@@ -914,7 +915,7 @@ ss_cold, code 0, TUNE 1.6 V failed gmin and source stepping, and with no shunt b
 1.6 V failed at tt. Scratch operating points of all the bench's decks converge at every corner
 with a shunt of 10 or 100 Gohm, and ``signoff/vco_core.toml`` now sets 10 Gohm. The symmetry
 row is met again at all three corners (0.5976, 0.5254 and 0.5613% at tt, ss_cold and ff_hot,
-``signoff sim signoff/vco_core.toml core`` of 3a27753).
+``signoff sim signoff/vco_core.toml core`` of 3a27753, extracted core).
 
 Ladder late after a late IREF at ss_cold
 ----------------------------------------
@@ -947,7 +948,8 @@ Scratch runs of the IREF-late deck at ss_cold, read at 300 ns:
 The helper's drain diode is now an npn13G2 (the stress bench's operating points at 3.6 V, which an
 HBT diode there once stopped, converge at tt on 3a27753), and the follower bases lost their capacitors to ground (they now
 have 1 pF to vvar, see "Ladder follower bases carrying a supply step to the varactor gates").
-``signoff sim signoff/vco122.toml powerup --corner ss_cold`` of 3a27753 keeps every tap within
+``signoff sim signoff/vco122.toml powerup --corner ss_cold`` of 3a27753 (extracted core) keeps
+every tap within
 0.74%. The buffer rail, 2.15 and 2.74% low, and the core tail's trickle, 1.98%, were still off
 there; the entry "Buffer rail held low after a supply ramp by the feedthrough sink" gives their
 cause and fix.

@@ -52,11 +52,11 @@ gives every code a span of 7.7 to 9.2 GHz over TUNE 0.2 to 1.6 V at the three co
 only 4.15 GHz at tt from code 0's start to code 7's start, less than the frequency plan's 6.8 GHz,
 so each corner is covered by the span of one code, with little to spare: code 0 reaches
 125.18 GHz at ss_cold and code 7 starts at 120.64 GHz at ff_hot. At ss_cold codes 5 to 7 do not
-start; code 0 alone covers the band there. `make solver-checks` (commit 0e6147a) shows the
+start; code 0 alone covers the band there. `make solver-checks` (commit 0e6147a, extracted core) shows the
 settled figures still falling by 55 MHz from 2.9 to 18 ns at tt, and halving the time step
 raises them by 19 MHz, more than the 10 MHz that the step rule allows; both are listed in
 `signoff/pending`. At ss process and 85 C, a crossing outside the locked corners, the output
-power falls to -6 dBm (`make crossed-corners`, listed).
+power falls to -6 dBm (`make crossed-corners` of dd46514, extracted core with its wiring, listed).
 
 The generated table below is the one that
 `signoff run signoff/vco122.toml` writes to `build/signoff/vco122/spec/table.md`, copied here by
@@ -143,9 +143,12 @@ To read the output power on a tester:
 4. Look up the difference of the two readings in `data/detector_curve.csv` (typical corner,
    27 C), which gives the differential output power in dBm.
 
-The detector output is referred to VCC, so hold VCC steady between the two readings: near
--10 dBm a change of 1 mV in VCC moves the reading by about 0.4 dB. This figure is an estimate
-from the detector's slope and has not been simulated.
+The detector output is referred to VCC, so hold VCC steady between the two readings: TEST moves
+by 0.985 mV for each mV of VCC, with the source off and at -10 dBm alike, which near -10 dBm
+moves the reading by 0.33 dB and near +1 dBm by 0.07 dB (the detector bench's deck at tt and
+27 C, schematic detector, run at 3.300 and 3.301 V as a scratch run of commit 1bf20a5, read
+through `data/detector_curve.csv`). A tester supply that droops by 1 mV when EN goes high costs
+0.33 dB of the 1.5 dB that the readout row allows, at the bottom of the range.
 
 TSEL_ISNS gives a voltage proportional to the core tail current, a 1/340 replica through
 10 kohm, about 29 mV per mA of core tail (0.98 V at tt, 1.07 V at ss_cold and 0.90 V at ff_hot,
