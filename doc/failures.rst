@@ -1035,3 +1035,14 @@ The figure still moves with the time step. Scratch twin pairs at a fixed 0.25 ps
 2.5 ns after the step give a peak of +8.28 MHz at ss_cold and +2.97 MHz at tt, against +7.07 and
 +2.53 MHz in the same windows at 0.5 ps, so the row misses at ss_cold at both steps and is met at
 tt at both.
+
+Frequency moving with the step on the re-planned tank
+-----------------------------------------------------
+``make solver-checks`` gave a 7.3 MHz shift between 0.1 and 0.05 ps on the landed tank (0c191c6)
+and 19.0 MHz on the re-planned one (0e6147a), 15.3 MHz after the regulator changes (4d94f4d),
+against the 10 MHz of the step rule; extracted core with its wiring, tt, code 3, TUNE 0.9 V. The
+two runs read the same frequency within 1 MHz at 1.4 ns and part while the run settles, by 60.6
+and 45.6 MHz from 1.4 to 2.9 ns, so the step changes the slow settling (the varactor gates'
+rectified charge and the pair's self-heating) rather than the tank's period. The cause within
+that settling has not been found and no fix has gone in; the benches stay at 0.1 ps, and the
+shift is listed in ``signoff/pending`` (step_check).

@@ -18,19 +18,19 @@ core. ``make solver-checks`` of b2d16b9 closed that row, and fc096a2 removed it.
      - Closing run (b2d16b9, extracted core)
      - Nx = 12 pair (ccc0407)
      - Wiring inside the core (0c191c6)
-     - Re-planned tank (0e6147a)
+     - Re-planned tank (4d94f4d)
    * - step_check
      - 78.3 MHz between 0.05 and 0.025 ps (limit 10 MHz)
      - 0.5 MHz between 0.1 and 0.05 ps
      - 2.8 MHz
      - 7.3 MHz
-     - 19.0 MHz, missed
+     - 15.3 MHz, missed
    * - startup_solver_check
      - t90 moved 23.36% (limit 5%)
      - 0.20%
      - 0.23%
      - 0.24%
-     - 1.87%
+     - 1.86%
 
 Between the two runs the frequency check changed. The benches moved to a fixed 0.1 ps step, so
 the check now halves 0.1 ps instead of 0.05 ps, and the measurement takes out the trapezoidal
@@ -39,12 +39,14 @@ with reltol 1e-4), but the tank noise that seeds the start-up now lasts the whol
 
 On the re-planned tank the frequency check misses again, so ``step_check`` is back in
 ``signoff/pending``. Both runs read the same frequency within 3 MHz in the window ending at 1.4 ns
-(123.924 and 123.927 GHz), and they part while the run settles: from 1.4 to 2.9 ns the frequency
-falls by 59.5 MHz at 0.1 ps and by 43.5 MHz at 0.05 ps. The halved step reads higher.
+(123.926 GHz in both), and they part while the run settles: from 1.4 to 2.9 ns the frequency
+falls by 60.6 MHz at 0.1 ps and by 45.6 MHz at 0.05 ps. The halved step reads higher. On 0e6147a,
+before the regulator changes, the shift was 19.0 MHz.
 
-The long run at tt (code 3, TUNE 0.9 V, 18 ns) reads 123.8642, 123.8526, 123.8273 and 123.8095 GHz in
+The long run at tt (code 3, TUNE 0.9 V, 18 ns) reads 123.8651, 123.8555, 123.8264 and 123.8194 GHz in
 the windows ending at 2.9, 5, 10 and 18 ns: the settled figure that the benches report carries a
-further fall of 54.7 MHz (``make solver-checks`` of 0e6147a). Against the coverage margins of the
+further fall of 45.7 MHz (``make solver-checks`` of 4d94f4d, extracted core with its wiring; 54.7 MHz on
+0e6147a). Against the coverage margins of the
 code map, 0.18 GHz at the top of ss_cold and 0.36 GHz at the bottom of ff_hot, the fall eats into
 the top margin and the step error, of the opposite sign, gives some of it back; the top of ss_cold
-keeps about 0.14 GHz when both are taken from the tt runs. Neither was run at ss_cold.
+keeps about 0.15 GHz when both are taken from the tt runs. Neither was run at ss_cold.

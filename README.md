@@ -52,10 +52,10 @@ gives every code a span of 7.7 to 9.2 GHz over TUNE 0.2 to 1.6 V at the three co
 only 4.15 GHz at tt from code 0's start to code 7's start, less than the frequency plan's 6.8 GHz,
 so each corner is covered by the span of one code, with little to spare: code 0 reaches
 125.18 GHz at ss_cold and code 7 starts at 120.64 GHz at ff_hot. At ss_cold codes 5 to 7 do not
-start; code 0 alone covers the band there. `make solver-checks` (commit 0e6147a, extracted core) shows the
-settled figures still falling by 55 MHz from 2.9 to 18 ns at tt, and halving the time step
-raises them by 19 MHz, more than the 10 MHz that the step rule allows; both are listed in
-`signoff/pending`. At ss process and 85 C, a crossing outside the locked corners, the output
+start; code 0 alone covers the band there. `make solver-checks` (commit 4d94f4d, extracted core) shows the
+settled figures still falling by 46 MHz from 2.9 to 18 ns at tt, and halving the time step
+raises them by 15 MHz, more than the 10 MHz that the step rule allows (listed in
+`signoff/pending`). At ss process and 85 C, a crossing outside the locked corners, the output
 power falls to -6 dBm (`make crossed-corners` of dd46514, extracted core with its wiring, listed).
 
 The generated table below is the one that
