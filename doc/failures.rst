@@ -1042,7 +1042,6 @@ Frequency moving with the step on the re-planned tank
 and 19.0 MHz on the re-planned one (0e6147a), 15.3 MHz after the regulator changes (4d94f4d),
 against the 10 MHz of the step rule; extracted core with its wiring, tt, code 3, TUNE 0.9 V. The
 two runs read the same frequency within 1 MHz at 1.4 ns and part while the run settles, by 60.6
-and 45.6 MHz from 1.4 to 2.9 ns, so the step changes the slow settling (the varactor gates'
-rectified charge and the pair's self-heating) rather than the tank's period. The cause within
-that settling has not been found and no fix has gone in; the benches stay at 0.1 ps, and the
+and 45.6 MHz from 1.4 to 2.9 ns, so the step changes how the run settles, not the period read
+early. Which settling process carries the difference has not been found and no fix has gone in; the benches stay at 0.1 ps, and the
 shift is listed in ``signoff/pending`` (step_check).
