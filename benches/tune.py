@@ -14,11 +14,6 @@ BAND_LOW, BAND_HIGH = 121e9, 125e9
 # The code search's own run at 0.9 V is the fourth point of the curve.
 TUNES = [0.2, 0.48, 0.76, 0.9, 1.25, 1.6]
 SEED = 1701
-# The ends lie off the varactor's C-V step and settle sooner than mid-tune, so their settled runs
-# stop at 2.4 ns. There the last two windows agree within 4.2 MHz (ss_cold, TUNE 1.6 V). At ff_hot
-# the core's rail still recovers from the start at 2.4 ns (11.1 MHz between the windows at TUNE
-# 1.6 V), and such an end runs again to 2.9 ns.
-END_STOP = 2.4e-9
 
 
 def main():
@@ -31,13 +26,13 @@ def main():
     # sweep the chosen code
     # The ends give the coverage, so they run until settled. Every point is also read in the
     # same early window, where the curve's steps compare alike.
+    ends = oscillator.band_ends(session, density, SEED, code)
     curve = []
     for tune in TUNES:
-        settle = tune in (TUNES[0], TUNES[-1])
         if tune == 0.9:
             result = middle
-        elif settle:
-            result = oscillator.settled_run(session, f"tune_{tune:.2f}", density, SEED, END_STOP, tune=tune, code=code)
+        elif tune in ends:
+            result = ends[tune]
         else:
             result = oscillator.run(session, f"tune_{tune:.2f}", density, SEED, tune=tune, code=code)
         curve.append((tune, result))

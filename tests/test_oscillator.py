@@ -1,4 +1,5 @@
 """Oscillator runs read back from their records."""
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -112,3 +113,26 @@ def test_a_settled_end_runs_once(tmp_path):
     session.names = []
     oscillator.settled_run(session, "end", 1e-11, 1, 2.4e-9)
     assert session.names == ["end"]
+
+
+@dataclass
+class Tuned(Recorder):
+    """A session whose runs write a steady sine at 120 GHz at TUNE 0.2 V and 126 GHz at TUNE 1.6 V."""
+
+    def run(self, name, body):
+        tune = re.search(r"^Vtune tune_src 0 (\S+)$", body, re.M)
+        freq = {"0.2": 120e9, "1.6": 126e9}[tune[1]]
+        time = np.arange(0.0, oscillator.SETTLED_STOP + STEP / 2, STEP)
+        swing = 0.3 * np.sin(2 * np.pi * freq * time)
+        rows = [f"{t:.6e} {2.9 + v / 2:.9e} {2.9 - v / 2:.9e}" for t, v in zip(time, swing)]
+        (self.folder / f"{name}.dat").write_text("\n".join(["time v(outp) v(outn)", *rows]) + "\n")
+        return ""
+
+
+def test_band_ends_are_keyed_by_their_tune_voltage(tmp_path):
+    print("120 GHz at TUNE 0.2 V and 126 GHz at 1.6 V, each settled at 2.4 ns")
+    ends = oscillator.band_ends(Tuned(tmp_path, None), 1e-11, 1, code=3)
+    assert list(ends) == [0.2, 1.6]
+    assert ends[0.2].final.freq == pytest.approx(120e9, rel=2e-3)
+    assert ends[1.6].final.freq == pytest.approx(126e9, rel=2e-3)
+    assert ends[0.2].final.freq < ends[1.6].final.freq

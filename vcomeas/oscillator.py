@@ -22,6 +22,12 @@ NOISE_FREQUENCY = 123e9
 # below its top, so the code whose frequency there is nearest 123.5 GHz has the most room on
 # both sides of 121 to 125 GHz. The bank of the extracted core steps by about 0.55 GHz a code.
 TARGET = 123.5e9
+TUNE_ENDS = (0.2, 1.6)
+# The ends lie off the varactor's C-V step and settle sooner than mid-tune, so their settled runs
+# stop at 2.4 ns. There the last two windows agree within 4.2 MHz (ss_cold, TUNE 1.6 V). At ff_hot
+# the core's rail still recovers from the start at 2.4 ns (11.1 MHz between the windows at TUNE
+# 1.6 V), and such an end runs again to 2.9 ns.
+END_STOP = 2.4e-9
 STEP = 0.55e9
 TRIES = 4
 
@@ -139,6 +145,12 @@ def settled_run(session, name, density, seed, stop, tune=0.9, code=3):
         print(f"{name}: {error}; running again to {SETTLED_STOP * 1e9:.1f} ns", flush=True)
         (session.folder / f"{name}.dat").unlink(missing_ok=True)
     return run(session, f"{name}_long", density, seed, tune=tune, code=code, settle=True, stop=SETTLED_STOP)
+
+
+def band_ends(session, density, seed, code, stop=END_STOP):
+    """Settled runs of one code at the tune ends, TUNE 0.2 and 1.6 V, keyed by the tune voltage."""
+    return {tune: settled_run(session, f"tune_{tune:.2f}", density, seed, stop, tune=tune, code=code)
+            for tune in TUNE_ENDS}
 
 
 def late_run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_STEP):

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Band edges of the chosen code."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vcomeas import oscillator  # noqa: E402
+from vcomeas.spice import Session, bench  # noqa: E402
+
+BAND_LOW, BAND_HIGH = 121e9, 125e9
+# Same seed and code search as the tune bench, so at a locked corner both pick the same code.
+SEED = 1701
+
+
+def main():
+    session = Session()
+    print(f"band edges at {session.corner}, {session.temp:g} C, {session.vdd:g} V", flush=True)
+    density = oscillator.tank_noise_density(session)
+    code, _ = oscillator.pick_code(session, density, SEED)
+    print(f"chosen code: {code}", flush=True)
+
+    # settle both ends of the chosen code
+    ends = oscillator.band_ends(session, density, SEED, code)
+    for tune, result in ends.items():
+        print(f"code {code}, tune {tune:.2f} V: {result.final.freq / 1e9:.4f} GHz, "
+              f"{result.final.power_dbm:.2f} dBm", flush=True)
+    low, high = ends[oscillator.TUNE_ENDS[0]].final.freq, ends[oscillator.TUNE_ENDS[-1]].final.freq
+    print(f"code = {code}")
+    print(f"f_low_ghz = {low / 1e9:.4f}")
+    print(f"f_high_ghz = {high / 1e9:.4f}")
+    print(f"margin_low_ghz = {(BAND_LOW - low) / 1e9:.4f}")
+    print(f"margin_high_ghz = {(high - BAND_HIGH) / 1e9:.4f}")
+    session.report()
+
+
+if __name__ == "__main__":
+    bench("band_edges", main)
