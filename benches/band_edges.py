@@ -11,6 +11,10 @@ from vcomeas.spice import Session, bench  # noqa: E402
 BAND_LOW, BAND_HIGH = 121e9, 125e9
 # Same seed and code search as the tune bench, so at a locked corner both pick the same code.
 SEED = 1701
+# At ff and 0 C the core's rail still moves the TUNE 1.6 V end by 10.9 MHz between the windows
+# ending at 2.4 and 2.9 ns, and by 6.4 MHz between those ending at 2.9 and 3.4 ns, so an end that
+# has not settled at 2.4 ns runs again to 3.4 ns.
+FINAL_STOP = 3.4e-9
 
 
 def main():
@@ -21,7 +25,7 @@ def main():
     print(f"chosen code: {code}", flush=True)
 
     # settle both ends of the chosen code
-    ends = oscillator.band_ends(session, density, SEED, code)
+    ends = oscillator.band_ends(session, density, SEED, code, final=FINAL_STOP)
     for tune, result in ends.items():
         print(f"code {code}, tune {tune:.2f} V: {result.final.freq / 1e9:.4f} GHz, "
               f"{result.final.power_dbm:.2f} dBm", flush=True)

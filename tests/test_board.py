@@ -49,3 +49,9 @@ def test_tank_noise_times_rise_after_a_late_start():
     numbers = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
     times = numbers[0::2]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_tank_noise_carries_no_current_at_the_operating_point():
+    numbers = [float(word) for word in tank_noise(2e-11, seed=5).split("pwl(")[1].rstrip(")").split()]
+    assert numbers[0] == 0.0 and numbers[1] == 0.0
+    assert any(value != 0.0 for value in numbers[3::2])

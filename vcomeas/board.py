@@ -76,6 +76,9 @@ def tank_noise(density, seed, start=0.0, duration=50e-12, sample=0.5e-12):
     count = int(round(duration / sample))
     sigma = density * np.sqrt(1 / (2 * sample))
     values = np.append(generator.normal(0, sigma, count), 0.0)
+    # Start from zero, because the operating point takes the source's value at 0 s, and a kick of a
+    # few microamperes there stopped it from converging at ff, 3.6 V and 27 C.
+    values[0] = 0.0
     times = start + np.arange(count + 1) * sample
     if start > 0:
         times, values = np.append(0.0, times), np.append(0.0, values)

@@ -136,20 +136,20 @@ def run(session, name, density, seed, tune=0.9, code=3, vcc=None, max_step=MAX_S
     return result
 
 
-def settled_run(session, name, density, seed, stop, tune=0.9, code=3):
+def settled_run(session, name, density, seed, stop, tune=0.9, code=3, final=SETTLED_STOP):
     """A settled run that stops at stop, or, where its last two windows still disagree there, a second
-    run of the same deck that goes on to SETTLED_STOP. The second must agree within the same limit."""
+    run of the same deck that goes on to final. The second must agree within the same limit."""
     try:
         return run(session, name, density, seed, tune=tune, code=code, settle=True, stop=stop)
     except NotSettled as error:
-        print(f"{name}: {error}; running again to {SETTLED_STOP * 1e9:.1f} ns", flush=True)
+        print(f"{name}: {error}; running again to {final * 1e9:.1f} ns", flush=True)
         (session.folder / f"{name}.dat").unlink(missing_ok=True)
-    return run(session, f"{name}_long", density, seed, tune=tune, code=code, settle=True, stop=SETTLED_STOP)
+    return run(session, f"{name}_long", density, seed, tune=tune, code=code, settle=True, stop=final)
 
 
-def band_ends(session, density, seed, code, stop=END_STOP):
+def band_ends(session, density, seed, code, stop=END_STOP, final=SETTLED_STOP):
     """Settled runs of one code at the tune ends, TUNE 0.2 and 1.6 V, keyed by the tune voltage."""
-    return {tune: settled_run(session, f"tune_{tune:.2f}", density, seed, stop, tune=tune, code=code)
+    return {tune: settled_run(session, f"tune_{tune:.2f}", density, seed, stop, tune=tune, code=code, final=final)
             for tune in TUNE_ENDS}
 
 
