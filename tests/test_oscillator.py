@@ -136,3 +136,47 @@ def test_band_ends_are_keyed_by_their_tune_voltage(tmp_path):
     assert ends[0.2].final.freq == pytest.approx(120e9, rel=2e-3)
     assert ends[1.6].final.freq == pytest.approx(126e9, rel=2e-3)
     assert ends[0.2].final.freq < ends[1.6].final.freq
+
+
+@dataclass
+class Banded(Recorder):
+    """A session whose code search runs give a steady sine at a frequency of each code, or silence."""
+    freqs: dict = None
+
+    def run(self, name, body):
+        freq = self.freqs[int(re.search(r"code(\d)", name)[1])]
+        time = np.arange(0.0, oscillator.SETTLED_STOP + STEP / 2, STEP)
+        swing = (0.3 if freq else 0.0) * np.sin(2 * np.pi * (freq or FREQ) * time)
+        rows = [f"{t:.6e} {2.9 + v / 2:.9e} {2.9 - v / 2:.9e}" for t, v in zip(time, swing)]
+        (self.folder / f"{name}.dat").write_text("\n".join(["time v(outp) v(outn)", *rows]) + "\n")
+        self.names.append(name)
+        return ""
+
+
+def test_a_silent_first_code_sends_the_search_to_code_0(tmp_path):
+    print("code 3 silent, code 0 at 119 GHz")
+    session = Banded(tmp_path, None, freqs={3: None, 0: 119e9})
+    session.names = []
+    code, result = oscillator.pick_code(session, 1e-11, 1)
+    assert code == 0
+    assert session.names == ["coarse_code3", "coarse_code0"]
+    assert result.short.freq == pytest.approx(119e9, rel=2e-3)
+    assert not list(tmp_path.glob("*.dat"))
+
+
+def test_a_search_in_which_no_code_oscillates_fails(tmp_path):
+    print("codes 3 and 0 silent")
+    session = Banded(tmp_path, None, freqs={3: None, 0: None})
+    session.names = []
+    with pytest.raises(MeasurementError, match="no band code oscillates"):
+        oscillator.pick_code(session, 1e-11, 1)
+    assert session.names == ["coarse_code3", "coarse_code0"]
+
+
+def test_the_search_moves_by_the_known_step(tmp_path):
+    print("code 3 at 125.7 GHz, four steps of 0.55 GHz above 123.5 GHz; code 7 at 123.4 GHz")
+    session = Banded(tmp_path, None, freqs={3: 125.7e9, 7: 123.4e9})
+    session.names = []
+    code, _ = oscillator.pick_code(session, 1e-11, 1)
+    assert code == 7
+    assert session.names == ["coarse_code3", "coarse_code7"]

@@ -168,16 +168,30 @@ def pick_code(session, density, seed, vcc=None, settle=False, max_step=MAX_STEP)
     With settle set, every run after the first goes on until settled. The search mostly ends on
     the code it moved to, so the caller can take that run as its settled one at 0.9 V.
     """
-    code, tried = 3, {}
+    code, tried, silent = 3, {}, []
     for attempt in range(TRIES):
-        result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc,
-                     max_step=max_step, settle=settle and attempt > 0)
+        try:
+            result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc,
+                         max_step=max_step, settle=settle and attempt > 0)
+        except NotSettled:
+            raise
+        except MeasurementError as error:
+            # Try code 0 next, because it carries no switched bank loss and so starts wherever any code does.
+            print(f"coarse: code {code} at 0.9 V gives no steady oscillation by {STOP * 1e9:.1f} ns: {error}", flush=True)
+            silent.append(code)
+            (session.folder / f"coarse_code{code}.dat").unlink(missing_ok=True)
+            if code == 0 or 0 in tried:
+                break
+            code = 0
+            continue
         tried[code] = result
         print(f"coarse: code {code} at 0.9 V gives {result.short.freq / 1e9:.3f} GHz", flush=True)
         move = round((result.short.freq - TARGET) / STEP)
         following = min(7, max(0, code + move))
-        if following == code or following in tried:
+        if following == code or following in tried or following in silent:
             break
         code = following
+    if not tried:
+        raise MeasurementError(f"no band code oscillates at TUNE 0.9 V (tried {', '.join(map(str, silent))})")
     code = min(tried, key=lambda key: abs(tried[key].short.freq - TARGET))
     return code, tried[code]
