@@ -548,3 +548,9 @@ coupling, 16 mA) and 15.75 pH base lines. Its attempts and figures are in ``doc/
      - minor
      - Does not arise: the buffer stays at 16 mA, because 24 mA gave no more output power.
      - none needed; ``crossed_ss_hot`` stays on the pending list.
+   * - RP7
+     - Slow silicon above 0 C and fast silicon below 85 C: no code covers the band.
+     - blocking
+     - Not fixed: the HBTs' transit time rises with temperature, and more reach costs code 7's
+       loop gain.
+     - rows cover_low_temp and cover_high_temp.

@@ -1045,3 +1045,106 @@ two runs read the same frequency within 1 MHz at 1.4 ns and part while the run s
 and 45.6 MHz from 1.4 to 2.9 ns, so the step changes how the run settles, not the period read
 early. Which settling process carries the difference has not been found and no fix has gone in; the benches stay at 0.1 ps, and the
 shift is listed in ``signoff/pending`` (step_check).
+
+No band code covering the band across temperature
+-------------------------------------------------
+The locked corners pair slow silicon with 0 C and fast silicon with 85 C, and there each corner is
+covered by one code with 0.19 and 0.35 GHz to spare. At a fixed code and TUNE the frequency falls
+by 20 to 27 MHz/K on both process corners, so slow silicon at 27 C and above and fast silicon at
+27 C and below are not covered. The band_edges bench holds each process corner at its own supply
+at 0, 27 and 85 C (rows cover_low_temp and cover_high_temp); its figures are in
+``signoff/pending``.
+
+Scratch runs of the whole circuit with the extracted core and its wiring (1.4 ns at 0.1 ps, code 0
+at TUNE 1.6 V on ss with wcs at 3.0 V, code 7 at TUNE 0.2 V on ff with bcs at 3.6 V) show where the
+slope comes from. Heating one group of devices by 85 K with the circuit at 0 C (``dtemp`` and
+``trise`` on the instances) moves the frequency as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Heated by 85 K
+     - ss, code 0, TUNE 1.6 V
+     - ff, code 7, TUNE 0.2 V
+   * - none (0 C)
+     - 125.17 GHz
+     - 122.47 GHz
+   * - Colpitts pair
+     - -0.70 GHz
+     - -0.62 GHz
+   * - buffer
+     - -0.23 GHz
+     - -0.16 GHz
+   * - varactors and band switches
+     - -0.33 GHz
+     - +0.42 GHz
+   * - bias cells
+     - +0.30 GHz
+     - +0.08 GHz
+   * - every device
+     - -0.67 GHz
+     - -0.20 GHz
+   * - the whole circuit at 85 C
+     - -2.03 GHz
+     - -1.83 GHz
+
+Most of the slope therefore follows the simulation temperature and not the devices' own. The kit's
+npn13G2 card scales the transit time with it, tf times ((T + 273) / 300)^0.7, which is 21% more
+at 85 C than at 0 C, and that charge sits in the pair's Cbe and the buffer's input. A bias with a
+temperature slope cannot take it out at the band edges, where it matters: the varactor branch is
+flat there (33.95 to 33.99 fF from TUNE 1.25 to 1.6 V at ss_cold, 72.7 to 71.7 fF from TUNE 0.2 to
+0.35 V at ff_hot, ``doc/generated/varactor_cv.csv``).
+
+The tuning range must then grow by about 4.1 GHz, in reach or in span. Small-signal runs of the core
+on its bias network at tt (bases driven differentially, emitters held at AC ground) give each side
+96 fF without the bank, 26.5 fF more at code 0 and 38.0 fF more at code 7, so the bank's off state
+costs more than twice its 11.5 fF of step. Of the off state, 8.4, 4.3 and 2.2 fF across bits 2, 1
+and 0 come from the drawn coupling between the switch nodes, mostly the Metal1 contact stripes
+facing each other across each gate (0.14 fF per um of finger in Magic's extraction of a lone
+switch), and the rest from the switches' junction and overlap capacitance. With that coupling set
+to zero the step would still be only 16.6 fF. The loss of a switched branch per femtofarad of
+step is at least w^2 Ron Coff of its switch, so reach costs the loop gain of code 7, which already
+starts late at tt, and a heavier varactor costs it as well. The attempts, each a scratch run with
+the extracted netlist's devices resized:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 58
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - Bank MIM areas and switch widths doubled, base lines 12.5 pH
+     - tt code 0 reaches 128.55 GHz at TUNE 1.6 V (+0.65 dBm), but code 7 does not oscillate at
+       tt or at ff and 0 C at either tune end, and code 0 does not oscillate at ss and 85 C at
+       TUNE 1.6 V. At 15.75 pH the same bank put tt code 0 at 118.42 GHz.
+   * - 2
+     - Varactor 80 um behind a 16 um MIM, base lines 14.5 pH
+     - tt code 0 spans 119.69 to 129.41 GHz (9.7 GHz against 8.0), with -3.33 dBm at TUNE 0.2 V;
+       ss, 85 C, code 0 reaches 123.73 GHz (-6.73 dBm); ff, 0 C, code 7 starts at 121.23 GHz
+       (-0.66 dBm); code 7 at tt has not settled by 1.4 ns at TUNE 0.2 V
+   * - 3
+     - As 2, with bank MIM areas 1.3 times larger and the switches as built, base lines 14.0 pH
+     - ff, 0 C, code 7 starts at 119.10 GHz (-1.99 dBm), but code 7 at TUNE 1.6 V and tt code 4
+       at TUNE 0.2 V still grow at 1.4 ns; ss, 85 C, code 0 reaches only 122.95 GHz (-7.14 dBm)
+       and does not oscillate at TUNE 0.2 V
+
+None covers both ends, and each costs output power at ss and 85 C, where the pout row's crossing
+already misses (``crossed_ss_hot``). The core tail that would pay for more loop gain is held by the
+DC power row, 179.03 mW against 180 mW. The tank is unchanged, and the two rows stand in
+``signoff/pending``.
+
+At ss and 85 C the core mirror's output units also run at 75 mV of Vce (0.127 V on their
+collectors over 0.051 V of degeneration), and the core tail falls from 33.7 mA at 0 C to 30.0 mA
+(operating points of the whole circuit, code 0, TUNE 1.6 V, 3.0 V), which adds to the power lost
+there.
+
+Operating point failing at ff, 3.6 V and 27 C
+---------------------------------------------
+The first band_edges run at ff, 3.6 V and 27 C stopped in its first transient: gmin and source
+stepping failed and the transient's own operating point ended with 'timestep too small' at the
+reference HBT of ``ibias``. The seeded tank noise took its first sample at 0 s, so the operating
+point carried a 9 uA current across the bases. The same deck with that sample at zero converges,
+and so did the plain operating point of the tank-noise deck. The noise now starts from zero; the
+rest of its seeded sequence is unchanged.
