@@ -1144,7 +1144,10 @@ Operating point failing at ff, 3.6 V and 27 C
 ---------------------------------------------
 The first band_edges run at ff, 3.6 V and 27 C stopped in its first transient: gmin and source
 stepping failed and the transient's own operating point ended with 'timestep too small' at the
-reference HBT of ``ibias``. The seeded tank noise took its first sample at 0 s, so the operating
-point carried a 9 uA current across the bases. The same deck with that sample at zero converges,
-and so did the plain operating point of the tank-noise deck. The noise now starts from zero; the
-rest of its seeded sequence is unchanged.
+reference HBT of ``ibias``. The seeded tank noise took its first sample at 0 s, so that operating
+point carried a 9 uA current across the bases, and the same deck with that sample at zero
+converged. The noise now starts from zero, and the rest of its seeded sequence is unchanged. The
+next run at that corner then failed in the same way at code 7 and TUNE 0.2 V, with no kick. That
+deck converges with a 10 Gohm shunt on every node and not with 100 Gohm or with more gmin and
+source steps, so ``signoff/vco122.toml`` now sets 10 Gohm in place of 1 Tohm, as the core's own
+configuration does.
