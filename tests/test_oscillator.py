@@ -13,6 +13,12 @@ FREQ = 123.0e9
 STEP = 0.1e-12
 
 
+def write_record(path, time, swing):
+    """Write OUTP and OUTN about 2.9 V as ngspice's wrdata does."""
+    rows = [f"{t:.6e} {2.9 + v / 2:.9e} {2.9 - v / 2:.9e}" for t, v in zip(time, swing)]
+    path.write_text("\n".join(["time v(outp) v(outn)", *rows]) + "\n")
+
+
 @dataclass
 class Recorder:
     """A session whose runs write a given OUTP - OUTN instead of running ngspice."""
@@ -24,8 +30,7 @@ class Recorder:
     def run(self, name, body):
         time = np.arange(0.0, oscillator.SETTLED_STOP + STEP / 2, STEP)
         swing = self.amplitude(time) * np.sin(2 * np.pi * FREQ * time)
-        rows = [f"{t:.6e} {2.9 + v / 2:.9e} {2.9 - v / 2:.9e}" for t, v in zip(time, swing)]
-        (self.folder / f"{name}.dat").write_text("\n".join(["time v(outp) v(outn)", *rows]) + "\n")
+        write_record(self.folder / f"{name}.dat", time, swing)
         return ""
 
 
@@ -78,8 +83,7 @@ class Chirper(Recorder):
         climbed = np.minimum(time, self.until)
         phase = 2 * np.pi * (FREQ * time + slope * (climbed ** 2 / 2 + self.until * (time - climbed)))
         swing = 0.3 * np.sin(phase)
-        rows = [f"{t:.6e} {2.9 + v / 2:.9e} {2.9 - v / 2:.9e}" for t, v in zip(time, swing)]
-        (self.folder / f"{name}.dat").write_text("\n".join(["time v(outp) v(outn)", *rows]) + "\n")
+        write_record(self.folder / f"{name}.dat", time, swing)
         self.names.append(name)
         return ""
 
@@ -124,8 +128,7 @@ class Tuned(Recorder):
         freq = {"0.2": 120e9, "1.6": 126e9}[tune[1]]
         time = np.arange(0.0, oscillator.SETTLED_STOP + STEP / 2, STEP)
         swing = 0.3 * np.sin(2 * np.pi * freq * time)
-        rows = [f"{t:.6e} {2.9 + v / 2:.9e} {2.9 - v / 2:.9e}" for t, v in zip(time, swing)]
-        (self.folder / f"{name}.dat").write_text("\n".join(["time v(outp) v(outn)", *rows]) + "\n")
+        write_record(self.folder / f"{name}.dat", time, swing)
         return ""
 
 
@@ -147,8 +150,7 @@ class Banded(Recorder):
         freq = self.freqs[int(re.search(r"code(\d)", name)[1])]
         time = np.arange(0.0, oscillator.SETTLED_STOP + STEP / 2, STEP)
         swing = (0.3 if freq else 0.0) * np.sin(2 * np.pi * (freq or FREQ) * time)
-        rows = [f"{t:.6e} {2.9 + v / 2:.9e} {2.9 - v / 2:.9e}" for t, v in zip(time, swing)]
-        (self.folder / f"{name}.dat").write_text("\n".join(["time v(outp) v(outn)", *rows]) + "\n")
+        write_record(self.folder / f"{name}.dat", time, swing)
         self.names.append(name)
         return ""
 
