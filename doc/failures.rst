@@ -1055,9 +1055,9 @@ by 20 to 27 MHz/K on both process corners, so slow silicon at 27 C and above and
 at 0, 27 and 85 C (rows cover_low_temp and cover_high_temp); its figures are in
 ``signoff/pending``.
 
-Scratch runs of the whole circuit with the extracted core and its wiring (1.4 ns at 0.1 ps, code 0
-at TUNE 1.6 V on ss with wcs at 3.0 V, code 7 at TUNE 0.2 V on ff with bcs at 3.6 V) show where the
-slope comes from. Heating one group of devices by 85 K with the circuit at 0 C (``dtemp`` and
+Scratch runs of the whole circuit of a3c63a8 with the extracted core and its wiring (1.4 ns at
+0.1 ps, code 0 at TUNE 1.6 V on ss with wcs at 3.0 V, code 7 at TUNE 0.2 V on ff with bcs at
+3.6 V) show where the slope comes from. Heating one group of devices by 85 K with the circuit at 0 C (``dtemp`` and
 ``trise`` on the instances) moves the frequency as follows:
 
 .. list-table::
@@ -1104,8 +1104,8 @@ facing each other across each gate (0.14 fF per um of finger in Magic's extracti
 switch), and the rest from the switches' junction and overlap capacitance. With that coupling set
 to zero the step would still be only 16.6 fF. The loss of a switched branch per femtofarad of
 step is at least w^2 Ron Coff of its switch, so reach costs the loop gain of code 7, which already
-starts late at tt, and a heavier varactor costs it as well. The attempts, each a scratch run with
-the extracted netlist's devices resized:
+starts late at tt, and a heavier varactor costs it as well. The attempts, each a scratch run of
+a3c63a8 with the extracted netlist's devices resized:
 
 .. list-table::
    :header-rows: 1

@@ -12,10 +12,10 @@ regulators (`vreg`) hold against ground-referred taps of the bias ladder, so the
 lands on the pass devices and the tank's DC state does not follow VCC. Each regulator holds its pass
 gate on VCC and damps an 80 pF rail capacitor, and a sink whose gate is coupled to VCC takes out
 the pass device's feedthrough. A 10 mV supply step with a 10 ps edge moves the frequency by
-2.5 MHz at tt and 2.4 MHz at ff_hot (253 and 239 MHz/V), but by 7.1 MHz at ss_cold (707 MHz/V),
+2.6 MHz at tt and 2.4 MHz at ff_hot (261 and 238 MHz/V), but by 7.3 MHz at ss_cold (728 MHz/V),
 where the buffer regulator's pass device works in its linear region at 3.0 V and the buffer rail
-takes most of the step (push_step bench, extracted core, commit 50d1dc8). That misses the
-specification's 500 MHz/V, and the row is listed in `signoff/pending`. The pair keeps 0.53 to
+takes most of the step (push_step bench, extracted core, clean-clone `.ci/run` of commit
+3776b93). That misses the specification's 500 MHz/V, and the row is listed in `signoff/pending`. The pair keeps 0.53 to
 0.59 V of collector-base bias at 3.0 V (stack bench, extracted core, in the results below).
 
 ```
@@ -41,62 +41,85 @@ capacitor's path from it and each bank capacitor's wire to its switch, as `induc
 (`make wired`). Every other cell is simulated as its schematic with estimated wire loads, and the
 Verilog-A model does not exist yet.
 
-The tank is re-planned for band coverage at every corner. The band bank sits between the bases,
-where each step acts in full, and the emitters carry only the varactors (60 um behind a 13 um MIM),
-a 2.5 um fixed MIM and their wiring, so that the varactors are no longer diluted by the bank's
-off-state capacitance. The core tail is 34 mA and the base lines are 15.75 pH.
+The tank is re-planned for band coverage at the three locked corners. The band bank sits between
+the bases, where each step acts in full, and the emitters carry only the varactors (60 um behind a
+13 um MIM), a 2.5 um fixed MIM and their wiring, so that the varactors are no longer diluted by the
+bank's off-state capacitance. The core tail is 34 mA and the base lines are 15.75 pH.
 
 `make code-map` (commit 57557ec, extracted core with its wiring, `doc/generated/code_map.csv`)
 gives every code a span of 7.7 to 9.2 GHz over TUNE 0.2 to 1.6 V at the three corners, against
 3.8 to 4.9 GHz before, and steps of at most 0.86 GHz between neighbouring codes. The bank reaches
 only 4.15 GHz at tt from code 0's start to code 7's start, less than the frequency plan's 6.8 GHz,
-so each corner is covered by the span of one code, with little to spare: code 0 reaches
+so each locked corner is covered by the span of one code, with little to spare: code 0 reaches
 125.18 GHz at ss_cold and code 7 starts at 120.64 GHz at ff_hot. At ss_cold codes 5 to 7 do not
 start; code 0 alone covers the band there. `make solver-checks` (commit 4d94f4d, extracted core) shows the
 settled figures still falling by 46 MHz from 2.9 to 18 ns at tt, and halving the time step
 raises them by 15 MHz, more than the 10 MHz that the step rule allows (listed in
-`signoff/pending`). At ss process and 85 C, a crossing outside the locked corners, the output
-power falls to -6 dBm (`make crossed-corners` of dd46514, extracted core with its wiring, listed).
+`signoff/pending`).
+
+The tank does not cover 121 to 125 GHz at every corner that the specification names. At a fixed
+code and TUNE the frequency falls by 20 to 27 MHz/K, and the locked corners pair slow silicon with
+0 C and fast silicon with 85 C, where temperature offsets process. The band_edges bench holds each
+process corner at its own supply at 0, 27 and 85 C, picks the code as the tune bench does and gives
+the chosen code's frequency at TUNE 0.2 and 1.6 V (clean-clone `.ci/run` of commit 3776b93,
+extracted core with its wiring, GHz):
+
+| Process, supply | 0 C | 27 C | 85 C |
+|---|---|---|---|
+| tt, 3.3 V | code 6, 117.91 to 126.77 | code 4, 118.32 to 126.58 | code 0, 119.44 to 127.17 |
+| ss with wcs passives and HBTs, 3.0 V | code 0, 117.25 to 125.19 | code 0, 116.49 to 124.47 | no figure |
+| ff with bcs passives and HBTs, 3.6 V | code 7, 122.48 to 131.21 | code 7, 121.82 to 130.40 | code 7, 120.65 to 128.74 |
+
+Slow silicon above 0 C and fast silicon below 85 C are not covered: no code reaches 125 GHz on the
+first, and none starts at or below 121 GHz on the second. The rows cover_low_temp and
+cover_high_temp are listed in `signoff/pending`, and `doc/failures.rst`, "No band code covering
+the band across temperature", gives the cause and three attempts at a mend. At ss and 85 C the
+bench gives no figure, because the amplitude of code 0 at TUNE 0.2 V still grows at 2.4 ns (2.82%
+between the halves of its last window), and a scratch run of 1.4 ns of a3c63a8 gives only
+123.14 GHz at TUNE 1.6 V there. The output power at that crossing also falls to -6 dBm (`make crossed-corners`
+of dd46514, extracted core with its wiring, listed).
 
 The generated table below is the one that
 `signoff run signoff/vco122.toml` writes to `build/signoff/vco122/spec/table.md`, copied here by
 `make results`, and the Status column's wording is signoff's own. It comes from the clean-clone
-`.ci/run` of commit 1bf20a5, which took 73 minutes on 8 cores (`make results RUN=` that
+`.ci/run` of commit 3776b93, which took 80 minutes on 8 cores (`make results RUN=` that
 clone's folder). Every row judged on the whole circuit simulates the drawn core as extracted with
 the wiring inside it; signoff marks a row "on the schematic" where a cell of its run is simulated
 from its schematic, as every cell but the core is here.
 
 <!-- results begin -->
-Generated by `make results` from the run of `signoff run signoff/vco122.toml` finished 2026-12-21 11:13 UTC (extracted vco_core, schematic of the other cells).
+Generated by `make results` from the run of `signoff run signoff/vco122.toml` finished 2026-12-21 21:44 UTC (extracted vco_core, schematic of the other cells).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency of the chosen band code over tune 0.2 to 1.6 V (extracted core) | at most 121 | 120.65 | GHz | ff_hot | 117.25 | 120.65 | met on the schematic |
 | Highest frequency of the chosen band code over tune 0.2 to 1.6 V (extracted core) | at least 125 | 125.19 | GHz | ss_cold | 125.19 | 128.73 | met on the schematic |
 | Steps of the chosen code's tuning curve against its direction by more than 50 MHz (extracted core) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Differential output power into 100 ohm over 121 to 125 GHz (extracted core, schematic buffer) | at least -2 | -0.435 | dBm | ss_cold | -0.435 | 1.003 | met on the schematic |
-| Supply pushing over 3.0 to 3.6 V at mid-tune (transistors) | at most 500 | 40.89 | MHz/V | ff_hot | 37.39 | 40.89 | met on the schematic |
+| Differential output power into 100 ohm over 121 to 125 GHz (extracted core, schematic buffer) | at least -2 | -0.438 | dBm | ss_cold | -0.438 | 1.001 | met on the schematic |
+| Supply pushing over 3.0 to 3.6 V at mid-tune (transistors) | at most 500 | 40.39 | MHz/V | ff_hot | 35.75 | 40.39 | met on the schematic |
 | Enable to 90% of final output amplitude, slow and cold (transistors) | at most 2 | 0.8177 | ns | ss_cold sample 3 | 0.7589 | 0.8177 | met on the schematic |
-| Detector error against true power, -10 to +3 dBm, 0 to 85 C, typical curve (schematic) | at most 1.5 | 0.4882 | dB | ss_cold temp=85 | 0.0003 | 0.4882 | met on the schematic |
-| Detector error with mismatch, -10 to +3 dBm, at 0 and 85 C (schematic) | at most 1.5 | 0.4177 | dB | tt temp=85 sample 5 | 0.108 | 0.4177 | met on the schematic |
-| Largest peak voltage between any two terminals of any sg13_lv device at 3.6 V: tune ends, band codes, both EN edges, IREF off (transistors) | at most 1.3 | 1.2707 | V | ff_hot vdd=3.6 | 1.1461 | 1.2707 | met on the schematic |
+| Detector error against true power, -10 to +3 dBm, 0 to 85 C, typical curve (schematic) | at most 1.5 | 0.4883 | dB | ss_cold temp=85 | 0.0004 | 0.4883 | met on the schematic |
+| Detector error with mismatch, -10 to +3 dBm, at 0 and 85 C (schematic) | at most 1.5 | 0.4179 | dB | tt temp=85 sample 5 | 0.1079 | 0.4179 | met on the schematic |
+| Largest peak voltage between any two terminals of any sg13_lv device at 3.6 V: tune ends, band codes, both EN edges, IREF off (transistors) | at most 1.3 | 1.2706 | V | ff_hot vdd=3.6 | 1.1461 | 1.2706 | met on the schematic |
 | Largest DC collector-emitter voltage of any HBT, at 3.6 V (transistors) | at most 1.6 | 1.5521 | V | ss_cold vdd=3.6 | 1.3489 | 1.5521 | met on the schematic |
-| DC power, enabled and oscillating, typical (transistors) | at most 180 | 179.03 | mW | tt | 179.03 | 179.03 | met on the schematic |
-| Largest error of a bias tap or tail current after VCC ramps from zero, IREF before and after VCC, against the operating point (transistors) | at most 2 | 1.9691 | % | ss_cold | 0.9399 | 1.9691 | met on the schematic |
+| DC power, enabled and oscillating, typical (transistors) | at most 180 | 179.02 | mW | tt | 179.02 | 179.02 | met on the schematic |
+| Largest error of a bias tap or tail current after VCC ramps from zero, IREF before and after VCC, against the operating point (transistors) | at most 2 | 1.9682 | % | ss_cold | 0.9393 | 1.9682 | met on the schematic |
 | Whole circuit oscillates in band at mid-tune, typical (transistors) | at least 121, at most 125 | 123.18 | GHz | tt | 123.18 | 123.18 | met on the schematic |
 | Whole circuit oscillates in band at mid-tune (transistors) | at least 121, at most 125 | 124.6 | GHz | ff_hot | 122.47 | 124.6 | met on the schematic |
 | Test-mode power reading through the test pin and the typical curve, against true output power (transistors) | at most 1.5 | 0.221 | dB | ff_hot | 0.054 | 0.221 | met on the schematic |
 | Smallest phase margin of any feedback loop in the bias (the IREF helper loop and any other), loop broken in .ac at the operating point (transistors) | at least 45 | 50.32 | deg | ff_hot | 50.32 | 58.41 | met on the schematic |
 | Verilog-A model frequency against the extracted core at three tune voltages | at most 0.5 |  | % |  |  |  | not measured |
-| Phase noise at 1 MHz offset, estimated from .noise and tank Q | at most -85 | -72.19 | dBc/Hz | ss_cold | -72.67 | -72.19 | missed on the schematic (stretch) |
+| Phase noise at 1 MHz offset, estimated from .noise and tank Q | at most -85 | -72.2 | dBc/Hz | ss_cold | -72.67 | -72.2 | missed on the schematic (stretch) |
 | Tuning range over all band codes and tune 0.2 to 1.6 V | at least 10 |  | % |  |  |  | not measured (stretch) |
+| Lowest frequency of the chosen band code over tune 0.2 to 1.6 V, each process corner at 0, 27 and 85 C (extracted core) | at most 121 |  | GHz |  |  |  | not measured |
+| Highest frequency of the chosen band code over tune 0.2 to 1.6 V, each process corner at 0, 27 and 85 C (extracted core) | at least 125 |  | GHz |  |  |  | not measured |
 | Smallest DC collector-base voltage of the Colpitts pair, enabled, at 3.0 V (transistors) | at least 0.5 | 0.5232 | V | ff_hot vdd=3.0 | 0.5232 | 0.589 | met on the schematic |
-| Smallest collector-base voltage of the Colpitts pair at its collector current peaks, oscillating at 3.0 V: the junction stays reverse biased (transistors) | at least 0 | 0.1048 | V | ff_hot vdd=3.0 | 0.1048 | 0.2721 | met on the schematic |
+| Smallest collector-base voltage of the Colpitts pair at its collector current peaks, oscillating at 3.0 V: the junction stays reverse biased (transistors) | at least 0 | 0.1046 | V | ff_hot vdd=3.0 | 0.1046 | 0.2733 | met on the schematic |
 | Smallest DC collector-emitter voltage of the buffer cascode, enabled, at 3.0 V (transistors) | at least 0.6 | 0.7815 | V | ff_hot vdd=3.0 | 0.7815 | 0.8981 | met on the schematic |
-| Bandwidth from the TUNE pin, driven from 1 kohm, to the varactor gates at the operating point (transistors) | at least 10 | 29.554 | MHz | ss_cold | 29.554 | 35.437 | met on the schematic |
-| Peak frequency deviation over the 20 ns after a 10 mV VCC step with a 10 ps edge, per volt of the step, at mid-tune (transistors) | at most 500 | 707.1 | MHz/V | ss_cold | 239.1 | 707.1 | missed on the schematic |
-| Largest DC collector-emitter voltage of any HBT with EN low, at 3.6 V: the core cascode keeps its feed drop (transistors) | at most 1.6 | 1.5521 | V | ss_cold vdd=3.6 | 1.3089 | 1.5521 | met on the schematic |
-| Largest DC collector-emitter voltage of any HBT with IREF absent, at 3.6 V (transistors) | at most 1.6 | 1.3325 | V | ss_cold vdd=3.6 | 1.1492 | 1.3325 | met on the schematic |
+| Bandwidth from the TUNE pin, driven from 1 kohm, to the varactor gates at the operating point (transistors) | at least 10 | 29.607 | MHz | ss_cold | 29.607 | 35.469 | met on the schematic |
+| Peak frequency deviation over the 20 ns after a 10 mV VCC step with a 10 ps edge, per volt of the step, at mid-tune (transistors) | at most 500 | 728.1 | MHz/V | ss_cold | 238 | 728.1 | missed on the schematic |
+| Largest DC collector-emitter voltage of any HBT with EN low, at 3.6 V: the core cascode keeps its feed drop (transistors) | at most 1.6 | 1.5521 | V | ss_cold vdd=3.6 | 1.309 | 1.5521 | met on the schematic |
+| Largest DC collector-emitter voltage of any HBT with IREF absent, at 3.6 V (transistors) | at most 1.6 | 1.3326 | V | ss_cold vdd=3.6 | 1.1492 | 1.3326 | met on the schematic |
 | Largest sg13_lv terminal voltage while VCC ramps from zero with TUNE at 1.6 V and IREF late (transistors) | at most 1.3 | 1.2686 | V | ff_hot vdd=3.6 | 1.1461 | 1.2686 | met on the schematic |
 <!-- results end -->
 
