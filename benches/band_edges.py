@@ -5,12 +5,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from tune import BAND_HIGH, BAND_LOW, SEED  # noqa: E402
 from vcomeas import oscillator  # noqa: E402
 from vcomeas.spice import Session, bench  # noqa: E402
 
-BAND_LOW, BAND_HIGH = 121e9, 125e9
-# Same seed and code search as the tune bench, so at a locked corner both pick the same code.
-SEED = 1701
 # At ff and 0 C the core's rail still moves the TUNE 1.6 V end by 10.9 MHz between the windows
 # ending at 2.4 and 2.9 ns, and by 6.4 MHz between those ending at 2.9 and 3.4 ns, so an end that
 # has not settled at 2.4 ns runs again to 3.4 ns.

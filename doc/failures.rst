@@ -1095,13 +1095,14 @@ temperature slope cannot take it out at the band edges, where it matters: the va
 flat there (33.95 to 33.99 fF from TUNE 1.25 to 1.6 V at ss_cold, 72.7 to 71.7 fF from TUNE 0.2 to
 0.35 V at ff_hot, ``doc/generated/varactor_cv.csv``).
 
-The tuning range must then grow by about 4.1 GHz, in reach or in span. Small-signal runs of the core
-on its bias network at tt (bases driven differentially, emitters held at AC ground) give each side
+The tuning range must then grow by about 4.1 GHz, in reach or in span. Small-signal scratch runs of
+the extracted core of a3c63a8 with its wiring, on its bias network at tt (bases driven
+differentially, emitters held at AC ground), give each side
 96 fF without the bank, 26.5 fF more at code 0 and 38.0 fF more at code 7, so the bank's off state
 costs more than twice its 11.5 fF of step. Of the off state, 8.4, 4.3 and 2.2 fF across bits 2, 1
 and 0 come from the drawn coupling between the switch nodes, mostly the Metal1 contact stripes
-facing each other across each gate (0.14 fF per um of finger in Magic's extraction of a lone
-switch), and the rest from the switches' junction and overlap capacitance. With that coupling set
+facing each other across each gate (0.14 fF per um of finger in a scratch Magic extraction of a
+lone bit 2 switch half), and the rest from the switches' junction and overlap capacitance. With that coupling set
 to zero the step would still be only 16.6 fF. The loss of a switched branch per femtofarad of
 step is at least w^2 Ron Coff of its switch, so reach costs the loop gain of code 7, which already
 starts late at tt, and a heavier varactor costs it as well. The attempts, each a scratch run of
@@ -1137,8 +1138,8 @@ DC power row, 179.03 mW against 180 mW. The tank is unchanged, and the two rows 
 
 At ss and 85 C the core mirror's output units also run at 75 mV of Vce (0.127 V on their
 collectors over 0.051 V of degeneration), and the core tail falls from 33.7 mA at 0 C to 30.0 mA
-(operating points of the whole circuit, code 0, TUNE 1.6 V, 3.0 V), which adds to the power lost
-there.
+(scratch operating points of the whole circuit of a3c63a8, extracted core with its wiring, code 0,
+TUNE 1.6 V, 3.0 V), which adds to the power lost there.
 
 Operating point failing at ff, 3.6 V and 27 C
 ---------------------------------------------
@@ -1151,3 +1152,20 @@ next run at that corner then failed in the same way at code 7 and TUNE 0.2 V, wi
 deck converges with a 10 Gohm shunt on every node and not with 100 Gohm or with more gmin and
 source steps, so ``signoff/vco122.toml`` now sets 10 Gohm in place of 1 Tohm, as the core's own
 configuration does.
+
+Band-edge runs that gave no figure
+----------------------------------
+The band_edges bench first stopped at three of its nine points. At ss, 3.0 V and 85 C its code
+search began at code 3, which gives -31.6 dBm at 1.4 ns, and stopped before it tried the highest
+band. A code that gives no steady oscillation now sends the search to code 0, which carries no
+switched bank loss and so starts wherever any code does. At ff, 3.6 V and 0 C the TUNE 1.6 V end
+of code 7 moved by 18.0, 10.9, 6.4 and 2.5 MHz between windows ending at 1.9, 2.4, 2.9, 3.4 and
+3.9 ns (scratch run of a3c63a8, extracted core with its wiring), so an end of this bench that is
+still moving at 2.4 ns runs again to 3.4 ns. The third stop was the operating point at ff, 3.6 V
+and 27 C (entry above).
+
+At ss, 3.0 V and 85 C the bench still gives no figure. Code 0 at TUNE 0.2 V grows from 153 to
+163 mV peak between 1.0 and 2.2 ns (``signoff sim`` of 7993814) and changes by 2.82% between the
+halves of its last window at 2.4 ns, against the 1% that a measurement accepts (clean-clone
+``.ci/run`` of 3776b93). Both rows read as not measured there, and the scratch figures above stand
+in for them.
