@@ -182,3 +182,18 @@ def test_the_search_moves_by_the_known_step(tmp_path):
     code, _ = oscillator.pick_code(session, 1e-11, 1)
     assert code == 7
     assert session.names == ["coarse_code3", "coarse_code7"]
+
+
+def test_a_failed_simulation_in_the_search_fails_it(tmp_path):
+    print("code 3's simulation aborts")
+
+    class Aborting(Banded):
+        def run(self, name, body):
+            self.names.append(name)
+            raise MeasurementError("the log shows an abort: timestep too small")
+
+    session = Aborting(tmp_path, None, freqs={})
+    session.names = []
+    with pytest.raises(MeasurementError, match="abort"):
+        oscillator.pick_code(session, 1e-11, 1)
+    assert session.names == ["coarse_code3"]

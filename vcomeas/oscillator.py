@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, replace
 
 from .board import board, tank_noise
-from .record import MeasurementError, NotSettled, parse_time, read_wrdata
+from .record import MeasurementError, NoOscillation, NotSettled, parse_time, read_wrdata
 from .waveform import Oscillation, oscillation, settled_oscillation, trapezoidal_frequency
 
 # Every frequency run takes this one fixed step. The trapezoidal integrator reads a 123 GHz tank
@@ -173,9 +173,7 @@ def pick_code(session, density, seed, vcc=None, settle=False, max_step=MAX_STEP)
         try:
             result = run(session, f"coarse_code{code}", density, seed + code, tune=0.9, code=code, vcc=vcc,
                          max_step=max_step, settle=settle and attempt > 0)
-        except NotSettled:
-            raise
-        except MeasurementError as error:
+        except NoOscillation as error:
             # Try code 0 next, because it carries no switched bank loss and so starts wherever any code does.
             print(f"coarse: code {code} at 0.9 V gives no steady oscillation by {STOP * 1e9:.1f} ns: {error}", flush=True)
             silent.append(code)

@@ -14,6 +14,10 @@ class NotSettled(MeasurementError):
     """A record whose last two windows still read different frequencies."""
 
 
+class NoOscillation(MeasurementError):
+    """A record whose window holds no steady oscillation: too few periods, too weak, or still growing or decaying."""
+
+
 ABORT = re.compile(r"timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"^\s*error\b|doAnalyses: .*trouble|singular matrix|gmin stepping failed", re.I | re.M)
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .record import MeasurementError, NotSettled
+from .record import MeasurementError, NoOscillation, NotSettled
 
 MIN_PERIODS = 50
 MAX_ENVELOPE_CHANGE = 0.01
@@ -35,7 +35,7 @@ def frequency(time, values, min_periods=MIN_PERIODS):
     crossings = rising_crossings(time, values)
     periods = crossings.size - 1
     if periods < min_periods:
-        raise MeasurementError(f"only {max(periods, 0)} periods in the window, at least {min_periods} needed")
+        raise NoOscillation(f"only {max(periods, 0)} periods in the window, at least {min_periods} needed")
     return periods / (crossings[-1] - crossings[0]), crossings
 
 
@@ -82,10 +82,10 @@ def oscillation(record, positive, negative, start, stop, load=LOAD_OHM):
     amplitude = fundamental(time, diff, freq, crossings[0], crossings[-1])
     power = power_dbm(amplitude, load)
     if power < MIN_POWER_DBM:
-        raise MeasurementError(f"the fundamental is {power:.1f} dBm, below {MIN_POWER_DBM} dBm: no oscillation")
+        raise NoOscillation(f"the fundamental is {power:.1f} dBm, below {MIN_POWER_DBM} dBm: no oscillation")
     change = abs(second - first) / max(first, second)
     if change > MAX_ENVELOPE_CHANGE:
-        raise MeasurementError(f"the envelope changes by {100 * change:.2f}% between the window's halves: "
+        raise NoOscillation(f"the envelope changes by {100 * change:.2f}% between the window's halves: "
                                "growing, decaying or unsettled")
     common_amplitude = fundamental(time, common, freq, crossings[0], crossings[-1])
     return Oscillation(freq, amplitude, power, change, common_amplitude / amplitude)
