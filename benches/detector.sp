@@ -7,11 +7,11 @@ Detector and test mux read through TEST
 Vcc vcc 0 {vdd}
 
 * Bias from ibias, EN low
-* IREF is a 100 uA source with 1 Mohm to ground, as on the test board, so that idet is the
+* IREF is a 100 uA source with 1 Gohm to ground, as on the test board, so that idet is the
 * whole circuit's. BLEED and BLEEDB take the dumped core and buffer tails at EN low, so their
 * resistors are small.
 Iref 0 iref 100u
-Rref iref 0 1meg
+Rref iref 0 1g
 Ven en 0 0
 Xbias vcc 0 iref en tailc tailb idet ilad isns bleed bleedb ibias
 Rtailb vcc tailb 3.3k

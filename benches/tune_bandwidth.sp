@@ -5,10 +5,11 @@ TUNE pin to varactor gates, small signal at the operating point
 Xdut vcc 0 iref en tune b2 b1 b0 outp outn tsel_det tsel_isns tsel_tune test vco122
 
 * Supply and reference as on the test board
-* The reference source complies up to about 3.6 V, like a tester's.
+* The reference source puts 100 uA into the pin through 1 Gohm and complies up to about 3.6 V,
+* like a tester's.
 Vsupply vcc 0 {vdd}
 Iref 0 iref 100u
-Rref iref 0 1meg
+Rref iref 0 1g
 Dref iref ref_limit bench_diode
 Vref_limit ref_limit 0 3.0
 .model bench_diode d

@@ -83,26 +83,25 @@ Xrcoretrickle corete gnd gnd rppd w=5u l=3.6u ; trims the 1%
 Xqcoretricklec tailc casc coret gnd npn13G2 Nx=1 ; always on, outside the steering
 
 * Mirror buffer tail
-* 16 units of 1 mA as four instances of four
-Xqbuffer1 buffers base buffere1 gnd npn13G2 Nx=10 m=4 ; 4 mA, its own degeneration for matching
-Xrbuffer1 buffere1 gnd gnd rppd w=20u l=3.6u m=4 ; 50 mV at 1 mA a unit
-Xqbuffer2 buffers base buffere2 gnd npn13G2 Nx=10 m=4
-Xrbuffer2 buffere2 gnd gnd rppd w=20u l=3.6u m=4
-Xqbuffer3 buffers base buffere3 gnd npn13G2 Nx=10 m=4
-Xrbuffer3 buffere3 gnd gnd rppd w=20u l=3.6u m=4
-Xqbuffer4 buffers base buffere4 gnd npn13G2 Nx=10 m=4
-Xrbuffer4 buffere4 gnd gnd rppd w=20u l=3.6u m=4
+* 15 units of 1 mA as three instances of five. A sixteenth unit adds 0.1 to 0.35 dB of output
+* power for 3.3 mW, which the 180 mW limit at tt does not leave.
+Xqbuffer1 buffers base buffere1 gnd npn13G2 Nx=10 m=5 ; 5 mA, its own degeneration for matching
+Xrbuffer1 buffere1 gnd gnd rppd w=20u l=3.6u m=5 ; 50 mV at 1 mA a unit
+Xqbuffer2 buffers base buffere2 gnd npn13G2 Nx=10 m=5
+Xrbuffer2 buffere2 gnd gnd rppd w=20u l=3.6u m=5
+Xqbuffer3 buffers base buffere3 gnd npn13G2 Nx=10 m=5
+Xrbuffer3 buffere3 gnd gnd rppd w=20u l=3.6u m=5
 
 * Steer buffer tail between output and dump
-Xqbuffercasc tailb outbase buffers gnd npn13G2 Nx=10 m=4 ; 0.4 mA per emitter, little collector capacitance on the tail
+Xqbuffercasc tailb outbase buffers gnd npn13G2 Nx=10 m=4 ; 0.375 mA per emitter, little collector capacitance on the tail
 Xqbufferdump bufferd dumpbase buffers gnd npn13G2 Nx=10 m=4 ; matches the output cascode
-Xnbufferdump bleedb gate bufferd gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 16 mA
+Xnbufferdump bleedb gate bufferd gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 15 mA
 Xrbufferdump bufferd gnd gnd rhigh w=0.5u l=24u ; 20 uA, keeps the idle dump Vce below 1.4 V
 Xrbufferhold1 tailb buffers gnd rhigh w=0.5u l=67.6u ; 200 kohm, 2 uA
 Xrbufferhold2 buffers gnd gnd rhigh w=0.5u l=67.6u ; 200 kohm
 
 * Trickle buffer tail
-Xqbuffertrickle buffert base bufferte gnd npn13G2 Nx=2 ; 0.16 mA, 1% of the tail
+Xqbuffertrickle buffert base bufferte gnd npn13G2 Nx=2 ; 0.16 mA, about 1% of the tail
 Xrbuffertrickle bufferte gnd gnd rppd w=2.85u l=3.6u ; trims the 1%
 Xqbuffertricklec tailb casc buffert gnd npn13G2 Nx=1 ; always on, outside the steering
 

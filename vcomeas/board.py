@@ -39,14 +39,16 @@ def board(session, tune=0.9, code=3, enable_at=0.0, select=None, vcc=None, iref=
     bits = code_bits(code)
     lines = [f"Vsupply vcc 0 {pwl(waves['vcc']) if 'vcc' in waves else supply}"]
 
-    # reference current into IREF, 1 Mohm source
+    # reference current into IREF
+    # The pin table asks for 100 uA into the pin. The source's 1 Gohm takes under 2 nA at the pin's
+    # 1.0 to 2.0 V, where 1 Mohm took 1.74 uA of the 100 uA at tt and every mirror ran 1.7% low.
     # The bench source complies up to about 3.6 V, like a tester's, so that IREF applied
     # before VCC does not drive the pin to 100 V.
     if "iref" in waves:
         lines += [f"Iref 0 iref {pwl(waves['iref'])}"]
     elif iref:
         lines += ["Iref 0 iref 100u"]
-    lines += ["Rref iref 0 1meg", "Dref iref ref_limit bench_diode", "Vref_limit ref_limit 0 3.0",
+    lines += ["Rref iref 0 1g", "Dref iref ref_limit bench_diode", "Vref_limit ref_limit 0 3.0",
               ".model bench_diode d"]
 
     # control pins
