@@ -18,8 +18,8 @@ XCbias biasc gnd cap_cmim w=15u l=15u        $ 340 fF, AC ground behind the damp
 XRbias biasc vbb gnd rppd w=1u l=2u           $ about 600 ohm, isolates the ladder tap
 
 * Cascode pair
-XQ1 ep bp tailb gnd npn13G2 Nx=4             $ near peak fT at 7.5 mA per side
-XQ2 en bn tailb gnd npn13G2 Nx=4             $ near peak fT at 7.5 mA per side
+XQ1 ep bp tailb gnd npn13G2 Nx=4             $ peak fT near 8 mA per side
+XQ2 en bn tailb gnd npn13G2 Nx=4             $ peak fT near 8 mA per side
 XQ3 cp cbase ep gnd npn13G2 Nx=4             $ matches the input pair current density
 XQ4 cn cbase en gnd npn13G2 Nx=4             $ matches the input pair current density
 XRcas rail cbase gnd rppd w=2u l=2u          $ about 300 ohm, isolates the base decoupling from the rail

@@ -5,7 +5,9 @@
 * The helper is an hv NMOS follower, because an HBT collector on VCC would see over 2 V of Vce.
 Xqrefc iref casc refc gnd npn13G2 Nx=1 ; gives the reference the same Vce as the output units
 Xqref refc base refe gnd npn13G2 Nx=1 ; 0.1 mA per emitter, as every mirror unit
-Xrref refe gnd gnd rppd w=2u l=3.66u ; 50 mV degeneration, trimmed for 1.00 mA a unit
+* With 100 uA into IREF the units run at 0.986 mA. At 1.00 mA a unit the whole circuit drew
+* 182 mW at tt, over the 180 mW limit.
+Xrref refe gnd gnd rppd w=2u l=3.55u ; 48.7 mV, trimmed for 0.986 mA a unit
 Xnhelp helpd iref base gnd sg13_hv_nmos w=40u l=0.45u ng=4 ; wide, keeps the pin below 2.0 V at ss_cold
 * The helper's gate-drain capacitance would couple a supply step onto IREF and move every tail
 * with it, so its drain sits behind a filter. The diode carries the mirror bases' charging
@@ -55,11 +57,11 @@ Xndumpc dumpbase enb casc gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; as above
 Xndumpl dumpbase en casclow gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; as above
 
 * Mirror core tail
-* 34 units of 1 mA give 34 mA, which the core needs for its output swing with the drawn wiring
+* 34 units give 33.5 mA, which the core needs for its output swing with the drawn wiring
 * and for the start of the highest band code. They are drawn as four instances of nine or eight,
 * so that the bank averages four mismatch draws while the simulation carries four devices, not 34.
-Xqcore1 cores base coree1 gnd npn13G2 Nx=10 m=9 ; 9 mA, its own degeneration for matching
-Xrcore1 coree1 gnd gnd rppd w=20u l=3.6u m=9 ; 50 mV at 1 mA a unit
+Xqcore1 cores base coree1 gnd npn13G2 Nx=10 m=9 ; 8.9 mA, its own degeneration for matching
+Xrcore1 coree1 gnd gnd rppd w=20u l=3.6u m=9 ; 49 mV a unit
 Xqcore2 cores base coree2 gnd npn13G2 Nx=10 m=9
 Xrcore2 coree2 gnd gnd rppd w=20u l=3.6u m=9
 Xqcore3 cores base coree3 gnd npn13G2 Nx=10 m=8
@@ -83,25 +85,26 @@ Xrcoretrickle corete gnd gnd rppd w=5u l=3.6u ; trims the 1%
 Xqcoretricklec tailc casc coret gnd npn13G2 Nx=1 ; always on, outside the steering
 
 * Mirror buffer tail
-* 15 units of 1 mA as three instances of five. A sixteenth unit adds 0.1 to 0.35 dB of output
-* power for 3.3 mW, which the 180 mW limit at tt does not leave.
-Xqbuffer1 buffers base buffere1 gnd npn13G2 Nx=10 m=5 ; 5 mA, its own degeneration for matching
-Xrbuffer1 buffere1 gnd gnd rppd w=20u l=3.6u m=5 ; 50 mV at 1 mA a unit
-Xqbuffer2 buffers base buffere2 gnd npn13G2 Nx=10 m=5
-Xrbuffer2 buffere2 gnd gnd rppd w=20u l=3.6u m=5
-Xqbuffer3 buffers base buffere3 gnd npn13G2 Nx=10 m=5
-Xrbuffer3 buffere3 gnd gnd rppd w=20u l=3.6u m=5
+* 16 units, 15.8 mA, as four instances of four
+Xqbuffer1 buffers base buffere1 gnd npn13G2 Nx=10 m=4 ; 3.9 mA, its own degeneration for matching
+Xrbuffer1 buffere1 gnd gnd rppd w=20u l=3.6u m=4 ; 49 mV a unit
+Xqbuffer2 buffers base buffere2 gnd npn13G2 Nx=10 m=4
+Xrbuffer2 buffere2 gnd gnd rppd w=20u l=3.6u m=4
+Xqbuffer3 buffers base buffere3 gnd npn13G2 Nx=10 m=4
+Xrbuffer3 buffere3 gnd gnd rppd w=20u l=3.6u m=4
+Xqbuffer4 buffers base buffere4 gnd npn13G2 Nx=10 m=4
+Xrbuffer4 buffere4 gnd gnd rppd w=20u l=3.6u m=4
 
 * Steer buffer tail between output and dump
-Xqbuffercasc tailb outbase buffers gnd npn13G2 Nx=10 m=4 ; 0.375 mA per emitter, little collector capacitance on the tail
+Xqbuffercasc tailb outbase buffers gnd npn13G2 Nx=10 m=4 ; 0.4 mA per emitter, little collector capacitance on the tail
 Xqbufferdump bufferd dumpbase buffers gnd npn13G2 Nx=10 m=4 ; matches the output cascode
-Xnbufferdump bleedb gate bufferd gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 15 mA
+Xnbufferdump bleedb gate bufferd gnd sg13_hv_nmos w=400u l=0.45u ng=40 ; takes the Vce off the dump HBTs at 16 mA
 Xrbufferdump bufferd gnd gnd rhigh w=0.5u l=24u ; 20 uA, keeps the idle dump Vce below 1.4 V
 Xrbufferhold1 tailb buffers gnd rhigh w=0.5u l=67.6u ; 200 kohm, 2 uA
 Xrbufferhold2 buffers gnd gnd rhigh w=0.5u l=67.6u ; 200 kohm
 
 * Trickle buffer tail
-Xqbuffertrickle buffert base bufferte gnd npn13G2 Nx=2 ; 0.16 mA, about 1% of the tail
+Xqbuffertrickle buffert base bufferte gnd npn13G2 Nx=2 ; 0.16 mA, 1% of the tail
 Xrbuffertrickle bufferte gnd gnd rppd w=2.85u l=3.6u ; trims the 1%
 Xqbuffertricklec tailb casc buffert gnd npn13G2 Nx=1 ; always on, outside the steering
 
