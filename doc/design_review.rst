@@ -413,10 +413,9 @@ from the first cut, so DR21 to DR27 here are not the items of the same number ab
    * - DR27
      - The DC power table booked a 16 mA core.
      - serious
-     - Core tail 34 mA, buffer 16 mA: 173.8 mW at tt, under 180 mW but over the 165 mW aim;
-       179.03 mW with the regulators' supply-rejection parts.
-     - power bench at tt, row dc_power (``signoff sim`` of b880bac; clean-clone ``.ci/run`` of
-       1bf20a5 for the whole circuit).
+     - 34 core and 16 buffer units at 0.986 mA with 100 uA into IREF: 178.99 mW at tt;
+       182.19 mW at 1.00 mA.
+     - row dc_power, clean-clone ``.ci/run`` of 2e44c5c.
    * - DR28
      - A lighter emitter raises the base swing into the pair's collector-base junction.
      - serious

@@ -1169,3 +1169,43 @@ At ss, 3.0 V and 85 C the bench still gives no figure. Code 0 at TUNE 0.2 V grow
 halves of its last window at 2.4 ns, against the 1% that a measurement accepts (clean-clone
 ``.ci/run`` of 3776b93). Both rows read as not measured there, and the scratch figures above stand
 in for them.
+
+DC power over 180 mW with 100 uA into IREF
+-------------------------------------------
+The test board drove IREF with 100 uA beside 1 Mohm to ground. At the pin's 1.74 V the resistor
+took 1.74 uA, so 98.26 uA reached the pin, the mirror units ran at 0.986 mA, and the dc_power row
+read 179.03 mW. The board, the detector deck and the TUNE bandwidth deck now give the source
+1 Gohm. With 100 uA into the pin and the units at 1.00 mA, the power bench gave 182.19 mW at tt,
+and an operating point drew 55.11 mA: 34.38 mA on the core rail, 16.24 mA on the buffer rail and
+4.49 mA in the regulators, the ladder, ``ibias`` and the detector, against the 3 mA that the
+architecture's power table gives those (scratch ``signoff sim`` runs of 888e7eb on the new board,
+one corner each, as are the attempts).
+
+Three attempts were left out:
+
+1. The ladder feed from 0.4 to 0.1 mA, the hv gate rail at half current and the error
+   amplifiers' tails from 600 to about 400 uA: 0.83 mA less. The buffer regulator's margin fell
+   from 50.5 to 48.2 deg at ff_hot (46.2 deg with the tails near 300 uA), and push_step read
+   1185 MHz/V at ss_cold and 454 MHz/V at tt, against 954 and 430 MHz/V without the change.
+2. The ladder and gate rail as in 1 and the feedthrough sinks at half width: 0.82 mA less, but
+   powerup read 2.09% at ss_cold (the buffer rail 150 ns after a late IREF), over its 2%.
+3. The buffer tail at 15 units: 1.00 mA less and 178.87 mW (clean-clone ``.ci/run`` of
+   57f8f1f), with 0.1 to 0.35 dB less output power, but every code rose by 40 to 170 MHz. Code 7
+   at ff, 3.6 V and TUNE 0.2 V started at 122.63 GHz at 0 C and 121.95 GHz at 27 C, against
+   122.46 and 121.80 GHz with 16 units (1.9 ns runs), so the listed cover_low_temp miss grew by
+   12% and 18% of its shortfall.
+
+The push_step figure at ss_cold is not settled against small changes of the circuit: with the
+tails unchanged, the 1 Gohm board gave 954 MHz/V, a board with 1 Mohm and its source raised by
+the resistor's share gave 1159 MHz/V, and the old board gives 728.1 MHz/V as before.
+
+Every figure of the project had been made with the units at 0.986 mA, so the reference's
+degeneration now sets that current with 100 uA into the pin (``Xrref``, rppd from 3.66 to
+3.55 um). An operating point at tt draws 54.148 mA against 54.158 mA on the old board, and the
+core rail 33.773 against 33.779 mA. The power bench gives 178.99 mW at tt (clean-clone ``.ci/run``
+of 2e44c5c), and every code at TUNE 0.2 and 1.6 V draws 54.18 to 54.35 mA, at most 179.35 mW or
+179.53 mW with the IREF pin (scratch 1.9 ns runs of 2e44c5c at tt). ``make tune-port``, ``make
+vce-table`` and the typical detector curve were made again on 2e44c5c. The records that ``make
+code-map``, ``make crossed-corners``, ``make solver-checks`` and ``make push-step-check`` wrote on
+earlier commits were not: they were made at these currents, with 1 Mohm in place of 1 Gohm on the
+pin.
