@@ -149,21 +149,28 @@ PyPI into `build/venv`) once for each change of `requirements.txt`.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VCC, GND | supply | 3.0 to 3.6 V | one supply; GND is also the substrate |
-| IREF | in | 100 uA into the pin | reference current, from a source of 1 Mohm or more; the pin sits at 1.0 to 2.0 V |
+| IREF | in | 100 uA into the pin | reference current, from a source of 1 Mohm or more that complies up to no more than about 3.6 V, because nothing on the chip sinks it while VCC is off or ramping; the pin sits at 1.0 to 2.0 V |
 | EN | in | 0 / VCC | high: core and buffer on; low: 1% trickle, ladder and detector biased |
 | TUNE | in | 0.2 to 1.6 V | frequency rises with TUNE; from -0.36 uA at 0.2 V to +0.62 uA at 1.6 V into the pin; 29.6 to 35.5 MHz of bandwidth to the varactor gates from a 1 kohm source, set by the pin's 5 pF, because MIMs across the 0.45 Mohm divider give it the same 0.45 ratio at every frequency; 5.0 to 5.6 nV/rtHz at the varactor gates at 1 MHz, most of it from the 1 kohm gate resistors (`make tune-port` of 2e44c5c, extracted core, three corners) |
-| B2 B1 B0 | in | 0 / 1.14 to 1.26 V | band code, B2 the largest step; a higher code is a lower frequency |
+| B2 B1 B0 | in | 0 / 1.14 to 1.26 V | band code, B2 the largest step; a higher code is a lower frequency; each part takes the code whose frequency at TUNE 0.9 V is nearest 123.5 GHz, as the benches pick it |
 | OUTP, OUTN | out | RF | into 100 ohm differential |
 | TSEL_DET, TSEL_ISNS, TSEL_TUNE | in | 0 / VCC | one-hot test select; all low leaves TEST open |
 | TEST | out | 0 to VCC | DC test output into a tester of 1 Mohm and 0.2 pF |
+
+After VCC comes up, the tuning curve holds only once the varactor well has charged from the
+ladder's vvar tap through 1 Mohm into 30 pF (`design/corebias.spice`), about 0.1 ms later (three
+time constants of 30 us). Until then the well sits below its level and the frequency does not
+follow TUNE as the tuning curves show.
 
 ## Test mode
 
 To read the output power on a tester:
 
-1. Set TSEL_DET high and the other selects low, and pick the band code.
+1. Set TSEL_DET high and the other selects low, and set the part's band code (pin table).
 2. Hold EN low and read TEST (the detector with the oscillator off).
-3. Set EN high, wait 5 ns, and read TEST again.
+3. Set EN high, wait until TEST has settled, tens of nanoseconds after EN, and read TEST again.
+   The shared reference in `ibias` settles over tens of nanoseconds after an EN edge, so a
+   reading taken a few nanoseconds after EN is low.
 4. Look up the difference of the two readings in `data/detector_curve.csv` (typical corner,
    27 C), which gives the differential output power in dBm.
 
