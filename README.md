@@ -44,8 +44,8 @@ Verilog-A model does not exist yet.
 The tank is re-planned for band coverage at the three locked corners. The band bank sits between
 the bases, where each step acts in full, and the emitters carry only the varactors (60 um behind a
 13 um MIM), a 2.5 um fixed MIM and their wiring, so that the varactors are no longer diluted by the
-bank's off-state capacitance. The core tail is 33.5 mA from 34 mirror units, and the base lines
-are 15.75 pH.
+bank's off-state capacitance. The core tail is 33.5 mA from 34 mirror units (operating point at
+tt, extracted core, scratch run of 2e44c5c), and the base lines are 15.75 pH.
 
 `make code-map` (commit 57557ec, extracted core with its wiring, `doc/generated/code_map.csv`)
 gives every code a span of 7.7 to 9.2 GHz over TUNE 0.2 to 1.6 V at the three corners, against
