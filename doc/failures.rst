@@ -1209,3 +1209,17 @@ vce-table`` and the typical detector curve were made again on 2e44c5c. The recor
 code-map``, ``make crossed-corners``, ``make solver-checks`` and ``make push-step-check`` wrote on
 earlier commits were not: they were made at these currents, with 1 Mohm in place of 1 Gohm on the
 pin.
+
+Base jumper 0.235 um from the emitter strip
+-------------------------------------------
+The base jumper's Metal2 to Metal5 ran 0.235 um under the emitter strip, over 3.72 um on each
+side. Both lines are wider than 0.39 um, so the kit's rule Mn.e asks for 0.24 um. Neither the
+kit's KLayout deck (``run_drc.py`` of ihp-sg13g2 0.3.0) nor the drc check of ``signoff run``
+reported it. The deck checks each metal against its own wide part; the same check in KLayout's
+Python finds nothing with its edge pairs shielded, as the deck runs it, and both places on each
+of the four levels without shielding, as does a plain space check over a projected run of more
+than 1 um. The jumper's Metal2 to Metal5 now stop 0.24 um under the strip
+(``jumper_top`` in ``layout/vco_core.tcl``, 5 nm lower), and the vias under them stay where they
+were. The extracted base-to-emitter wire capacitance fell from 6.69 to 6.62 fF a side, and code 4
+at tt rose by 15 MHz, from 118.319 to 118.333 GHz at TUNE 0.2 V and from 126.578 to 126.594 GHz
+at 1.6 V (scratch ``signoff sim`` runs of the tune bench on 8486ac4 and on the change).

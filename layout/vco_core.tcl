@@ -275,15 +275,17 @@ tag gnd metal1 0 [lindex $ties 0]
 # Base jumper and sheet
 # From the inner end of the base wire a via stack runs down past the ring, and a TopMetal1
 # sheet over it joins the top plates of the bank capacitors. TopMetal1 keeps 1.64 um from the
-# emitter's, so the sheet starts that far under the emitter strip.
+# emitter's, so the sheet starts that far under the emitter strip. Metal2 to Metal5 keep 0.24 um
+# from the emitter strip, the space beside a line wider than 0.39 um over a run of more than 1 um.
 set sheet_right [expr {-($axis + 0.57)}]
 set sheet_left [expr {-($axis + 0.6 + $bank_widest + 0.03)}]
 set jumper_bottom [expr {-3.33 - $jumper_depth}]
+set jumper_top [expr {-0.785 - 0.24}]
 set sheet_top [expr {-0.785 - 1.64}]
 both metal1 $sheet_left [expr {-$base_depth}] $sheet_right -1.02
 both via1 [expr {$sheet_left + 0.05}] [expr {-$base_depth + 0.05}] [expr {$sheet_right - 0.05}] -1.07
 foreach level {2 3 4 5} {
-    both metal$level $sheet_left $jumper_bottom $sheet_right -1.02
+    both metal$level $sheet_left $jumper_bottom $sheet_right $jumper_top
 }
 foreach level {2 3 4} {
     both via$level [expr {$sheet_left + 0.05}] [expr {$jumper_bottom + 0.05}] [expr {$sheet_right - 0.05}] -1.07
